@@ -45,7 +45,7 @@ def _met2(x0, x1, track, y):
     return rect("met2", x0, y + track[0], x1, y + track[1])
 
 
-def generate(pattern=PATTERN, ring=True, kit="sky130A"):
+def generate(pattern=PATTERN, kit="sky130A"):
     """Return the laygo2 design of the array and its port labels."""
     tech.kit_root(kit)
     rows = [list(r) for r in reversed(pattern)]
@@ -126,13 +126,12 @@ def generate(pattern=PATTERN, ring=True, kit="sky130A"):
     # substrate guard ring
     ring_box = (left[2] - MET3_W // 2 - RING_GAP, -RING_GAP,
                 right[2] + MET3_W // 2 + RING_GAP, height + RING_GAP)
-    if ring:
-        ring_template = tech.guard_ring_template()
-        ring_inst = ring_template.generate(
-            name="guard_ring",
-            params={"width": ring_box[2] - ring_box[0], "height": ring_box[3] - ring_box[1]})
-        ring_inst.xy = np.array(ring_box[:2])
-        dsn.append(ring_inst)
+    ring_template = tech.guard_ring_template()
+    ring = ring_template.generate(
+        name="guard_ring",
+        params={"width": ring_box[2] - ring_box[0], "height": ring_box[3] - ring_box[1]})
+    ring.xy = np.array(ring_box[:2])
+    dsn.append(ring)
 
     # port labels: Q1 on its risers, Q2 on the left trunks, VSS on the ring
     labels = []
