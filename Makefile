@@ -5,7 +5,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= signoff/bandgap.toml
 
-.PHONY: all venv layout test signoff clean
+.PHONY: all venv gds layout test signoff clean
 
 all: signoff
 
@@ -18,7 +18,10 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# cell layouts and the layout check
+# cell layouts alone, and with the layout check
+gds: venv
+	$(PY) -m gravel draw bandgap
+
 layout: venv
 	$(PY) -m gravel layout bandgap
 

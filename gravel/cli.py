@@ -11,7 +11,7 @@ def _layout(args):
     if args.block != "bandgap":
         print(f"gravel layout: no layout generator for block {args.block!r}", file=sys.stderr)
         return 2
-    return bandgap.run(kit=args.kit, out=Path(args.out))
+    return bandgap.run(kit=args.kit, out=Path(args.out), check_cells=args.command == "layout")
 
 
 def _layout_check(args):
@@ -29,6 +29,12 @@ def main(argv=None):
     layout.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
     layout.add_argument("--out", default="build", help="build folder")
     layout.set_defaults(handler=_layout)
+
+    draw = commands.add_parser("draw", help="draw a block's cells without the layout check")
+    draw.add_argument("block", help="block name (bandgap)")
+    draw.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    draw.add_argument("--out", default="build", help="build folder")
+    draw.set_defaults(handler=_layout)
 
     check = commands.add_parser("check-layout", help="run the layout check on GDS files")
     check.add_argument("items", nargs="+", help="pairs of CELL GDS")

@@ -6,8 +6,8 @@ from pathlib import Path
 from . import check, export, npn_array, res_array, tech
 
 
-def run(kit="sky130A", out=Path("build")):
-    """Draw the bandgap's cells, write their GDS and run the layout check."""
+def run(kit="sky130A", out=Path("build"), check_cells=True):
+    """Draw the bandgap's cells, write their GDS and, unless told not to, run the layout check."""
     try:
         tech.kit_root(kit)
     except (ValueError, RuntimeError) as error:
@@ -26,6 +26,10 @@ def run(kit="sky130A", out=Path("build")):
         design, labels = generator(kit=kit)
         cells[name] = export.write_gds(design, gds / f"{name}.gds", kit=kit, labels=labels)
         lines.append(f"{name}: {cells[name]}")
+
+    if not check_cells:
+        print("layout check not run (gravel draw)")
+        return 0
 
     # check them
     misses = 0

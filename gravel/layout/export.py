@@ -44,6 +44,8 @@ def write_gds(design, path, kit="sky130A", labels=()):
     cache = {}
 
     def emit(obj, dx=0, dy=0):
+        if isinstance(obj, Instance) and obj.transform != "R0":
+            raise ValueError(f"instance {obj.name}: only R0 placement is written, not {obj.transform}")
         if isinstance(obj, VirtualInstance):
             ox, oy = (int(v) for v in obj.xy)
             for element in obj.native_elements.values():

@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through two rounds of design review. The table below is the project's record of what both rounds found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that will show the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round. Neither the bandgap core nor the comparator exists, so nothing could be simulated for the second round, and each of its cases holds for the plan as far as reading shows.
+
+Only part of the bandgap is built so far. It consists of the two layout cells ``npn_array`` and ``res_array``, their hand-written schematics, and the layout check that ``gravel layout bandgap`` runs. In ``signoff run signoff/bandgap.toml`` the drc, lvs and pex checks pass for both cells, the planted fault ``npn_removed`` fails lvs, and ``guard_ring_removed`` fails the layout check. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - Comparator offset with input devices of W L = 8 um2. The PDK gives 12 mV um for one device, so the pair has 6.0 mV sigma, or 18 mV at 3 sigma before the loads and the divider add their share. This is over the 15 mV limit.
+     - high
+     - Input devices of at least 30 um2, loads of at least 20 um2 with a gm/ID of at most 0.4 of the pair's, and a divider at least 1 um wide. The design target is 12 mV.
+     - Locked row ``offset``, and the sympy offset budget compared with the sigma of 40 samples in ``gravel check``. Not built yet. Both come with the comparator, which is listed in ``signoff/pending`` as ``gravel:comparator`` (the row as ``gravel:bor_comp:offset``) until then.
+   * - DR2
+     - The bandgap loop at tt and 27 °C with plain Miller compensation. The Q1 collector is a second integrator with about 67 dB of gain, and a macro-model run gave a phase margin of -41° to -86° for Miller capacitors of 1 to 20 pF.
+     - high
+     - A capacitor of about 2 pF is placed on the Q1 collector, and the second stage gets a Miller capacitor with a series nulling resistor (Sub-bandgap NPN reference paper, section II), for a crossover near 1 MHz. The capacitors take about 3,000 um2 of the area budget.
+     - Own row ``pm_deg``, at least 45° on the extracted netlist at every corner. Not built yet. It comes with the opamp and is listed in ``signoff/pending`` as ``bandgap:spec:pm_deg`` until then.
+   * - DR3
+     - Every hot corner. ngspice 45 applies no temperature coefficient to ``res_xhigh_po`` (a unit segment at 1 uA reads 82.02 mV at -40 °C and 82.00 mV at 125 °C). A sympy model built on the card's -2500 ppm/°C would miss the swept best Rb by about 35 % and the hot PTAT current by about 25 %.
+     - medium
+     - That ngspice ignores the card's coefficient is the premise of the plan and is not changed. ``gravel lut build`` measures R(T) of a unit segment, and the sympy model uses what ngspice applies. The datasheet gives the effect of the card's coefficient as a hand calculation, and the trim range spans the Rb optimum with and without it. SR1 shows what the coefficient does to the temperature coefficient of VREF.
+     - The ``lut build`` test of R(T), which comes with the gm/ID tables (listed in ``signoff/pending`` as ``gravel:lut``). The sympy Rb compared with the swept best Rb in ``gravel check``, which comes with the bandgap core and is listed in ``signoff/pending`` until then.
+   * - DR4
+     - A planned test that the beta fit recovers the card's tbf1 and tbf2 within 5 % fails on a correct sweep. The ISE term draws base current, so the swept beta lies 3 to 12 % below the card and tbf2 comes out 23 to 39 % off.
+     - medium
+     - The fit is tested against the swept beta (residual below 0.5 % from -40 to 125 °C). One hand calculation of bf(T) from the card plus the ISE current is compared with the sweep at one point.
+     - The ``lut build`` tests. Not built yet. They come with the gm/ID tables and are listed in ``signoff/pending`` as ``gravel:lut`` until then.
+   * - DR5
+     - CI on a 2-core machine. The first budget of 40 minutes on 8 cores grows to about 130 minutes.
+     - high
+     - Every step is budgeted on 2 cores, for 60 minutes in all. The trim search is a bisection, a fault re-runs only the row it tests, the table grid covers only what the sizer reads, and ``lut_transposed`` runs at tt without mismatch samples.
+     - The time of each step, measured under ``taskset -c 0,1`` when the step is added and recorded in ``doc/ci_time.rst``. The table, sizing, bench and comparator steps come with their parts.
+   * - DR6
+     - A slow VDD rise to 3.0 V at tt, with the comparator at +3 sigma and the bandgap at its untrimmed power-up code. A rising trip planned at 2.95 V lands near 3.04 V, so about 5 % of parts stay in reset at the lowest specified supply.
+     - high
+     - The trips are moved to 2.87 V falling and 2.92 V rising. The design targets are 12 mV for the comparator offset and 0.5 % for the bandgap sigma, and the systematic offset is bounded.
+     - Own rows ``trip_rise``, ``trip_fall`` and ``vos_mean``, run with the bandgap netlist in the loop. Not built yet. They come with the comparator and are listed in ``signoff/pending`` as ``gravel:bor_comp:trip_rise``, ``gravel:bor_comp:trip_fall`` and ``gravel:bor_comp:vos_mean`` until then. SR3 adds to them.
+   * - DR7
+     - 1 ms VDD ramps down and up at ss_cold and ff_hot. Below about 2.2 V the bandgap leaves regulation and VREF falls toward its CTAT part while VSENSE stays above it, so BOR is released at a supply far below the trip. Below about 2.4 V the comparator bias is gone as well.
+     - high
+     - A supply detector that needs no reference keeps BOR asserted until VDD passes a threshold between about 2.3 and 2.7 V. The output stage pulls BOR high when its bias is gone.
+     - Own row ``bor_hold`` (BOR at least 0.9 VDD from 1.2 V up to the falling trip). Not built yet. It comes with the comparator and is listed in ``signoff/pending`` as ``gravel:bor_comp:bor_hold`` until then. SR2 and SR4 add to it.
+   * - DR8
+     - A start-up circuit that fails only while VDD ramps passes every binding row, because the DC and AC benches settle on the working point and the only start-up figure is a stretch row.
+     - high
+     - A binding row of the project, ``startup_ok``, runs at every corner with 1 us and 1 ms ramps from zero on every node. The planted fault ``startup_removed`` must fail it.
+     - Own row ``startup_ok`` and the fault ``startup_removed``. Not built yet. Both come with the start-up circuit, and the row is listed in ``signoff/pending`` as ``bandgap:spec:startup_ok`` until then.
+   * - DR9
+     - The fault ``no_cascode`` at tt. With the cascodes shorted only M1 sees VDD, and line regulation (about 0.08 %) and PSRR (about -62 dB) stay inside their rows, so the fault check fails on a correct design. With the comparator rows deferred to the second milestone, no release could be cut.
+     - high
+     - The design is not made weaker to catch the fault. A masked fault stays in ``signoff/pending`` with its measured figures and may stand at a release only as a row that analysis and three recorded attempts show out of reach. The release is cut when both milestones are complete.
+     - The fault ``no_cascode``, run on every landing, with its pending row recording the figures. Not built yet. It comes with the mirror and is listed in ``signoff/pending`` as ``gravel:fault:no_cascode`` until then.
+   * - DR10
+     - The fault ``rb_2x`` against a trim range that follows the raw beta spread of the PDK (0.5 to 1.7 times). The 27 °C trim search brings a doubled Rb back to its optimum, and no corner catches the fault.
+     - medium
+     - The trim range is set by the simulated spread of the Rb optimum (about 95 to 165 kOhm, LSB about 4.5 kOhm). Each switch stays below 200 Ohm on-resistance, and the 5 to 9 ppm/°C cost of trimming to the nominal VREF is carried in the temperature coefficient budget.
+     - The fault ``rb_2x``, which must fail ``spec:tc``, and a test that the trim range brackets the swept optimum at every corner. The segments of 1, 2, 4 and 8 units are drawn in ``res_array``, but the switches, the fault and the test come with the trim, which is listed in ``signoff/pending`` until then.
+   * - DR11
+     - Untrimmed VREF sigma at tt with resistors 0.69 um wide. Re and R3 add 0.46 % and 0.24 % of VREF to the mirror's 0.42 %, for 0.70 % in all, over the 0.6 % row. A sympy budget of three terms predicts only about 0.45 %.
+     - high
+     - Resistors are 1.41 um wide, and the mirror devices have W L of at least 32 um2 with full degeneration, for about 0.42 % in all. The sympy budget carries resistor and NPN terms beside the three terms of Sub-bandgap NPN reference paper, section III. The design target is 0.5 %.
+     - Locked row ``sigma``, and the sympy budget compared with the sigma of 40 samples in ``gravel check``. The 1.41 um resistor width is already drawn in ``res_array``. The row comes with the bandgap core and is listed in ``signoff/pending`` as ``bandgap:spec:sigma`` until then.
+   * - DR12
+     - Area of the NPN array. The 6.3 um deep-nwell spacing makes the 5x5 array a 65 um square, about 4,900 um2 with the guard ring, twice the first estimate.
+     - low
+     - The area budget is raised to about 17,000 um2 for the whole bandgap, which is still inside the 45,000 um2 row.
+     - The drawn ``npn_array`` measures 5,626 um2 in ``signoff run`` on the current tree (bounding box 77.5 x 72.6 um, including the met3 risers that leave the ring at the top), about 700 um2 above the estimate. The locked row ``area`` applies to the whole bandgap cell, which is not built yet, and is listed in ``signoff/pending`` as ``bandgap:spec:area`` until then.
+   * - DR13
+     - Opamp headroom at ss and -40 °C. The degeneration drop is PTAT (about 0.31 V cold), so the PMOS input pair keeps only about 0.15 V of margin instead of 0.25 V.
+     - low
+     - The pair is sized wide so that its VSG stays below that of the mirror. Both sides track VDD, so the margin at 2.8 V is the same as at 3.0 V.
+     - Own row ``vref_2v8`` and the locked rows at ss_cold. Not built yet. They come with the opamp and are listed in ``signoff/pending`` (``bandgap:spec:vref_2v8``) until then.
+   * - SR1
+     - On silicon the resistors carry the card's -2500 ppm/°C, which ngspice drops, and the temperature coefficient of VREF passes 40 ppm/°C. Re is 1.17 times its 27 °C value at -40 °C and 0.755 times at 125 °C. The PTAT part of VREF is a resistor ratio and cancels this, but VBE follows VT ln(Ic) and moves by -3.1 mV cold and +9.6 mV hot. About 0.48 of that reaches VREF, which gains 6.2 mV over 165 °C, or about 62 ppm/°C. The trim runs at 27 °C, where the coefficient has no effect, so it picks the same code and cannot correct it.
+     - high
+     - A tc bench must apply the card's coefficient to every resistor and meet 40 ppm/°C, as the locked ``tc`` row does. The PTAT-to-VBE ratio, or the resistor type, is chosen so that both rows pass.
+     - ``studies/card_tc_vbe.sp`` (one kit NPN unit at tt, its current scaled by the card's r(27 °C)/r(T) with tc2 included) gives the VBE shift as -3.4 mV at -40 °C and +8.7 mV at 125 °C, so the case holds at about 59 ppm/°C with the 0.48 share. The bench itself is not built yet. Listed in ``signoff/pending`` as ``bandgap:spec:tc_card``.
+   * - SR2
+     - A fast supply ramp from zero on every node (VDD to 2.78 V in 1 us). VDD is above the detector threshold (2.3 to 2.7 V), so the detector lets BOR go while VREF is still near zero, and VREF can take 200 us to settle. VSENSE (about 0.58 V) is then above VREF, and the comparator releases BOR with VDD below the 2.87 V trip. ``bor_hold`` uses only 1 ms ramps and misses this.
+     - high
+     - BOR must stay asserted until VREF is valid, either by a VREF-ready check or by a delay longer than the worst start-up of the bandgap. ``bor_hold`` must include a 1 us ramp to just below the falling trip.
+     - Not built yet. Listed in ``signoff/pending`` as ``gravel:bor_comp:bor_ready``.
+   * - SR3
+     - The trip budget of 72 mV at VDD holds mismatch only (2.87 V less 72 mV gives 2.798 V). At low resistance 1.2 times the current raises VBE by 4.7 mV at 27 °C, VREF by 2.3 mV and the trips by 11 mV, and high resistance lowers them by about as much. The 3-sigma trips become 3.003 V rising and 2.787 V falling, and ``vos_mean`` allows another 3 mV (14 mV at VDD). The worst of 40 samples typically lies near 2.2 sigma (52 mV), at 2.983 V and 2.807 V, so the trip rows pass while some parts fall outside the window.
+     - medium
+     - The trip budget must carry the corner shifts and the mean offset beside mismatch, and the offset target of the comparator is tightened until the budget closes. The mean plus and minus 3 sigma of the trips must stay at or below 3.0 V rising and at or above 2.8 V falling at every corner.
+     - Not built yet. Listed in ``signoff/pending`` as ``gravel:bor_comp:trip_window``.
+   * - SR4
+     - An early BOR release at fs_cold, where ``bor_hold`` does not run (it runs at ss_cold and ff_hot only). The slow PMOS keeps the point where the bandgap leaves regulation near 2.2 V, while a detector built on NMOS VGS trips lower than at ss_cold. Set to 2.3 V at ss_cold by about twice VGS, it lands at 2.1 V with 100 mV less VGS. Between 2.1 and 2.2 V, VREF has collapsed below VSENSE and BOR is released.
+     - high
+     - ``bor_hold`` must run at all five corners. A further row must hold the detector threshold above the supply at which VREF leaves regulation, at every corner and with mismatch.
+     - Not built yet. Listed in ``signoff/pending`` as ``gravel:bor_comp:detector_margin``.
+
+The first round also checked one concern that turned out not to be a fault. The locked ``psrr`` row has a negative maximum (-45 dB), and a trial run of ``signoff`` passed a figure of -60 dB against it without ``as_printed``.
+
+Closing a finding
+-----------------
+
+A finding is closed when the row or test in its last column passes in ``signoff run``. To close it:
+
+#. Run ``signoff run`` on the configuration that holds the row, and confirm that the row or test passes.
+#. Remove its entry from ``signoff/pending``, because signoff requires a row under which nothing fails to be removed.
+#. Update the last column of this table to name the run that passed it.
