@@ -16,8 +16,7 @@ def run(kit="sky130A", out=Path("build"), check_cells=True):
     gds = out / "gds"
     report = out / "layout" / "bandgap.txt"
     lines = ["bandgap layout report",
-             "writer: laygo2 designs written to GDS by klayout.db "
-             "(laygo2's own GDS export needs gdspy, which the project does not install)"]
+             "writer: " + export.WRITER]
 
     # draw the cells
     cells = {}

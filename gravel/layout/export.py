@@ -1,7 +1,9 @@
 """laygo2 design to GDS"""
 
-# laygo2's own GDS writer needs gdspy, which is not part of the project, so
-# designs are written with klayout.db instead.
+# laygo2 0.6.9's GDS export stops with "No module named 'gdspy'", and gdspy is
+# not part of the project, so designs are written with klayout.db instead.
+WRITER = ("laygo2 placement and templates, GDS written by klayout.db because "
+          "laygo2.interface.gds.export fails with \"No module named 'gdspy'\"")
 
 import klayout.db as kdb
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance

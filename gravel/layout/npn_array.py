@@ -52,6 +52,8 @@ def generate(pattern=PATTERN, kit="sky130A"):
     ncol, nrow = len(rows[0]), len(rows)
     if any(len(r) != ncol for r in rows) or any(c not in "AB." for r in rows for c in r):
         raise ValueError("pattern must be rows of equal length made of A, B and .")
+    if sum(row.count("A") for row in rows) != 1:
+        raise ValueError("pattern must hold exactly one Q1 unit (A)")
     dsn = Design(name="npn_array", libname="gravel")
     grid = tech.npn_grid()
     template = tech.npn_template()
