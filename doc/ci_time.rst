@@ -18,7 +18,7 @@ Run of 2026-12-24, commit "Print the open items on a failed sign-off, refuse a s
    * - install (system tools checked, ``.venv`` from PyPI with an empty pip cache)
      - 42 s
      - 3 min
-   * - ``make test`` (both layouts, layout check, 25 pytest cases)
+   * - ``make test`` (both layouts, layout check, 27 pytest cases)
      - 15 s
      - 5 min for size, emit and layout, 6 min for pytest
    * - ``signoff run signoff/bandgap.toml`` (drc, lvs, pex of both cells, two planted faults)

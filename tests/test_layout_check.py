@@ -223,3 +223,20 @@ def test_unknown_kit_refused(tmp_path):
     print(run.stderr.strip(), flush=True)
     assert run.returncode != 0
     assert not (tmp_path / "gds").exists()
+
+
+def test_second_q1_refused():
+    print("pattern with two Q1 units")
+    with pytest.raises(ValueError):
+        npn_array.generate(pattern=("BBBBB", "BBBBB", "BAABB", "BBBBB", "BBBBB"))
+
+
+def test_turned_instance_refused(tmp_path):
+    print("NPN unit turned by 90 degrees")
+    design, labels = npn_array.generate()
+    for _, obj in design.items():
+        if getattr(obj, "cellname", None) == "sky130_fd_pr__rf_npn_05v5_W1p00L1p00":
+            obj.transform = "R90"
+            break
+    with pytest.raises(ValueError):
+        export.write_gds(design, tmp_path / "turned.gds", labels=labels)
