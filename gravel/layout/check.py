@@ -7,14 +7,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .npn_array import PATTERN, PORTS
+from .npn_array import PORTS
 from .tech import GRID, LAYERS, NPN_CELL, NPN_EMITTER
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 METALS = ("met1", "via", "met2", "via2", "met3")
 LABELS = {"met1": ("met1", "label"), "met3": ("met3", "label")}
-Q1_UNITS = sum(row.count("A") for row in PATTERN)
-Q2_UNITS = sum(row.count("B") for row in PATTERN)
+# N = 24: one Q1 unit against 24 Q2 units
+Q1_UNITS = 1
+Q2_UNITS = 24
 
 
 @dataclass

@@ -1,14 +1,14 @@
 """laygo2 design to GDS"""
 
+import klayout.db as kdb
+from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
+
+from .tech import LAYERS, kit_gds
+
 # laygo2 0.6.9's GDS export stops with "No module named 'gdspy'", and gdspy is
 # not part of the project, so designs are written with klayout.db instead.
 WRITER = ("laygo2 placement and templates, GDS written by klayout.db because "
           "laygo2.interface.gds.export fails with \"No module named 'gdspy'\"")
-
-import klayout.db as kdb
-from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
-
-from .tech import LAYERS, kit_gds
 
 
 def _layer(layout, name):
@@ -60,8 +60,6 @@ def write_gds(design, path, kit="sky130A", labels=()):
             top.shapes(_layer(layout, obj.layer)).insert(_box(obj.xy, dx, dy))
         elif isinstance(obj, Rect):
             top.shapes(_layer(layout, obj.layer)).insert(_box(obj.xy, dx, dy))
-        elif isinstance(obj, Text):
-            pass
         else:
             raise TypeError(f"cannot write {type(obj).__name__}")
 

@@ -115,11 +115,6 @@ def res_grid():
     return PlacementGrid(name="res_placement", vgrid=gx, hgrid=gy)
 
 
-# routing tracks, one pitch of met2 and of met3
-MET2_TRACK = 460
-MET3_TRACK = 800
-
-
 def npn_template():
     size = NPN_SIZE
     pins = {
@@ -146,20 +141,6 @@ def cut_row(cut, x0, y0, x1, y1, size, space):
             cy = snap(sy + j * pitch)
             shapes.append(rect(cut, cx, cy, cx + size, cy + size))
     return shapes
-
-
-def via1_stack(x0, y0, x1, y1):
-    """Metal1 to metal2 vias filling a box that both metals cover."""
-    enc = RULES["met1_via1_enc"]
-    return cut_row("via", x0 + enc, y0 + enc, x1 - enc, y1 - enc,
-                   RULES["via1"], RULES["via1_space"])
-
-
-def via2_stack(x0, y0, x1, y1):
-    """Metal2 to metal3 vias filling a box that both metals cover."""
-    enc = RULES["met2_via2_enc"]
-    return cut_row("via2", x0 + enc, y0 + enc, x1 - enc, y1 - enc,
-                   RULES["via2"], RULES["via2_space"])
 
 
 def ring_shapes(x0, y0, x1, y1, width):
