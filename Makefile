@@ -4,8 +4,10 @@ PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= signoff/bandgap.toml
+LUT := build/lut/manifest.json
+LUT_SOURCES := $(wildcard gravel/lut/*.py) gravel/spice.py gravel/kit.py
 
-.PHONY: all venv gds layout test signoff clean
+.PHONY: all venv lut gds layout test signoff clean
 
 all: signoff
 
@@ -18,6 +20,12 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# gm/ID tables, NPN, resistor and mismatch sweeps
+$(LUT): $(LUT_SOURCES) $(VENV)/.installed
+	$(PY) -m gravel lut build --devices nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff,sf,fs --temps -40,27,125
+
+lut: $(LUT)
+
 # cell layouts alone, and with the layout check
 gds: venv
 	$(PY) -m gravel draw bandgap
@@ -25,7 +33,7 @@ gds: venv
 layout: venv
 	$(PY) -m gravel layout bandgap
 
-test: layout
+test: layout lut
 	$(PY) -m pytest -q
 
 # the whole sign-off run, then the open items

@@ -3,7 +3,7 @@ Design review findings
 
 The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through two rounds of design review. The table below is the project's record of what both rounds found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that will show the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round. Neither the bandgap core nor the comparator exists, so nothing could be simulated for the second round, and each of its cases holds for the plan as far as reading shows.
 
-Only part of the bandgap is built so far. It consists of the two layout cells ``npn_array`` and ``res_array``, their hand-written schematics, and the layout check that ``gravel layout bandgap`` runs. In ``signoff run signoff/bandgap.toml`` the drc, lvs and pex checks pass for both cells, the planted fault ``npn_removed`` fails lvs, and ``guard_ring_removed`` fails the layout check. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
+Only part of the bandgap is built so far. It consists of the two layout cells ``npn_array`` and ``res_array``, their hand-written schematics, the layout check that ``gravel layout bandgap`` runs, and the device tables of ``gravel lut build``. In ``signoff run signoff/bandgap.toml`` the drc, lvs and pex checks pass for both cells, the planted fault ``npn_removed`` fails lvs, and ``guard_ring_removed`` fails the layout check. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
 Findings
 --------
@@ -31,12 +31,12 @@ Findings
      - Every hot corner. ngspice 45 applies no temperature coefficient to ``res_xhigh_po`` (a unit segment at 1 uA reads 82.02 mV at -40 °C and 82.00 mV at 125 °C). A sympy model built on the card's -2500 ppm/°C would miss the swept best Rb by about 35 % and the hot PTAT current by about 25 %.
      - medium
      - That ngspice ignores the card's coefficient is the premise of the plan and is not changed. ``gravel lut build`` measures R(T) of a unit segment, and the sympy model uses what ngspice applies. The datasheet gives the effect of the card's coefficient as a hand calculation, and the trim range spans the Rb optimum with and without it. SR1 shows what the coefficient does to the temperature coefficient of VREF.
-     - The ``lut build`` test of R(T), which comes with the gm/ID tables (listed in ``signoff/pending`` as ``gravel:lut``). The sympy Rb compared with the swept best Rb in ``gravel check``, which comes with the bandgap core and is listed in ``signoff/pending`` until then.
+     - ``tests/test_lut_res.py`` measures R(T) of a unit segment in each resistor view and checks it against the card's sheet resistance at 27 °C. Only the heads follow their card coefficients, so the unit moves by about 0.5 % from -40 to 125 °C (``doc/lut.rst``). The sympy Rb compared with the swept best Rb in ``gravel check`` is still open. It comes with the bandgap core and is listed in ``signoff/pending`` until then.
    * - DR4
      - A planned test that the beta fit recovers the card's tbf1 and tbf2 within 5 % fails on a correct sweep. The ISE term draws base current, so the swept beta lies 3 to 12 % below the card and tbf2 comes out 23 to 39 % off.
      - medium
      - The fit is tested against the swept beta (residual below 0.5 % from -40 to 125 °C). One hand calculation of bf(T) from the card plus the ISE current is compared with the sweep at one point.
-     - The ``lut build`` tests. Not built yet. They come with the gm/ID tables and are listed in ``signoff/pending`` as ``gravel:lut`` until then.
+     - ``tests/test_lut_npn.py``. The fit's worst residual is 0.05 % in the ``make lut`` run that ``doc/lut.rst`` names, and the card's bf(T) plus the ISE current agrees with the sweep within 0.2 % at -40, 25 and 125 °C in all three resistor views.
    * - DR5
      - CI on a 2-core machine. The first budget of 40 minutes on 8 cores grows to about 130 minutes.
      - high

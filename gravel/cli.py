@@ -20,6 +20,31 @@ def _layout_check(args):
     return check.main(args.items)
 
 
+def _csv(text):
+    return tuple(item.strip() for item in text.split(",") if item.strip())
+
+
+def _lut_build(args):
+    from .lut import build, common
+
+    only = set(_csv(args.only)) if args.only else None
+    config = common.Config(devices=_csv(args.devices), corners=_csv(args.corners),
+                           temps=tuple(float(t) for t in _csv(args.temps)), out=Path(args.out), kit=args.kit)
+    build.build(config, count=args.workers, only=only)
+    return 0
+
+
+def _lut_lookup(args):
+    from . import lut
+
+    bias = dict(l=args.l, vgs=args.vgs, vds=args.vds, vsb=args.vsb)
+    found = lut.table(args.device, args.corner, args.temp, root=args.root)
+    print(f"{args.device} {args.corner} {args.temp:g} C  l={args.l:g} vgs={args.vgs:g} vds={args.vds:g} vsb={args.vsb:g}")
+    for quantity in lut.QUANTITIES:
+        print(f"{quantity:8s} {found.lookup(quantity, **bias):.6g} {found.meta['units'][quantity]}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gravel", description="SKY130 analog blocks from equations to sign-off")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,8 +65,44 @@ def main(argv=None):
     check.add_argument("items", nargs="+", help="pairs of CELL GDS")
     check.set_defaults(handler=_layout_check)
 
-    args = parser.parse_args(argv)
-    return args.handler(args)
+    lut = commands.add_parser("lut", help="gm/ID tables and device characterisation")
+    lut_commands = lut.add_subparsers(dest="lut_command", required=True)
+    build = lut_commands.add_parser("build", help="sweep the devices in ngspice and write build/lut/")
+    build.add_argument("--devices", default="nfet_g5v0d10v5,pfet_g5v0d10v5", help="MOS devices, comma separated")
+    build.add_argument("--corners", default="tt,ss,ff,sf,fs", help="process corners, comma separated")
+    build.add_argument("--temps", default="-40,27,125", help="temperatures in °C, comma separated")
+    build.add_argument("--out", default="build/lut", help="table folder")
+    build.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    build.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    build.add_argument("--only", default=None, help="parts to build: mos,npn,res,mismatch")
+    build.set_defaults(handler=_lut_build)
+
+    show = lut_commands.add_parser("lookup", help="print every quantity of a table at one bias point")
+    show.add_argument("device")
+    show.add_argument("--corner", required=True)
+    show.add_argument("--temp", type=float, required=True)
+    for axis in ("l", "vgs", "vds", "vsb"):
+        show.add_argument(f"--{axis}", type=float, required=True)
+    show.add_argument("--root", default="build/lut", help="table folder")
+    show.set_defaults(handler=_lut_lookup)
+
+    # Join "--temps -40,27,125", which argparse would take for an option, into one argument.
+    argv = list(sys.argv[1:] if argv is None else argv)
+    joined = []
+    index = 0
+    while index < len(argv):
+        if argv[index] == "--temps" and index + 1 < len(argv):
+            joined.append(f"--temps={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(argv[index])
+            index += 1
+    args = parser.parse_args(joined)
+    try:
+        return args.handler(args)
+    except (ValueError, RuntimeError) as error:
+        print(f"gravel: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -1,16 +1,14 @@
 """sky130 5 V layout technology"""
 
-import os
-from pathlib import Path
-
 import numpy as np
 from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Rect, Pin, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
+from ..kit import KITS, kit_root  # noqa: F401 (re-exported for the generators)
+
 # Coordinates are integers in nm. The drawing grid is 5 nm.
 GRID = 5
-KITS = ("sky130A",)
 
 # GDS layer map, (name, purpose) to (layer, datatype)
 LAYERS = {
@@ -64,19 +62,6 @@ NPN_BASE_RING = ((2660, 2660), (5960, 5960), 290)
 NPN_COLLECTOR_RING = ((650, 650), (7970, 7970), 290)
 # Deep n-well spacing (dnwell.3) sets the unit pitch: 7.82 um well plus 6.3 um
 NPN_PITCH = 14120
-
-
-def kit_root(kit="sky130A"):
-    """Return the kit folder under PDK_ROOT, refusing unknown kits."""
-    if kit not in KITS:
-        raise ValueError(f"kit {kit!r} is not supported, use one of {', '.join(KITS)}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise RuntimeError(f"kit {kit} not found under {root}")
-    return path
 
 
 def kit_gds(kit="sky130A"):

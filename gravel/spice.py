@@ -1,0 +1,155 @@
+"""ngspice batch runs"""
+
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+# Lines of ngspice output that void a run even when it exits with 0
+FATAL_MARKERS = ("error", "singular matrix", "timestep too small", "no convergence", "doanalyses:")
+
+
+@dataclass
+class Job:
+    """One ngspice deck, run in a folder of its own."""
+
+    name: str
+    deck: str
+    outputs: list = field(default_factory=list)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def workers():
+    """Return the number of parallel ngspice runs, one for each core."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def _fatal_line(text):
+    for line in text.splitlines():
+        low = line.lower()
+        if any(marker in low for marker in FATAL_MARKERS) and "warning" not in low:
+            return line.strip()
+    return None
+
+
+def run_one(job, folder):
+    """Run one job in its folder and return the folder; raise SimulationError on any failure."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice not found on PATH")
+    if "set num_threads=1" not in job.deck:
+        raise SimulationError(f"{job.name}: the deck must set num_threads=1")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / f"{job.name}.sp"
+    deck.write_text(job.deck)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationError(f"{job.name}: ngspice exited with {run.returncode}: {run.stderr.strip()[-300:]}")
+    fatal = _fatal_line(run.stdout + "\n" + run.stderr)
+    if fatal:
+        raise SimulationError(f"{job.name}: {fatal}")
+    for name in job.outputs:
+        if not (folder / name).is_file():
+            raise SimulationError(f"{job.name}: ngspice wrote no {name}")
+    return folder
+
+
+def run_jobs(jobs, root, label="ngspice", count=None):
+    """Run jobs over the cores, one folder each under root, printing progress; return {name: folder}."""
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError("job names must be unique")
+    count = count or workers()
+    root = Path(root)
+    folders = {}
+    start = time.monotonic()
+    print(f"{label}: {len(jobs)} runs on {count} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {pool.submit(run_one, job, root / job.name): job for job in jobs}
+        failures = []
+        for done, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            try:
+                folders[job.name] = future.result()
+                state = "done"
+            except SimulationError as error:
+                failures.append(str(error))
+                state = "FAILED"
+            print(f"{label}: [{done}/{len(jobs)}] {job.name} {state} ({time.monotonic() - start:.0f} s)", flush=True)
+    if failures:
+        raise SimulationError(f"{len(failures)} of {len(jobs)} runs failed:\n" + "\n".join(failures))
+    return folders
+
+
+def read_raw(path):
+    """Read the last plot of an ngspice binary raw file into {lower-case trace name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"raw file missing: {path}")
+    data = path.read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        marker = data.find(b"Binary:\n", position)
+        if marker < 0:
+            break
+        header = data[position:marker].decode("ascii", errors="replace").splitlines()
+        fields = {}
+        names = []
+        for line in header:
+            if line.startswith("\t"):
+                parts = line.split()
+                if len(parts) < 2:
+                    raise SimulationError(f"{path}: garbled variable line {line!r}")
+                names.append(parts[1].lower())
+            elif ":" in line:
+                key, _, value = line.partition(":")
+                fields[key.strip().lower()] = value.strip()
+        try:
+            count = int(fields["no. variables"])
+            points = int(fields["no. points"])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"{path}: raw header lacks the variable or point count") from error
+        if len(names) != count:
+            raise SimulationError(f"{path}: header lists {len(names)} of {count} variables")
+        complex_data = "complex" in fields.get("flags", "")
+        width = 16 if complex_data else 8
+        start = marker + len(b"Binary:\n")
+        end = start + count * points * width
+        if end > len(data):
+            raise SimulationError(f"{path}: raw file is cut short")
+        values = np.frombuffer(data[start:end], dtype="<c16" if complex_data else "<f8").reshape(points, count)
+        plots.append(dict(zip(names, values.T.copy())))
+        position = end
+    if not plots or not plots[-1]:
+        raise SimulationError(f"raw file {path} holds no traces")
+    return plots[-1]
+
+
+def printed_values(text, names):
+    """Return the values that ngspice printed as 'name = value', refusing a missing or garbled one."""
+    values = {}
+    for name in names:
+        found = None
+        for line in text.splitlines():
+            left, sep, right = line.partition("=")
+            if sep and left.strip().lower() == name.lower():
+                found = right.strip().split()[0] if right.strip() else ""
+        if found is None:
+            raise SimulationError(f"no value of {name} in the ngspice output")
+        try:
+            values[name] = float(found)
+        except ValueError as error:
+            raise SimulationError(f"value of {name} is not a number: {found!r}") from error
+    return values

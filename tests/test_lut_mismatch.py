@@ -1,0 +1,391 @@
+"""Mismatch coefficient tests"""
+
+import csv
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import constants
+
+from gravel import kit
+from gravel.lut import mismatch
+from gravel.lut.common import MOS_DEVICES, NPN_DEVICE, RES_DEVICE, Config
+from gravel.spice import Job, SimulationError, read_raw, run_jobs
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "lut" / "mismatch"
+
+# A 40-pair sigma scatters by about 11 %, so 35 % at one size is three standard errors and still
+# refuses a factor of 2. The three-size fit scatters by about 6.5 %, so 20 % is three standard
+# errors and also refuses a sqrt(2) slip between a pair and a single device.
+SIZE_TOLERANCE = 0.35
+FIT_TOLERANCE = 0.20
+
+AGAUSS_TERM = r"\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\("
+
+
+# kit card reading
+
+def card(name):
+    return kit.model_file(name).read_text()
+
+
+def subckt_text(file, device):
+    name = mismatch.subckt(device)
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\s+{name}\b", card(file), re.M | re.S)
+    if not found:
+        raise ValueError(f"{name} not found in {file}")
+    return "\n".join(line for line in found.group(0).splitlines() if not line.lstrip().startswith("*"))
+
+
+def global_value(name):
+    found = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(;|$)", card("models_global.spice"), re.M)
+    if not found:
+        raise ValueError(f"{name} not found in models_global.spice")
+    return float(found.group(1))
+
+
+def nominal_value(name):
+    for file in ("parameters_fet_tt.spice", "parameters_res_nom.spice"):
+        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*0\.0\}}", card(file), re.M)
+        if found:
+            return float(found.group(1))
+    raise ValueError(f"{name} has no nominal value in the tt parameter files")
+
+
+def switch_value(name):
+    text = kit.model_lib().read_text()
+    block = re.search(rf"^\.lib\s+{mismatch.SECTION}\s*$(.*?)^\.endl\s+{mismatch.SECTION}", text, re.M | re.S)
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", block.group(1), re.M)
+    if not found:
+        raise ValueError(f"{name} not set in section {mismatch.SECTION}")
+    return float(found.group(1))
+
+
+def kit_value(name):
+    return global_value(name) if name.startswith("sw_mm_") else nominal_value(name)
+
+
+# hand calculations from the card, for a pair
+
+def hand_dvth(device, w, l):
+    """Return sigma of delta VTH of a pair in mV, from the delvto term of the subckt."""
+    text = subckt_text("models_fet.spice", device)
+    assert text.count("AGAUSS") == 1, f"{device}: the card draws more than delvto"
+    term = re.search(rf"delvto\s*=\s*\{{[^}}]*\+(sw_mm_\w+){AGAUSS_TERM}l\*w\*mult\)\}}", text)
+    assert term, f"{device}: delvto has no area-scaled mismatch term"
+    single = global_value(term.group(1)) * switch_value("mismatch_factor") * switch_value("MC_MM_SWITCH")
+    return math.sqrt(2) * 1e3 * single / math.sqrt(w * l)
+
+
+def hand_dr(w, l):
+    """Return sigma of delta R / R of a pair in %, by evaluating the subckt's parameters."""
+    text = subckt_text("models_resistors.spice", RES_DEVICE)
+    assert re.search(r"^rend1 r0 t1 reshead r = \{rhead\}$", text, re.M)
+    assert re.search(r"^rend2 t2 r1 reshead r = \{rhead\}$", text, re.M)
+    assert re.search(r"^rbody t1 t2 resbody r = \{rbody\*", text, re.M)
+    block = re.sub(r";[^\n]*", "", text.split("\nrend1")[0])
+    params = re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}]+)", block)
+    base = {name: kit_value(name) for name in set(re.findall(r"\bsw_\w+", block))}
+    base.update({name: switch_value(name) for name in ("mismatch_factor", "MC_MM_SWITCH")})
+    base.update(sqrt=math.sqrt, log=math.log, max=max, min=min, abs=abs, tanh=math.tanh)
+
+    # Evaluate the parameters in order, with one AGAUSS draw set to 1.
+    def ohms(drawn=None):
+        values = dict(base)
+        for name, expression in params:
+            if name in ("w", "l", "mult"):
+                values[name] = {"w": w, "l": l, "mult": 1.0}[name]
+                continue
+            values["AGAUSS"] = lambda *args, name=name: 1.0 if name == drawn else 0.0
+            values[name] = eval(expression.strip("{}"), {"__builtins__": {}}, values)
+        return 2 * values["rhead"] + values["rbody"]
+
+    nominal = ohms()
+    single = math.hypot(ohms("rhead") - nominal, ohms("rbody") - nominal) / nominal
+    return math.sqrt(2) * 100 * single
+
+
+def hand_dvbe():
+    """Return sigma of delta VBE of a pair in mV at equal IC, from the IS term of the subckt."""
+    text = subckt_text("models_bjt.spice", NPN_DEVICE)
+    term = re.search(rf"var_is\s*=\s*\{{[^}}]*\(1\+([0-9.]+)\*(sw_mm_npn_is){AGAUSS_TERM}mult\)\)\}}", text)
+    assert term, "var_is has no mismatch term"
+    assert re.search(r"\bis\s*=\s*'[^']*\*var_is'", text)
+    nf = float(re.search(r"\bnf\s*=\s*([0-9.eE+-]+)", text).group(1))
+    thermal = constants.k * (mismatch.TEMP + 273.15) / constants.e
+    single = (float(term.group(1)) * global_value(term.group(2))
+              * switch_value("mismatch_factor") * switch_value("MC_MM_SWITCH"))
+    return math.sqrt(2) * 1e3 * nf * thermal * single
+
+
+def close(measured, expected, tolerance):
+    return abs(measured / expected - 1) <= tolerance
+
+
+# full part run, shared by the tests below
+
+@pytest.fixture(scope="module")
+def full_run(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mismatch")
+    config = Config(out=out)
+    print(f"running the mismatch part into {out}", flush=True)
+    folders = run_jobs(mismatch.jobs(config), config.runs, label="mismatch test")
+    mismatch.collect(config, folders)
+    return config, folders, mismatch.load_mismatch(out)
+
+
+def test_jobs_follow_the_part_interface():
+    config = Config(out=Path("unused"))
+    jobs = mismatch.jobs(config)
+    names = [job.name for job in jobs]
+    print("jobs:", ", ".join(names))
+    assert len(set(names)) == len(names) == 4
+    for job in jobs:
+        device = job.name.removeprefix("mismatch_")
+        lines = job.deck.splitlines()
+        instances = [line for line in lines if line.startswith("xs")]
+        print(f"{job.name}: {len(instances)} instances, seed {mismatch.SEEDS[device]}")
+        assert lines[0].startswith(device) and not lines[0].startswith((".", "*"))
+        assert "set num_threads=1" in lines
+        assert f".options seed={mismatch.SEEDS[device]}" in lines
+        assert f".lib {kit.model_lib()} tt_mm" in lines
+        assert len(instances) == 2 * mismatch.SAMPLES * len(mismatch.sizes(device))
+        assert not any(re.search(r"\sm\s*=", line) for line in instances)
+        assert job.outputs == [mismatch.RAW]
+
+
+def test_vth_coefficient_matches_card(full_run):
+    _, _, document = full_run
+    for device in MOS_DEVICES:
+        record = document["devices"][device]
+        for row in record["sizes"]:
+            expected = hand_dvth(device, row["w_um"], row["l_um"])
+            print(f"{device} W={row['w_um']:g} L={row['l_um']:g}: sigma dVTH {row['sigma_dvth']:.3f} mV, "
+                  f"card {expected:.3f} mV")
+            assert close(row["sigma_dvth"], expected, SIZE_TOLERANCE)
+        fitted = record["coefficients"]["a_vt"]["value"]
+        expected = hand_dvth(device, 1.0, 1.0)
+        print(f"{device}: A_VT {fitted:.2f} mV um, card {expected:.2f} mV um, "
+              f"A_beta {record['coefficients']['a_beta']['value']:.3f} % um")
+        assert close(fitted, expected, FIT_TOLERANCE)
+
+
+def test_resistor_coefficient_matches_card(full_run):
+    _, _, document = full_run
+    record = document["devices"][RES_DEVICE]
+    expected_sigmas = []
+    for row in record["sizes"]:
+        expected = hand_dr(row["w_um"], row["l_um"])
+        expected_sigmas.append(expected)
+        print(f"{RES_DEVICE} W={row['w_um']:g} L={row['l_um']:g}: sigma dR/R {row['sigma_dr']:.3f} %, "
+              f"card {expected:.3f} %")
+        assert close(row["sigma_dr"], expected, SIZE_TOLERANCE)
+    areas = [row["area_um2"] for row in record["sizes"]]
+    fitted = record["coefficients"]["a_r"]["value"]
+    expected = mismatch.pelgrom(areas, expected_sigmas)
+    print(f"{RES_DEVICE}: A_R {fitted:.2f} % um, card {expected:.2f} % um")
+    assert close(fitted, expected, FIT_TOLERANCE)
+
+
+def test_npn_spread_matches_card(full_run):
+    _, _, document = full_run
+    measured = document["devices"][NPN_DEVICE]["coefficients"]["sigma_dvbe"]["value"]
+    expected = hand_dvbe()
+    print(f"{NPN_DEVICE}: sigma dVBE {measured:.4f} mV at 1 uA, card {expected:.4f} mV")
+    assert close(measured, expected, SIZE_TOLERANCE)
+
+
+def test_hand_checks_refuse_a_factor_of_two():
+    expected = hand_dvth("nfet_g5v0d10v5", 4.0, 4.0)
+    print(f"card sigma dVTH at 16 um2: {expected:.3f} mV")
+    assert not close(2 * expected, expected, SIZE_TOLERANCE)
+    assert not close(expected / 2, expected, SIZE_TOLERANCE)
+    assert not close(math.sqrt(2) * expected, expected, FIT_TOLERANCE)
+    assert not close(expected / math.sqrt(2), expected, FIT_TOLERANCE)
+
+
+def test_collect_repeats_on_the_same_raw_files(full_run, tmp_path):
+    config, folders, document = full_run
+    again = Config(out=tmp_path)
+    print("collecting the same raw files a second time", flush=True)
+    mismatch.collect(again, folders)
+    assert (tmp_path / mismatch.JSON_NAME).read_text() == (config.out / mismatch.JSON_NAME).read_text()
+    assert (tmp_path / mismatch.CSV_NAME).read_text() == (config.out / mismatch.CSV_NAME).read_text()
+
+
+def test_run_matches_the_committed_result(full_run):
+    _, _, document = full_run
+    reference = mismatch.load_mismatch(FIXTURES)
+    for device, record in reference["devices"].items():
+        assert document["devices"][device]["seed"] == record["seed"]
+        for row, saved in zip(document["devices"][device]["sizes"], record["sizes"], strict=True):
+            for key in record["units"]:
+                print(f"{device} {saved['area_um2']:g} um2 {key}: {row[key]:.6g} now, {saved[key]:.6g} committed")
+                assert row[key] == pytest.approx(saved[key], rel=1e-6)
+
+
+def test_seed_fixes_the_draw(tmp_path):
+    seed = mismatch.SEEDS[RES_DEVICE]
+    jobs = [Job(name, mismatch.deck(RES_DEVICE, samples=3, seed=value), [mismatch.RAW])
+            for name, value in (("first", seed), ("second", seed), ("other", seed + 1))]
+    print("three short resistor runs: the seed twice, then another seed", flush=True)
+    folders = run_jobs(jobs, tmp_path, label="seed test")
+    values = {}
+    for name, folder in folders.items():
+        traces = read_raw(folder / mismatch.RAW)
+        values[name] = np.array([traces[key][0] for key in sorted(traces) if key.startswith("v(n")])
+        print(f"{name}: first resistor {values[name][0] / mismatch.RES_CURRENT:.3f} Ohm")
+    assert values["first"].size == 3 * 2 * len(mismatch.RES_SIZES)
+    assert np.array_equal(values["first"], values["second"])
+    assert not np.allclose(values["first"], values["other"], rtol=1e-4, atol=0)
+
+
+def test_collect_refuses_a_missing_raw_file(tmp_path):
+    config = Config(out=tmp_path, extra={"mismatch_devices": (NPN_DEVICE,)})
+    folder = tmp_path / "runs" / "empty"
+    folder.mkdir(parents=True)
+    print("collecting from a run folder without a raw file")
+    with pytest.raises(SimulationError):
+        mismatch.collect(config, {mismatch.job_name(NPN_DEVICE): folder})
+    with pytest.raises(SimulationError):
+        mismatch.collect(config, {})
+
+
+def test_settings_refuse_bad_overrides():
+    for extra in ({"mismatch_samples": 1}, {"mismatch_samples": 4.0}, {"mismatch_devices": ("nfet_01v8",)},
+                  {"mismatch_devices": ()}, {"mismatch_devices": (NPN_DEVICE, NPN_DEVICE)}):
+        print("refusing", extra)
+        with pytest.raises(ValueError):
+            mismatch.jobs(Config(out=Path("unused"), extra=extra))
+
+
+# Pelgrom fit on synthetic sigmas
+
+AREAS = (4.0, 16.0, 64.0)
+
+
+def test_pelgrom_recovers_a_known_coefficient():
+    for coefficient in (11.6, 16.97, 0.05):
+        sigmas = [coefficient / math.sqrt(area) for area in AREAS]
+        fitted = mismatch.pelgrom(AREAS, sigmas)
+        print(f"A {coefficient} fitted as {fitted}")
+        assert fitted == pytest.approx(coefficient, rel=1e-12)
+
+
+def test_pelgrom_tolerance_edges():
+    coefficient = 10.0
+    for spread, passes in ((mismatch.FIT_TOLERANCE - 0.001, True), (mismatch.FIT_TOLERANCE + 0.001, False)):
+        # One size off by the spread and two sizes off by half of it the other way keep the mean at A.
+        products = (coefficient * (1 + spread), coefficient * (1 - spread / 2), coefficient * (1 - spread / 2))
+        sigmas = [p / math.sqrt(area) for p, area in zip(products, AREAS)]
+        print(f"one size {100 * spread:.1f} % off the law: {'accepted' if passes else 'refused'}")
+        if passes:
+            assert mismatch.pelgrom(AREAS, sigmas) == pytest.approx(coefficient, rel=1e-12)
+        else:
+            with pytest.raises(ValueError):
+                mismatch.pelgrom(AREAS, sigmas)
+
+
+@pytest.mark.parametrize("areas, sigmas", [
+    (AREAS, (5.0, float("nan"), 1.25)),
+    (AREAS, (5.0, 2.5)),
+    (AREAS, (5.0, 0.0, 1.25)),
+    (AREAS, (5.0, -2.5, 1.25)),
+    ((4.0, 4.0, 4.0), (5.0, 5.0, 5.0)),
+    ((4.0, float("inf"), 64.0), (5.0, 2.5, 1.25)),
+    ((), ()),
+])
+def test_pelgrom_refuses_bad_input(areas, sigmas):
+    print(f"refusing areas {areas} with sigmas {sigmas}")
+    with pytest.raises(ValueError):
+        mismatch.pelgrom(areas, sigmas)
+
+
+# reading API
+
+def test_reading_api_on_the_committed_result(tmp_path):
+    document = mismatch.load_mismatch(FIXTURES)
+    assert set(document["devices"]) == set(mismatch.DEVICES)
+    for device in MOS_DEVICES:
+        a_vt, unit = mismatch.coefficient(device, "a_vt", FIXTURES)
+        assert unit == "mV um"
+        value = mismatch.sigma_dvth(device, 4.0, 8.0, FIXTURES)
+        print(f"{device}: sigma dVTH at W=4 L=8 is {1e3 * value:.3f} mV")
+        assert value == pytest.approx(1e-3 * a_vt / math.sqrt(32.0), rel=1e-12)
+        a_beta, _ = mismatch.coefficient(device, "a_beta", FIXTURES)
+        assert mismatch.sigma_dbeta(device, 4.0, 8.0, FIXTURES) == pytest.approx(1e-2 * a_beta / math.sqrt(32.0))
+    a_r, unit = mismatch.coefficient(RES_DEVICE, "a_r", FIXTURES)
+    assert unit == "% um"
+    assert mismatch.sigma_dr(1.41, 3.01, FIXTURES) == pytest.approx(1e-2 * a_r / math.sqrt(1.41 * 3.01))
+    assert 0 < mismatch.sigma_dvbe(FIXTURES) < 1e-3
+
+    mismatch.write_files(tmp_path, document["devices"])
+    with (tmp_path / mismatch.CSV_NAME).open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    print(f"csv rows: {len(rows)}")
+    assert len(rows) == sum(len(mismatch.sizes(device)) for device in mismatch.DEVICES)
+
+
+def test_reading_api_refuses_unknown_devices_and_sizes():
+    for call in (lambda: mismatch.sigma_dvth("nfet_01v8", 4.0, 4.0, FIXTURES),
+                 lambda: mismatch.sigma_dvth(RES_DEVICE, 4.0, 4.0, FIXTURES),
+                 lambda: mismatch.sigma_dbeta(NPN_DEVICE, 4.0, 4.0, FIXTURES),
+                 lambda: mismatch.sigma_dvth("nfet_g5v0d10v5", 0.0, 4.0, FIXTURES),
+                 lambda: mismatch.sigma_dr(1.41, float("nan"), FIXTURES)):
+        with pytest.raises(ValueError):
+            call()
+    with pytest.raises(LookupError):
+        mismatch.coefficient("nfet_g5v0d10v5", "a_nothing", FIXTURES)
+
+
+def garble(tmp_path, edit):
+    document = json.loads((FIXTURES / mismatch.JSON_NAME).read_text())
+    edit(document)
+    (tmp_path / mismatch.JSON_NAME).write_text(json.dumps(document))
+    return tmp_path
+
+
+def drop_size(document):
+    del document["devices"]["nfet_g5v0d10v5"]["sizes"][1]
+
+
+def nan_sigma(document):
+    document["devices"][RES_DEVICE]["sizes"][0]["sigma_dr"] = float("nan")
+
+
+def edit_coefficient(document):
+    document["devices"]["pfet_g5v0d10v5"]["coefficients"]["a_vt"]["value"] *= 2
+
+
+def unknown_device(document):
+    document["devices"]["nfet_01v8"] = document["devices"]["nfet_g5v0d10v5"]
+
+
+def wrong_unit(document):
+    document["devices"][NPN_DEVICE]["coefficients"]["sigma_dvbe"]["unit"] = "V"
+
+
+def no_devices(document):
+    document["devices"] = {}
+
+
+@pytest.mark.parametrize("edit", [drop_size, nan_sigma, edit_coefficient, unknown_device, wrong_unit, no_devices])
+def test_load_refuses_a_garbled_file(tmp_path, edit):
+    root = garble(tmp_path, edit)
+    print(f"loading a file with {edit.__name__.replace('_', ' ')}")
+    with pytest.raises(ValueError):
+        mismatch.load_mismatch(root)
+
+
+def test_load_refuses_a_missing_or_empty_file(tmp_path):
+    print("loading from a folder without mismatch.json")
+    with pytest.raises(FileNotFoundError):
+        mismatch.load_mismatch(tmp_path)
+    for text in ("", "{\"devices\": ", "[]", "null"):
+        print(f"loading mismatch.json holding {text!r}")
+        (tmp_path / mismatch.JSON_NAME).write_text(text)
+        with pytest.raises(ValueError):
+            mismatch.load_mismatch(tmp_path)

@@ -30,14 +30,17 @@ The bandgap core holds two vertical NPN devices, Q1 (one unit) and Q2 (24 units 
 | RB_OUT | Rb at the base of Q1, after the 8-unit segment |
 | VSS | substrate, guard ring and both dummies |
 
-The other cells of the bandgap, the gm/ID tables, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
+The device tables that the sizing reads are built by `gravel lut build` into `build/lut/`: gm/ID tables of `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at five corners and three temperatures, VBE and beta of the NPN unit, R(T) of the resistor unit and the mismatch coefficients. `doc/lut.rst` is their user guide.
+
+The other cells of the bandgap, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
 ## Set-up and use
 
 You need ngspice 45, Magic, Netgen, KLayout and `$PDK_ROOT/sky130A` on the machine, and `signoff`, the project's sign-off command. Two commands do everything on a fresh machine:
 
 ```
-make test      # virtual environment, both layouts, layout check, pytest
+make lut       # virtual environment, device tables in build/lut/
+make test      # tables, both layouts, layout check, pytest
 make signoff   # virtual environment, both layouts, signoff run signoff/bandgap.toml, open items
 ```
 
