@@ -14,7 +14,7 @@ You build the tables with::
 
 The command collects every sweep as one list of ngspice runs and spreads them over one worker for each core that the process may use (``nproc``). Each run has its own folder under ``build/lut/runs/`` and runs with one thread, and the command prints a line as each run ends. A run that exits non-zero, prints an error or leaves out an output file stops the build, and ``build/lut/manifest.json`` is written only when every part has been written. ``--only mos,npn,res,mismatch`` builds some parts while you work, and ``--workers N`` sets the number of parallel runs.
 
-The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. ``make lut`` took 78 s on the 8-core session machine (run of 2026-12-24 on the tree of the commit that adds ``gravel lut build``). The time on two cores is recorded in ``doc/ci_time.rst``. The figures quoted on this page come from that run.
+The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. ``make lut`` took 78 s on the 8-core session machine and 3 min 21 s in CI on two cores (both runs of 2026-12-24 on the tree of the commit that adds ``gravel lut build``, the second recorded in ``doc/ci_time.rst``). The figures quoted on this page come from the first run, and the second gave the same tables.
 
 MOS gm/ID tables
 ----------------
@@ -145,7 +145,7 @@ NPN unit
      - 9.4, 18.7, 34.0
      - 0.01 %
 
-The swept beta lies 1.4 to 12.4 % below the card's bf (1 + tbf1 dT + tbf2 dT^2), because the ISE term draws base current at 1 uA. Note that ngspice reads the card's ``tref = 30`` as the nominal temperature. A hand calculation of bf(T) plus the ISE current, with the card values read from ``models_bjt.spice``, agrees with the sweep within 0.2 % at -40, 25 and 125 °C in every view (``tests/test_lut_npn.py``).
+The swept beta lies 1.4 to 12.4 % below the card's bf (1 + tbf1 dT + tbf2 dT^2), because the ISE term draws base current at 1 uA. Note that ngspice reads the card's ``tref = 30`` as the nominal temperature. A hand calculation of bf(T) plus the ISE current, with the card values read from ``models_bjt.spice``, agrees with the sweep within 0.2 % at -40, 25 and 125 °C in every view. A hand calculation of VBE from IS(T) and NF(T), as ngspice scales them, plus the drops on RB and RE, agrees within 0.1 mV at the same points (both in ``tests/test_lut_npn.py``).
 
 Poly resistor
 -------------
@@ -233,7 +233,7 @@ Tests
    * - ``tests/test_lut_mos.py``
      - a lookup of ID/W, gm/ID, gds/ID, VTH and VDSAT at one bias point of each device against a direct ngspice operating point within 1 %, cgg/W and cgd/W against an AC run within 2 %, gm/ID against the slope of ln(ID), refusals outside the grid, inverse lookups on synthetic tables, garbled and missing tables
    * - ``tests/test_lut_npn.py``
-     - the fit residual below 0.5 %, the card's bf(T) plus the ISE current against the sweep, garbled and missing files
+     - the fit residual below 0.5 %, the card's bf(T) plus the ISE current and the card's VBE against the sweep, garbled and missing files
    * - ``tests/test_lut_res.py``
      - R at 27 °C against the card's sheet resistance and size, the shape of R(T), garbled and missing files
    * - ``tests/test_lut_mismatch.py``

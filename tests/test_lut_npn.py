@@ -202,3 +202,40 @@ def test_outside_sweep_refused(synthetic):
         for reader in (npn.beta, npn.vbe, npn.fitted_beta):
             with pytest.raises(ValueError):
                 reader(view, ic, temp, synthetic)
+
+
+# VBE within 0.5 mV: the hand calculation leaves out high injection and the B-C diode (under
+# 0.1 mV at 1 uA), while a factor of 2 in the current moves VBE by about 18 mV.
+VBE_TOLERANCE = 5e-4
+VBE_NAMES = ("is", "nf", "tnf1", "tnf2", "eg", "xti", "tref", "rb", "re", "tis1", "tis2")
+
+
+def card_vbe(values, temp, ic, ib):
+    """Return VBE from IS(T) and NF(T) as the level 1 BJT of ngspice scales them, plus the RB and RE drops."""
+    kelvin = temp + constants.zero_Celsius
+    tnom = values["tref"] + constants.zero_Celsius
+    dt = temp - values["tref"]
+    vt = constants.k * kelvin / constants.e
+    nf = values["nf"] * (1 + values["tnf1"] * dt + values["tnf2"] * dt ** 2)
+
+    # scale IS with the gap and XTI, and with the tis1 and tis2 polynomial
+    factlog = (kelvin / tnom - 1) * values["eg"] / vt + values["xti"] * math.log(kelvin / tnom)
+    saturation = values["is"] * math.exp(factlog) * (1 + values["tis1"] * dt + values["tis2"] * dt ** 2)
+    return nf * vt * math.log1p(ic / saturation) + ib * values["rb"] + (ic + ib) * values["re"]
+
+
+@pytest.mark.parametrize("view", npn.VIEWS)
+def test_vbe_matches_card(swept, view):
+    data = npn.load_npn(swept)
+    card = Card("models_bjt.spice", npn.SUBCKT, kits.RES_SECTIONS[view])
+    values = {name: card.value(name, model=MODEL) for name in VBE_NAMES}
+    key = (view, npn.current_key(HAND_CURRENT))
+    for temp in HAND_TEMPS:
+        index = int(np.flatnonzero(data.temps == temp)[0])
+        swept_vbe, ib = data.vbe[key][index], data.ib[key][index]
+        hand = card_vbe(values, temp, HAND_CURRENT, ib)
+        doubled = card_vbe(values, temp, 2 * HAND_CURRENT, ib)
+        print(f"{view} {temp:g} C, 1 uA: swept VBE {swept_vbe * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV, "
+              f"at twice the current {doubled * 1e3:.2f} mV", flush=True)
+        assert hand == pytest.approx(swept_vbe, abs=VBE_TOLERANCE)
+        assert abs(doubled - swept_vbe) > 2 * VBE_TOLERANCE
