@@ -1,5 +1,6 @@
 """Table build settings"""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,6 +9,21 @@ from .. import kit as kits
 MOS_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 NPN_DEVICE = "npn_05v5_W1p00L1p00"
 RES_DEVICE = "res_xhigh_po"
+
+
+class TableError(ValueError):
+    """A table that is missing or garbled, or a point outside it."""
+
+
+def parse_number(text, what):
+    """Return a finite float, refusing text that is not one."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"{what} is not a number: {text!r}") from error
+    if not math.isfinite(value):
+        raise TableError(f"{what} is not finite: {text!r}")
+    return value
 
 
 @dataclass

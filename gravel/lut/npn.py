@@ -10,7 +10,7 @@ import numpy as np
 
 from ..spice import Job, SimulationError, read_raw
 from .. import kit as kits
-from .common import NPN_DEVICE, Config, header
+from .common import NPN_DEVICE, Config, TableError, header, parse_number
 
 SUBCKT = f"sky130_fd_pr__{NPN_DEVICE}"
 NAME = "npn_05v5"
@@ -26,10 +26,6 @@ RAW = "npn.raw"
 
 # Match of a requested IC
 CURRENT_MATCH = 1e-6
-
-
-class TableError(ValueError):
-    pass
 
 
 class FitError(ValueError):
@@ -201,16 +197,6 @@ class NpnData:
     fits: dict
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError) as error:
-        raise TableError(f"{what} is not a number: {text!r}") from error
-    if not math.isfinite(value):
-        raise TableError(f"{what} is not finite: {text!r}")
-    return value
-
-
 def _read_table(path):
     if not path.is_file():
         raise FileNotFoundError(f"NPN table missing: {path}")
@@ -227,7 +213,7 @@ def _read_table(path):
             if not view:
                 raise TableError(f"{path} line {number}: no view")
             where = f"{path} line {number}"
-            temp, ic, vbe, beta, ib = (_number(v, f"{where} {c}") for v, c in zip(row[1:], COLUMNS[1:]))
+            temp, ic, vbe, beta, ib = (parse_number(v, f"{where} {c}") for v, c in zip(row[1:], COLUMNS[1:]))
             if ic <= 0 or ib <= 0 or beta <= 0 or vbe <= 0:
                 raise TableError(f"{path} line {number}: IC, VBE, beta and IB must be positive")
             if not math.isclose(beta, ic / ib, rel_tol=1e-6):
@@ -257,11 +243,11 @@ def _read_fits(path):
                 raise TableError(f"{what}: no coefficients")
             if len(entry["coefficients"]) != 3:
                 raise TableError(f"{what}: {len(entry['coefficients'])} coefficients, expected 3")
-            coefficients = [_number(c, f"{what} coefficient") for c in entry["coefficients"]]
-            tref = _number(entry.get("tref_c"), f"{what} tref_c")
+            coefficients = [parse_number(c, f"{what} coefficient") for c in entry["coefficients"]]
+            tref = parse_number(entry.get("tref_c"), f"{what} tref_c")
             if tref != TREF:
                 raise TableError(f"{what}: reference temperature is {tref:g} C, expected {TREF:g} C")
-            worst = _number(entry.get("worst_residual"), f"{what} worst_residual")
+            worst = parse_number(entry.get("worst_residual"), f"{what} worst_residual")
             fits[(view, key)] = {"coefficients": coefficients, "tref_c": tref, "worst_residual": worst}
     return fits
 

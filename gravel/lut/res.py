@@ -11,7 +11,7 @@ import numpy as np
 from .. import kit as kits
 from ..card import Card
 from ..spice import Job, SimulationError, read_raw
-from .common import RES_DEVICE, Config, header
+from .common import RES_DEVICE, Config, TableError, header, parse_number
 
 SUBCKT = f"sky130_fd_pr__{RES_DEVICE}"
 VIEWS = dict(kits.RES_SECTIONS)
@@ -23,10 +23,6 @@ RAW = "res.raw"
 
 # Drive 1 uA, which keeps the body's voltage coefficient below 1 ppm of R.
 CURRENT = 1e-6
-
-
-class TableError(ValueError):
-    pass
 
 
 def card_summary(kit="sky130A"):
@@ -123,16 +119,6 @@ class ResData:
     card: dict
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError) as error:
-        raise TableError(f"{what} is not a number: {text!r}") from error
-    if not math.isfinite(value):
-        raise TableError(f"{what} is not finite: {text!r}")
-    return value
-
-
 def _read_table(path):
     if not path.is_file():
         raise FileNotFoundError(f"resistor table missing: {path}")
@@ -149,7 +135,7 @@ def _read_table(path):
             if view not in VIEWS:
                 raise TableError(f"{path} line {number}: unknown view {view!r}")
             where = f"{path} line {number}"
-            temp, ohms, width, length = (_number(v, f"{where} {c}") for v, c in zip(row[1:], COLUMNS[1:]))
+            temp, ohms, width, length = (parse_number(v, f"{where} {c}") for v, c in zip(row[1:], COLUMNS[1:]))
             if ohms <= 0:
                 raise TableError(f"{path} line {number}: resistance is not positive")
             if not (math.isclose(width, WIDTH) and math.isclose(length, LENGTH)):
@@ -188,9 +174,9 @@ def _read_card(path, views):
             raise TableError(f"{path} has no card values for view {view}")
         try:
             card[view] = {
-                "rs_ohm_per_sq": _number(entry["rs_ohm_per_sq"], f"{path} {view} rs_ohm_per_sq"),
-                "head_factor": _number(entry["head_factor"], f"{path} {view} head_factor"),
-                **{part: {key: _number(entry[part][key], f"{path} {view} {part} {key}")
+                "rs_ohm_per_sq": parse_number(entry["rs_ohm_per_sq"], f"{path} {view} rs_ohm_per_sq"),
+                "head_factor": parse_number(entry["head_factor"], f"{path} {view} head_factor"),
+                **{part: {key: parse_number(entry[part][key], f"{path} {view} {part} {key}")
                           for key in ("tc1", "tc2", "tnom")} for part in ("body", "head")},
             }
         except (KeyError, TypeError) as error:

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from .common import temp_tag
+from .common import TableError, temp_tag
 
 AXES = ("l", "vgs", "vds", "vsb")
 QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "vth", "vdsat")
@@ -17,10 +17,6 @@ QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "vth", "vdsat")
 LOG_QUANTITIES = ("id_w",)
 # Round-off allowed at the edges of an axis
 EDGE = 1e-9
-
-
-class TableError(ValueError):
-    """A table that is missing or garbled, or a point outside it."""
 
 
 def default_root():
