@@ -41,7 +41,7 @@ Findings
      - CI on a 2-core machine. The first budget of 40 minutes on 8 cores grows to about 130 minutes.
      - high
      - Every step is budgeted on 2 cores, for 60 minutes in all. The trim search is a bisection, a fault re-runs only the row it tests, the table grid covers only what the sizer reads, and ``lut_transposed`` runs at tt without mismatch samples.
-     - The time of each step, measured under ``taskset -c 0,1`` when the step is added and recorded in ``doc/ci_time.rst``. The table step is measured there (3 min 21 s of its 8 min). The sizing, bench and comparator steps come with their parts.
+     - The time of each step, measured under ``taskset -c 0,1`` when the step is added and recorded in ``doc/ci_time.rst``. The table step is measured there (3 min 21 s of its 8 min on the slower machine). The sizing, bench and comparator steps come with their parts.
    * - DR6
      - A slow VDD rise to 3.0 V at tt, with the comparator at +3 sigma and the bandgap at its untrimmed power-up code. A rising trip planned at 2.95 V lands near 3.04 V, so about 5 % of parts stay in reset at the lowest specified supply.
      - high

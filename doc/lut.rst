@@ -14,7 +14,7 @@ You build the tables with::
 
 The command collects every sweep as one list of ngspice runs and spreads them over one worker for each core that the process may use (``nproc``). Each run has its own folder under ``build/lut/runs/`` and runs with one thread, and the command prints a line as each run ends. A run that exits non-zero, prints an error or leaves out an output file stops the build, and ``build/lut/manifest.json`` is written only when every part has been written. ``--only mos,npn,res,mismatch`` builds some parts while you work, and ``--workers N`` sets the number of parallel runs.
 
-The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. ``make lut`` took 78 s on the 8-core session machine and 3 min 21 s in CI on two cores (both runs of 2026-12-24 on the tree of the commit that adds ``gravel lut build``, the second recorded in ``doc/ci_time.rst``). The figures quoted on this page come from the first run, and the second gave the same tables.
+The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. ``make lut`` took 78 s on the 8-core session machine and 3 min 21 s in CI on two cores (both runs of 2026-12-24 on the tree of the commit that adds ``gravel lut build``, the second is run A in ``doc/ci_time.rst``). On a later, faster machine, CI on two cores took 1 min 17 s (run B in ``doc/ci_time.rst``) and a run on eight cores 52 s; those two runs wrote the same tables, compared value by value. The figures quoted on this page come from the first run.
 
 MOS gm/ID tables
 ----------------
