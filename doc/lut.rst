@@ -218,7 +218,48 @@ Mismatch coefficients
      - 0.23 mV
      - 0.18 mV
 
-The card draws the MOS mismatch on ``delvto`` alone, so A_beta is only the part of that VTH step that the mobility model passes on to the current. The card draws the resistor's body over sqrt(W L) and both heads together over sqrt(W), so the area law holds for the body alone. A sigma from 40 samples scatters by about 11 %, which covers the differences from the card. ``tests/test_lut_mismatch.py`` compares each size with the card within 35 % and each fit within 20 %, limits that a factor of 2 or a slip of sqrt(2) between a device and a pair would break. You read the sigmas with ``gravel.lut.mismatch.sigma_dvth(device, w, l)``, ``sigma_dbeta``, ``sigma_dr(w, l)`` and ``sigma_dvbe()``.
+The card draws the MOS mismatch on ``delvto`` alone, so A_beta is only the part of that VTH step that the mobility model passes on to the current. The card draws the resistor's body over sqrt(W L) and both heads together over sqrt(W), so the area law holds for the body alone. A sigma from 40 samples scatters by about 11 % (one sigma). The MOS figures lie within 5 % of the card, but the resistor's lies 15 % and the NPN's 28 % above it, 1.4 and 2.5 times that scatter. To tell chance from a card term that the hand figure leaves out, ``studies/mismatch_seeds.py`` reruns the same decks with 200 pairs at seeds 2201 and 2202 (run of 2026-12-24 on the 8-core session machine, 36 s):
+
+.. list-table:: Coefficients at a second seed count
+   :header-rows: 1
+
+   * - Coefficient
+     - 40 pairs (build/lut)
+     - 200 pairs, seed 2201
+     - 200 pairs, seed 2202
+     - From the card
+   * - nfet A_VT
+     - 12.1 mV um
+     - 11.2 mV um
+     - 11.6 mV um
+     - 11.6 mV um
+   * - pfet A_VT
+     - 16.4 mV um
+     - 16.7 mV um
+     - 16.5 mV um
+     - 17.0 mV um
+   * - nfet A_beta
+     - 0.10 % um
+     - 0.09 % um
+     - 0.10 % um
+     - none
+   * - pfet A_beta
+     - 0.42 % um
+     - 0.43 % um
+     - 0.42 % um
+     - none
+   * - res_xhigh_po A_R
+     - 7.5 % um
+     - 6.5 % um
+     - 6.3 % um
+     - 6.5 % um
+   * - NPN sigma of delta VBE
+     - 0.23 mV
+     - 0.19 mV
+     - 0.17 mV
+     - 0.18 mV
+
+At 200 pairs the resistor and the NPN agree with the card within 5 %, so the 40-pair figures of the table are high draws of their seeds, and the error budgets that read them are that much pessimistic. The build keeps its 40 pairs for each size. ``tests/test_lut_mismatch.py`` compares each size with the card within 35 % and each fit within 20 %, limits that a factor of 2 or a slip of sqrt(2) between a device and a pair would break. You read the sigmas with ``gravel.lut.mismatch.sigma_dvth(device, w, l)``, ``sigma_dbeta``, ``sigma_dr(w, l)`` and ``sigma_dvbe()``.
 
 Tests
 -----
