@@ -264,7 +264,7 @@ At 200 pairs the resistor and the NPN agree with the card within 5 %, so the 40-
 Tests
 -----
 
-``make test`` builds the tables first and then runs the table tests among the rest:
+``make test`` builds the tables first and then runs the table tests among the rest. The tests read the tables and run folders of that build in ``build/lut/`` (or ``GRAVEL_LUT``), and they fail when the build is missing or lacks a part:
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +279,5 @@ Tests
      - R at 27 °C against the card's sheet resistance and size, the shape of R(T), garbled and missing files
    * - ``tests/test_lut_mismatch.py``
      - each sigma and fit against the card's mismatch parameters, the Pelgrom fit on synthetic values, the seed, garbled and missing files
+   * - ``tests/test_card.py``
+     - the card evaluator that the hand calculations use: a random draw at its mean and at one sigma, the resistor body's one-sigma step against a hand calculation, garbled expressions

@@ -120,14 +120,22 @@ def _section_params(section, kit):
     raise CardError(f"section {section} not found in {library}")
 
 
-def _mean(mean, *spread):
-    return mean
-
-
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "ln": math.log, "abs": abs,
-             "min": min, "max": max, "tanh": math.tanh, "pow": math.pow,
-             # Take the mean of a random draw, as a corner run does with the switches off.
-             "agauss": _mean, "gauss": _mean}
+             "min": min, "max": max, "tanh": math.tanh, "pow": math.pow}
+
+
+def _functions(draw):
+    """Return the functions with every random draw at draw standard deviations from its mean."""
+    # agauss takes an absolute variation and gauss a relative one, each at the given sigma level
+    def agauss(mean, variation=0.0, sigmas=1.0, *rest):
+        return mean + draw * variation / sigmas
+
+    def gauss(mean, variation=0.0, sigmas=1.0, *rest):
+        return mean * (1 + draw * variation / sigmas)
+
+    return {**FUNCTIONS, "agauss": agauss, "gauss": gauss}
+
+
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
              ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
 
@@ -157,42 +165,58 @@ class Card:
                 return table[name]
         raise CardError(f"{name} is not defined for {self.block} in section {self.section}")
 
-    def value(self, name, model=None, **given):
-        """Evaluate a parameter, with instance parameters such as w and l given as keywords."""
+    def value(self, name, model=None, draw=0.0, **given):
+        """Evaluate a parameter, with instance parameters such as w and l given as keywords.
+
+        Every agauss and gauss draw takes its mean, as a corner run does, or with draw=1 its
+        mean plus one standard deviation, for the size of one instance's mismatch step.
+        """
+        return self._result(name, self.expression(name, model), (name.lower(),), draw, given)
+
+    def evaluate(self, text, draw=0.0, **given):
+        """Evaluate an expression in the card's terms, such as an instance line's parameter, as value does."""
+        return self._result(text, text, (), draw, given)
+
+    def _result(self, label, text, stack, draw, given):
         given = {key.lower(): float(v) for key, v in given.items()}
-        result = self._evaluate(self.expression(name, model), given, (name.lower(),))
+        result = self._evaluate(text.lower(), given, stack, _functions(float(draw)))
         if not math.isfinite(result):
-            raise CardError(f"{name} evaluates to {result}")
+            raise CardError(f"{label} evaluates to {result}")
         return result
 
-    def _lookup(self, name, given, stack):
+    def _lookup(self, name, given, stack, functions):
         if name in given:
             return given[name]
         if name in stack:
             raise CardError(f"{name} is defined in terms of itself")
-        return self._evaluate(self.expression(name), given, stack + (name,))
+        return self._evaluate(self.expression(name), given, stack + (name,), functions)
 
-    def _evaluate(self, text, given, stack):
+    def _evaluate(self, text, given, stack, functions):
         source = re.sub(r"'([^']*)'", r"(\1)", text).replace("{", "(").replace("}", ")").replace("^", "**")
         try:
             tree = ast.parse(source.strip(), mode="eval")
         except SyntaxError as error:
             raise CardError(f"cannot parse {text!r}: {error.msg}") from error
-        return float(self._node(tree.body, given, stack, text))
+        try:
+            return float(self._node(tree.body, given, stack, text, functions))
+        except (ArithmeticError, ValueError, TypeError) as error:
+            if isinstance(error, CardError):
+                raise
+            raise CardError(f"cannot evaluate {text!r}: {error}") from error
 
-    def _node(self, node, given, stack, text):
+    def _node(self, node, given, stack, text, functions):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
             return node.value
         if isinstance(node, ast.Name):
-            return self._lookup(node.id, given, stack)
+            return self._lookup(node.id, given, stack, functions)
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            value = self._node(node.operand, given, stack, text)
+            value = self._node(node.operand, given, stack, text, functions)
             return -value if isinstance(node.op, ast.USub) else value
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            left = self._node(node.left, given, stack, text)
-            right = self._node(node.right, given, stack, text)
+            left = self._node(node.left, given, stack, text, functions)
+            right = self._node(node.right, given, stack, text, functions)
             return OPERATORS[type(node.op)](left, right)
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS:
-            args = [self._node(a, given, stack, text) for a in node.args]
-            return FUNCTIONS[node.func.id](*args)
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in functions:
+            args = [self._node(a, given, stack, text, functions) for a in node.args]
+            return functions[node.func.id](*args)
         raise CardError(f"cannot evaluate {ast.unparse(node)!r} in {text!r}")

@@ -4,6 +4,7 @@ import csv
 import json
 import math
 import re
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ import pytest
 from scipy import constants
 
 from gravel import kit
+from gravel.card import Card
 from gravel.lut import mismatch
 from gravel.lut.common import MOS_DEVICES, NPN_DEVICE, RES_DEVICE, Config
 from gravel.spice import Job, SimulationError, read_raw, run_jobs
@@ -23,118 +25,75 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures" / "lut" / "mismatch"
 SIZE_TOLERANCE = 0.35
 FIT_TOLERANCE = 0.20
 
-AGAUSS_TERM = r"\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\("
+
+# hand calculations from the card, for a pair: one instance's step at one sigma of its draw, times sqrt(2)
+
+@lru_cache(maxsize=None)
+def card(file, device):
+    return Card(file, mismatch.subckt(device), mismatch.SECTION)
 
 
-# kit card reading
-
-def card(name):
-    return kit.model_file(name).read_text()
-
-
+@lru_cache(maxsize=None)
 def subckt_text(file, device):
     name = mismatch.subckt(device)
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\s+{name}\b", card(file), re.M | re.S)
+    text = kit.model_file(file).read_text()
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\s+{name}\b", text, re.M | re.S)
     if not found:
         raise ValueError(f"{name} not found in {file}")
     return "\n".join(line for line in found.group(0).splitlines() if not line.lstrip().startswith("*"))
 
 
-def global_value(name):
-    found = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(;|$)", card("models_global.spice"), re.M)
-    if not found:
-        raise ValueError(f"{name} not found in models_global.spice")
-    return float(found.group(1))
-
-
-def nominal_value(name):
-    for file in ("parameters_fet_tt.spice", "parameters_res_nom.spice"):
-        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*0\.0\}}", card(file), re.M)
-        if found:
-            return float(found.group(1))
-    raise ValueError(f"{name} has no nominal value in the tt parameter files")
-
-
-def switch_value(name):
-    text = kit.model_lib().read_text()
-    block = re.search(rf"^\.lib\s+{mismatch.SECTION}\s*$(.*?)^\.endl\s+{mismatch.SECTION}", text, re.M | re.S)
-    found = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", block.group(1), re.M)
-    if not found:
-        raise ValueError(f"{name} not set in section {mismatch.SECTION}")
-    return float(found.group(1))
-
-
-def kit_value(name):
-    return global_value(name) if name.startswith("sw_mm_") else nominal_value(name)
-
-
-# hand calculations from the card, for a pair
-
 def hand_dvth(device, w, l):
-    """Return sigma of delta VTH of a pair in mV, from the delvto term of the subckt."""
+    """Return sigma of delta VTH of a pair in mV, from the delvto of the subckt's device line."""
     text = subckt_text("models_fet.spice", device)
     assert text.count("AGAUSS") == 1, f"{device}: the card draws more than delvto"
-    term = re.search(rf"delvto\s*=\s*\{{[^}}]*\+(sw_mm_\w+){AGAUSS_TERM}l\*w\*mult\)\}}", text)
-    assert term, f"{device}: delvto has no area-scaled mismatch term"
-    single = global_value(term.group(1)) * switch_value("mismatch_factor") * switch_value("MC_MM_SWITCH")
-    return math.sqrt(2) * 1e3 * single / math.sqrt(w * l)
+    term = re.search(r"delvto\s*=\s*(\{[^}]*AGAUSS[^}]*\})", text)
+    assert term, f"{device}: delvto holds no mismatch draw"
+    fet = card("models_fet.spice", device)
+    size = dict(w=w, l=l, mult=1.0)
+    single = fet.evaluate(term.group(1), draw=1, **size) - fet.evaluate(term.group(1), **size)
+    return math.sqrt(2) * 1e3 * single
 
 
 def hand_dr(w, l):
-    """Return sigma of delta R / R of a pair in %, by evaluating the subckt's parameters."""
+    """Return sigma of delta R / R of a pair in %, from the body and the two heads of the subckt."""
     text = subckt_text("models_resistors.spice", RES_DEVICE)
     assert re.search(r"^rend1 r0 t1 reshead r = \{rhead\}$", text, re.M)
     assert re.search(r"^rend2 t2 r1 reshead r = \{rhead\}$", text, re.M)
     assert re.search(r"^rbody t1 t2 resbody r = \{rbody\*", text, re.M)
-    block = re.sub(r";[^\n]*", "", text.split("\nrend1")[0])
-    params = re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}]+)", block)
-    base = {name: kit_value(name) for name in set(re.findall(r"\bsw_\w+", block))}
-    base.update({name: switch_value(name) for name in ("mismatch_factor", "MC_MM_SWITCH")})
-    base.update(sqrt=math.sqrt, log=math.log, max=max, min=min, abs=abs, tanh=math.tanh)
+    resistor = card("models_resistors.spice", RES_DEVICE)
+    size = dict(w=w, l=l, mult=1.0)
+    nominal = {name: resistor.value(name, **size) for name in ("rbody", "rhead")}
+    step = {name: resistor.value(name, draw=1, **size) - nominal[name] for name in nominal}
 
-    # Evaluate the parameters in order, with one AGAUSS draw set to 1.
-    def ohms(drawn=None):
-        values = dict(base)
-        for name, expression in params:
-            if name in ("w", "l", "mult"):
-                values[name] = {"w": w, "l": l, "mult": 1.0}[name]
-                continue
-            values["AGAUSS"] = lambda *args, name=name: 1.0 if name == drawn else 0.0
-            values[name] = eval(expression.strip("{}"), {"__builtins__": {}}, values)
-        return 2 * values["rhead"] + values["rbody"]
-
-    nominal = ohms()
-    single = math.hypot(ohms("rhead") - nominal, ohms("rbody") - nominal) / nominal
+    # Both heads share one draw, so their steps add.
+    single = math.hypot(step["rbody"], 2 * step["rhead"]) / (nominal["rbody"] + 2 * nominal["rhead"])
     return math.sqrt(2) * 100 * single
 
 
 def hand_dvbe():
-    """Return sigma of delta VBE of a pair in mV at equal IC, from the IS term of the subckt."""
+    """Return sigma of delta VBE of a pair in mV at equal IC, from the IS draw of the subckt."""
     text = subckt_text("models_bjt.spice", NPN_DEVICE)
-    term = re.search(rf"var_is\s*=\s*\{{[^}}]*\(1\+([0-9.]+)\*(sw_mm_npn_is){AGAUSS_TERM}mult\)\)\}}", text)
-    assert term, "var_is has no mismatch term"
     assert re.search(r"\bis\s*=\s*'[^']*\*var_is'", text)
-    nf = float(re.search(r"\bnf\s*=\s*([0-9.eE+-]+)", text).group(1))
-    thermal = constants.k * (mismatch.TEMP + 273.15) / constants.e
-    single = (float(term.group(1)) * global_value(term.group(2))
-              * switch_value("mismatch_factor") * switch_value("MC_MM_SWITCH"))
-    return math.sqrt(2) * 1e3 * nf * thermal * single
+    npn = card("models_bjt.spice", NPN_DEVICE)
+    single = npn.value("var_is", draw=1, mult=1.0) / npn.value("var_is", mult=1.0) - 1
+    nf = npn.value("nf", model=f"{mismatch.subckt(NPN_DEVICE)}_model")
+    thermal = constants.k * (mismatch.TEMP + constants.zero_Celsius) / constants.e
+    return math.sqrt(2) * 1e3 * nf * thermal * math.log1p(single)
 
 
 def close(measured, expected, tolerance):
     return abs(measured / expected - 1) <= tolerance
 
 
-# full part run, shared by the tests below
+# the mismatch part of the table build (make lut), shared by the tests below
 
 @pytest.fixture(scope="module")
-def full_run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("mismatch")
-    config = Config(out=out)
-    print(f"running the mismatch part into {out}", flush=True)
-    folders = run_jobs(mismatch.jobs(config), config.runs, label="mismatch test")
-    mismatch.collect(config, folders)
-    return config, folders, mismatch.load_mismatch(out)
+def full_run(tables):
+    config = Config(out=tables)
+    folders = {mismatch.job_name(device): config.runs / mismatch.job_name(device) for device in mismatch.DEVICES}
+    print(f"reading the mismatch part of the table build in {tables}", flush=True)
+    return config, folders, mismatch.load_mismatch(tables)
 
 
 def test_jobs_follow_the_part_interface():

@@ -1,7 +1,6 @@
 """gm/ID tables against direct ngspice runs"""
 
 import json
-import os
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,6 @@ from gravel.lut.table import Table, TableError
 from gravel.spice import Job, SimulationError, printed_values, run_one
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = Path(os.environ.get("GRAVEL_LUT", ROOT / "build" / "lut"))
 FIXTURES = ROOT / "tests" / "fixtures" / "lut"
 
 # one bias point of each device, the nfet between two VGS steps of the grid
@@ -61,7 +59,7 @@ def direct(device, tmp_path, ac_on, point):
 
 
 @pytest.mark.parametrize("device", sorted(POINTS))
-def test_lookup_matches_operating_point(device, tmp_path):
+def test_lookup_matches_operating_point(device, tmp_path, tables):
     point = POINTS[device]
     bias = {a: point[a] for a in ("l", "vgs", "vds", "vsb")}
     print(f"{device}: direct ngspice run at {point}")
@@ -69,7 +67,7 @@ def test_lookup_matches_operating_point(device, tmp_path):
     drain = direct(device, tmp_path, "drain", point)
 
     def table(quantity):
-        return lut.lookup(device, corner=point["corner"], temp=point["temp"], quantity=quantity, root=TABLES, **bias)
+        return lut.lookup(device, corner=point["corner"], temp=point["temp"], quantity=quantity, root=tables, **bias)
 
     # DC figures within 1 %
     expected = {"id_w": gate["id"] / mos.WIDTH, "gm_id": gate["gm"] / gate["id"], "gds_id": gate["gds"] / gate["id"],
@@ -88,9 +86,9 @@ def test_lookup_matches_operating_point(device, tmp_path):
 
 
 @pytest.mark.parametrize("device", sorted(POINTS))
-def test_gm_id_matches_slope_of_current(device):
+def test_gm_id_matches_slope_of_current(device, tables):
     point = POINTS[device]
-    found = lut.table(device, point["corner"], point["temp"], root=TABLES)
+    found = lut.table(device, point["corner"], point["temp"], root=tables)
     bias = dict(l=point["l"], vds=point["vds"], vsb=point["vsb"])
 
     # gm/ID against the slope of ln(ID) over two VGS steps of the grid
@@ -103,20 +101,20 @@ def test_gm_id_matches_slope_of_current(device):
     assert gm_id == pytest.approx(slope, rel=0.03)
 
 
-def test_axes_are_named_and_each_table_is_complete():
-    manifest = json.loads((TABLES / "manifest.json").read_text())
+def test_axes_are_named_and_each_table_is_complete(tables):
+    manifest = json.loads((tables / "manifest.json").read_text())
     print(f"manifest lists {len(manifest['files'])} files")
     for device in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         for corner in kit.PROCESSES:
             for temp in (-40.0, 27.0, 125.0):
-                table = lut.table(device, corner, temp, root=TABLES)
+                table = lut.table(device, corner, temp, root=tables)
                 assert table.meta["axes"] == ["l", "vgs", "vds", "vsb"]
                 assert table.meta["device"] == device and table.meta["corner"] == corner
                 assert table.meta["temp"] == temp
 
 
-def test_current_rises_with_gate_and_drain_voltage():
-    table = lut.table("nfet_g5v0d10v5", "tt", 27.0, root=TABLES)
+def test_current_rises_with_gate_and_drain_voltage(tables):
+    table = lut.table("nfet_g5v0d10v5", "tt", 27.0, root=tables)
     low = table.lookup("id_w", l=1.0, vgs=1.0, vds=1.0, vsb=0.0)
     assert table.lookup("id_w", l=1.0, vgs=1.2, vds=1.0, vsb=0.0) > low
     assert table.lookup("id_w", l=1.0, vgs=1.0, vds=2.0, vsb=0.0) > low
@@ -133,14 +131,14 @@ def test_current_rises_with_gate_and_drain_voltage():
     dict(l=1.0, vgs=1.0, vds=1.0, vsb=2.01),
     dict(l=1.0, vgs=float("nan"), vds=1.0, vsb=0.0),
 ])
-def test_point_outside_the_table_is_refused(bias):
+def test_point_outside_the_table_is_refused(bias, tables):
     with pytest.raises(TableError):
-        lut.lookup("nfet_g5v0d10v5", corner="tt", temp=27, quantity="gm_id", root=TABLES, **bias)
+        lut.lookup("nfet_g5v0d10v5", corner="tt", temp=27, quantity="gm_id", root=tables, **bias)
 
 
-def test_missing_axis_unknown_axis_quantity_corner_and_temperature_are_refused():
+def test_missing_axis_unknown_axis_quantity_corner_and_temperature_are_refused(tables):
     good = dict(l=1.0, vgs=1.0, vds=1.0, vsb=0.0)
-    table = lut.table("nfet_g5v0d10v5", "tt", 27, root=TABLES)
+    table = lut.table("nfet_g5v0d10v5", "tt", 27, root=tables)
     with pytest.raises(TableError):
         table.lookup("gm_id", l=1.0, vgs=1.0, vds=1.0)
     with pytest.raises(TableError):
@@ -148,13 +146,13 @@ def test_missing_axis_unknown_axis_quantity_corner_and_temperature_are_refused()
     with pytest.raises(TableError):
         table.lookup("gm_over_id", **good)
     with pytest.raises(TableError):
-        lut.lookup("nfet_g5v0d10v5", corner="xx", temp=27, quantity="gm_id", root=TABLES, **good)
+        lut.lookup("nfet_g5v0d10v5", corner="xx", temp=27, quantity="gm_id", root=tables, **good)
     with pytest.raises(TableError):
-        lut.lookup("nfet_g5v0d10v5", corner="tt", temp=85, quantity="gm_id", root=TABLES, **good)
+        lut.lookup("nfet_g5v0d10v5", corner="tt", temp=85, quantity="gm_id", root=tables, **good)
 
 
-def test_vgs_and_width_for_gm_id_round_trip():
-    args = dict(corner="tt", temp=27, l=4.0, vds=1.0, vsb=0.0, root=TABLES)
+def test_vgs_and_width_for_gm_id_round_trip(tables):
+    args = dict(corner="tt", temp=27, l=4.0, vds=1.0, vsb=0.0, root=tables)
     width, vgs = lut.width_for("pfet_g5v0d10v5", gm_id=12.0, current=1e-6, **args)
     print(f"pfet at gm/ID 12 and 1 uA: W {width:.3g} um, VSG {vgs:.4g} V")
     assert lut.lookup("pfet_g5v0d10v5", quantity="gm_id", vgs=vgs, **args) == pytest.approx(12.0, rel=1e-3)

@@ -9,9 +9,7 @@ from scipy import constants
 
 from gravel import kit as kits
 from gravel.lut import npn
-from gravel.lut.common import Config
 from gravel.card import Card
-from gravel.spice import run_jobs
 
 MODEL = f"{npn.SUBCKT}_model"
 CARD_NAMES = ("bf", "tbf1", "tbf2", "tref", "ise", "ne", "tne1", "tne2", "eg", "xti", "xtb")
@@ -33,16 +31,6 @@ PLANTED = {
 }
 
 
-@pytest.fixture(scope="module")
-def swept(tmp_path_factory):
-    config = Config(out=tmp_path_factory.mktemp("lut_npn"))
-    print(f"npn sweep: {', '.join(npn.VIEWS)} resistance into {config.out}", flush=True)
-    folders = run_jobs(npn.jobs(config), config.runs, label="npn sweep")
-    files = npn.collect(config, folders)
-    print("npn sweep: wrote " + ", ".join(path.name for path in files), flush=True)
-    return config.out
-
-
 @pytest.fixture
 def synthetic(tmp_path):
     rows = []
@@ -56,25 +44,29 @@ def synthetic(tmp_path):
     return tmp_path
 
 
+def card_scaling(values, temp):
+    """Return dT, the thermal voltage, T / Tnom and ln of the IS temperature factor, as the level 1 BJT of ngspice takes them."""
+    ratio = (temp + constants.zero_Celsius) / (values["tref"] + constants.zero_Celsius)
+    vt = constants.k * (temp + constants.zero_Celsius) / constants.e
+    factlog = (ratio - 1) * values["eg"] / vt + values["xti"] * math.log(ratio)
+    return temp - values["tref"], vt, ratio, factlog
+
+
 def card_beta(values, temp, vbe, ic):
     """Return beta from bf(T) and the ISE base current, as the level 1 BJT of ngspice applies them."""
-    kelvin = temp + constants.zero_Celsius
-    tnom = values["tref"] + constants.zero_Celsius
-    dt = temp - values["tref"]
-    vt = constants.k * kelvin / constants.e
+    dt, vt, ratio, factlog = card_scaling(values, temp)
     bf = values["bf"] * (1 + values["tbf1"] * dt + values["tbf2"] * dt ** 2)
 
     # scale ISE as IS is scaled, divided by the XTB factor
-    factlog = (kelvin / tnom - 1) * values["eg"] / vt + values["xti"] * math.log(kelvin / tnom)
-    ise = values["ise"] * math.exp(factlog / values["ne"]) / (kelvin / tnom) ** values["xtb"]
+    ise = values["ise"] * math.exp(factlog / values["ne"]) / ratio ** values["xtb"]
     ne = values["ne"] * (1 + values["tne1"] * dt + values["tne2"] * dt ** 2)
 
     base = ic / bf + ise * math.expm1(vbe / (ne * vt))
     return ic / base, bf
 
 
-def test_fit_stays_within_limit(swept):
-    data = npn.load_npn(swept)
+def test_fit_stays_within_limit(tables):
+    data = npn.load_npn(tables)
     for (view, key), fit in sorted(data.fits.items()):
         worst = npn.check_fit(data.temps, data.beta[(view, key)], fit["coefficients"])
         print(f"{view} IC = {key} A: worst residual {worst:.4%} of {npn.FIT_LIMIT:.1%}", flush=True)
@@ -83,8 +75,8 @@ def test_fit_stays_within_limit(swept):
 
 
 @pytest.mark.parametrize("view", npn.VIEWS)
-def test_beta_matches_card(swept, view):
-    data = npn.load_npn(swept)
+def test_beta_matches_card(tables, view):
+    data = npn.load_npn(tables)
     card = Card("models_bjt.spice", npn.SUBCKT, kits.RES_SECTIONS[view])
     values = {name: card.value(name, model=MODEL) for name in CARD_NAMES}
     print(f"card at {view} resistance: " + ", ".join(f"{k} = {v:g}" for k, v in values.items()), flush=True)
@@ -212,21 +204,17 @@ VBE_NAMES = ("is", "nf", "tnf1", "tnf2", "eg", "xti", "tref", "rb", "re", "tis1"
 
 def card_vbe(values, temp, ic, ib):
     """Return VBE from IS(T) and NF(T) as the level 1 BJT of ngspice scales them, plus the RB and RE drops."""
-    kelvin = temp + constants.zero_Celsius
-    tnom = values["tref"] + constants.zero_Celsius
-    dt = temp - values["tref"]
-    vt = constants.k * kelvin / constants.e
+    dt, vt, _, factlog = card_scaling(values, temp)
     nf = values["nf"] * (1 + values["tnf1"] * dt + values["tnf2"] * dt ** 2)
 
     # scale IS with the gap and XTI, and with the tis1 and tis2 polynomial
-    factlog = (kelvin / tnom - 1) * values["eg"] / vt + values["xti"] * math.log(kelvin / tnom)
     saturation = values["is"] * math.exp(factlog) * (1 + values["tis1"] * dt + values["tis2"] * dt ** 2)
     return nf * vt * math.log1p(ic / saturation) + ib * values["rb"] + (ic + ib) * values["re"]
 
 
 @pytest.mark.parametrize("view", npn.VIEWS)
-def test_vbe_matches_card(swept, view):
-    data = npn.load_npn(swept)
+def test_vbe_matches_card(tables, view):
+    data = npn.load_npn(tables)
     card = Card("models_bjt.spice", npn.SUBCKT, kits.RES_SECTIONS[view])
     values = {name: card.value(name, model=MODEL) for name in VBE_NAMES}
     key = (view, npn.current_key(HAND_CURRENT))

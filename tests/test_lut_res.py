@@ -7,24 +7,12 @@ import pytest
 
 from gravel.card import Card
 from gravel.lut import res
-from gravel.lut.common import Config
-from gravel.spice import run_jobs
 
 HAND_TOLERANCE = 0.005
 
 # Only the heads carry a temperature coefficient in ngspice, and the hand model below
 # reproduces that to a few ppm, so a body coefficient of -2.5e-3/K would show by percents.
 SHAPE_TOLERANCE = 5e-4
-
-
-@pytest.fixture(scope="module")
-def swept(tmp_path_factory):
-    config = Config(out=tmp_path_factory.mktemp("lut_res"))
-    print(f"res sweep: {', '.join(res.VIEWS)} views into {config.out}", flush=True)
-    folders = run_jobs(res.jobs(config), config.runs, label="res sweep")
-    files = res.collect(config, folders)
-    print("res sweep: wrote " + ", ".join(path.name for path in files), flush=True)
-    return config.out
 
 
 @pytest.fixture
@@ -60,31 +48,31 @@ def hand_segment(view):
     return body, head, sheet
 
 
-def test_unit_matches_card(swept):
-    data = res.load_res(swept)
+def test_unit_matches_card(tables):
+    data = res.load_res(tables)
     for view in res.VIEWS:
         body, head, sheet = hand_segment(view)
         hand = body + 2 * head
-        ohms = res.resistance(view, 27, swept)
+        ohms = res.resistance(view, 27, tables)
         print(f"{view}: swept {ohms:.1f} Ohm at 27 C, card {hand:.1f} Ohm ({ohms / hand - 1:+.3%}), "
               f"body {body:.1f}, heads 2 x {head:.2f}", flush=True)
         assert ohms == pytest.approx(hand, rel=HAND_TOLERANCE)
         assert data.card[view]["rs_ohm_per_sq"] == sheet
 
 
-def test_temperature_follows_heads_only(swept):
-    data = res.load_res(swept)
+def test_temperature_follows_heads_only(tables):
+    data = res.load_res(tables)
     for view in res.VIEWS:
         body, head, _ = hand_segment(view)
         tc = data.card[view]["head"]
         for temp in (-40.0, 125.0):
             dt = temp - tc["tnom"]
             expected = body + 2 * head * (1 + tc["tc1"] * dt + tc["tc2"] * dt ** 2)
-            ohms = res.resistance(view, temp, swept)
+            ohms = res.resistance(view, temp, tables)
             print(f"{view} at {temp:g} C: swept {ohms:.2f} Ohm, flat body and card heads {expected:.2f} Ohm",
                   flush=True)
             assert ohms == pytest.approx(expected, rel=SHAPE_TOLERANCE)
-        ratio = res.resistance(view, -40, swept) / res.resistance(view, 125, swept)
+        ratio = res.resistance(view, -40, tables) / res.resistance(view, 125, tables)
         print(f"{view}: R(-40 C)/R(125 C) = {ratio:.5f}", flush=True)
 
 

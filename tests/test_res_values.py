@@ -1,12 +1,11 @@
 """res_array values against the kit's card"""
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from gravel import kit
+from gravel.spice import Job, SimulationError, printed_values, run_one
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,26 +34,14 @@ def unit_ohm(length_um, width_um=1.41):
     return body + 2 * head
 
 
-def parse_voltages(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^v\({name}\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not match:
-            raise ValueError(f"no value of v({name}) in the ngspice output")
-        values[name] = float(match.group(1))
-    return values
+NODES = ("re", "rbin", "t0", "t1", "t2", "t3")
 
 
 def simulate(tmp_path):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice not found")
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = tmp_path / "res_values.sp"
-    deck.write_text(DECK.format(lib=lib, cell=ROOT / "cells/res_array.spice"))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed: {run.stderr[-500:]}")
-    return parse_voltages(run.stdout, ["re", "rbin", "t0", "t1", "t2", "t3"])
+    deck = DECK.format(lib=kit.model_lib(), cell=ROOT / "cells/res_array.spice")
+    folder = run_one(Job("res_values", deck), tmp_path / "res_values")
+    values = printed_values((folder / "ngspice.out").read_text(), [f"v({node})" for node in NODES])
+    return {node: values[f"v({node})"] for node in NODES}
 
 
 def test_resistor_values_match_card(tmp_path):
@@ -84,10 +71,10 @@ def test_hand_calculation_catches_double_length():
 
 
 def test_missing_value_fails():
-    with pytest.raises(ValueError):
-        parse_voltages("v(re) = 1.0e-01\n", ["re", "rbin"])
+    with pytest.raises(SimulationError):
+        printed_values("v(re) = 1.0e-01\n", ["v(re)", "v(rbin)"])
 
 
 def test_garbled_value_fails():
-    with pytest.raises(ValueError):
-        parse_voltages("v(re) = 1.0e-01\nv(rbin) = nan?\n", ["re", "rbin"])
+    with pytest.raises(SimulationError):
+        printed_values("v(re) = 1.0e-01\nv(rbin) = nan?\n", ["v(re)", "v(rbin)"])

@@ -3,13 +3,14 @@
 import sys
 from pathlib import Path
 
-from . import check, export, npn_array, res_array, tech
+from .. import kit as kits
+from . import check, export, npn_array, res_array
 
 
 def run(kit="sky130A", out=Path("build"), check_cells=True):
     """Draw the bandgap's cells, write their GDS and, unless told not to, run the layout check."""
     try:
-        tech.kit_root(kit)
+        kits.kit_root(kit)
     except (ValueError, RuntimeError) as error:
         print(f"gravel layout: {error}", file=sys.stderr)
         return 2

@@ -3,6 +3,7 @@
 import numpy as np
 from laygo2.object.database import Design
 
+from .. import kit as kits
 from . import tech
 from .tech import NPN_PITCH, NPN_SIZE, rect
 
@@ -47,7 +48,7 @@ def _met2(x0, x1, track, y):
 
 def generate(pattern=PATTERN, kit="sky130A"):
     """Return the laygo2 design of the array and its port labels."""
-    tech.kit_root(kit)
+    kits.kit_root(kit)
     rows = [list(r) for r in reversed(pattern)]
     ncol, nrow = len(rows[0]), len(rows)
     if any(len(r) != ncol for r in rows) or any(c not in "AB." for r in rows for c in r):

@@ -3,6 +3,7 @@
 from laygo2.object.database import Design
 import numpy as np
 
+from .. import kit as kits
 from . import tech
 from .tech import RULES, rect, res_head_boxes
 
@@ -39,7 +40,7 @@ def chain_nodes(start, count):
 def generate(re_units=RE_UNITS, rb_units=RB_UNITS, trim=TRIM_UNITS, dummies=DUMMIES,
              unit_length=UNIT_LENGTH, kit="sky130A"):
     """Return the laygo2 design of the resistor row and its port labels."""
-    tech.kit_root(kit)
+    kits.kit_root(kit)
     if re_units < 1 or rb_units < 1 or dummies < 0 or any(t < 1 for t in trim):
         raise ValueError("segment counts must be positive")
     length = tech.snap(unit_length)

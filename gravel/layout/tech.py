@@ -5,7 +5,7 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Rect, Pin, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
-from ..kit import KITS, kit_root  # noqa: F401 (re-exported for the generators)
+from ..kit import kit_root
 
 # Coordinates are integers in nm. The drawing grid is 5 nm.
 GRID = 5
