@@ -5,7 +5,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= signoff/bandgap.toml
 LUT := build/lut/manifest.json
-LUT_SOURCES := $(wildcard gravel/lut/*.py) gravel/spice.py gravel/kit.py
+LUT_SOURCES := $(wildcard gravel/lut/*.py) gravel/spice.py gravel/kit.py gravel/card.py
 
 .PHONY: all venv lut gds layout test signoff clean
 
