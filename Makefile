@@ -6,8 +6,11 @@ PY := $(VENV)/bin/python
 CONFIG ?= signoff/bandgap.toml
 LUT := build/lut/manifest.json
 LUT_SOURCES := $(wildcard gravel/lut/*.py) gravel/spice.py gravel/kit.py gravel/card.py
+STUDY := build/studies/bandgap_model/results.json
+STUDY_SOURCES := $(wildcard gravel/bandgap/*.py) gravel/templates/core_bench.sp.j2 \
+	gravel/templates/bandgap_model.rst.j2 specs/bandgap.toml
 
-.PHONY: all venv lut gds layout test signoff clean
+.PHONY: all venv lut study study-doc gds layout test signoff clean
 
 all: signoff
 
@@ -26,6 +29,17 @@ $(LUT): $(LUT_SOURCES) $(VENV)/.installed
 
 lut: $(LUT)
 
+# sympy bandgap model against the core study bench
+$(STUDY): $(STUDY_SOURCES) $(LUT)
+	$(PY) -m gravel study bandgap-model --out build/studies/bandgap_model \
+		--doc build/studies/bandgap_model/bandgap_model.rst
+
+study: $(STUDY)
+
+# rewrite the committed study page
+study-doc: $(LUT)
+	$(PY) -m gravel study bandgap-model --out build/studies/bandgap_model --doc doc/bandgap_model.rst
+
 # cell layouts alone, and with the layout check
 gds: venv
 	$(PY) -m gravel draw bandgap
@@ -33,7 +47,7 @@ gds: venv
 layout: venv
 	$(PY) -m gravel layout bandgap
 
-test: layout lut
+test: layout lut study
 	$(PY) -m pytest -q
 
 # the whole sign-off run, then the open items

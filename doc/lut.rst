@@ -121,9 +121,9 @@ As a check of the tables against the plan, the VSG and VGS at which the headroom
 NPN unit
 --------
 
-``npn_05v5.csv`` holds VBE, beta and the base current of ``sky130_fd_pr__npn_05v5_W1p00L1p00`` from -40 to 125 °C in 5 °C steps, at collector currents of 0.1, 1 and 10 uA with VCB = 0. Each device is fed a fixed collector current, and a unity-gain source holds the base at the collector voltage, so the current is exact and nothing is interpolated. The card's DC parameters (IS, BF, ISE, VAF) depend only on the resistor-process parameters of the library, not on the FET corner, so the sweep runs at the three resistor views: nom (section ``tt``), high (``hh``) and low (``ll``). The bandgap's ss_cold and sf_hot corners take the high view, ff_hot and fs_cold the low view.
+``npn_05v5.csv`` holds VBE, beta and the base current of ``sky130_fd_pr__npn_05v5_W1p00L1p00`` from -40 to 125 °C in 5 °C steps, at collector currents of 0.01, 0.1, 1 and 10 uA with VCB = 0. The 0.01 uA sweep covers one of the 24 Q2 units of the bandgap core, which runs near 45 nA. Each device is fed a fixed collector current, and a unity-gain source holds the base at the collector voltage, so the current is exact and nothing is interpolated. The card's DC parameters (IS, BF, ISE, VAF) depend only on the resistor-process parameters of the library, not on the FET corner, so the sweep runs at the three resistor views: nom (section ``tt``), high (``hh``) and low (``ll``). The bandgap's ss_cold and sf_hot corners take the high view, ff_hot and fs_cold the low view.
 
-``npn_05v5_fit.json`` holds beta(T) at each view and current as ``c0 + c1 (T - 27) + c2 (T - 27)^2``, with the worst residual of the fit. The build fails when a residual passes 0.5 %. You read the data with ``gravel.lut.npn.vbe(view, ic, temp)``, ``beta(...)`` and ``fitted_beta(...)``. Temperatures between the sweep points are interpolated, and a current other than the three swept ones is refused.
+``npn_05v5_fit.json`` holds beta(T) at each view and current as ``c0 + c1 (T - 27) + c2 (T - 27)^2``, with the worst residual of the fit. The build fails when a residual passes 0.5 %. You read the data with ``gravel.lut.npn.vbe(view, ic, temp)``, ``beta(...)`` and ``fitted_beta(...)``. Temperatures between the sweep points are interpolated, and a current other than the four swept ones is refused.
 
 .. list-table:: NPN at 1 uA
    :header-rows: 1
@@ -144,6 +144,8 @@ NPN unit
      - 0.831, 0.712, 0.532 V
      - 9.4, 18.7, 34.0
      - 0.01 %
+
+At 0.01 uA and 27 °C beta is 27.9 at nom, 38.2 at high and 16.5 at low, and the worst residual of any fit is 0.29 % (high view, 0.01 uA), from ``make lut`` on 2026-12-25.
 
 The swept beta lies 1.4 to 12.4 % below the card's bf (1 + tbf1 dT + tbf2 dT^2), because the ISE term draws base current at 1 uA. Note that ngspice reads the card's ``tref = 30`` as the nominal temperature. A hand calculation of bf(T) plus the ISE current, with the card values read from ``models_bjt.spice``, agrees with the sweep within 0.2 % at -40, 25 and 125 °C in every view. A hand calculation of VBE from IS(T) and NF(T), as ngspice scales them, plus the drops on RB and RE, agrees within 0.1 mV at the same points (both in ``tests/test_lut_npn.py``).
 

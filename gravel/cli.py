@@ -45,6 +45,17 @@ def _lut_lookup(args):
     return 0
 
 
+def _study(args):
+    from .bandgap import study
+
+    if args.name != "bandgap-model":
+        print(f"gravel study: no study named {args.name!r}, use bandgap-model", file=sys.stderr)
+        return 2
+    study.run(spec_path=args.spec, out=args.out, root=args.root, views=_csv(args.views) if args.views else None,
+              doc=args.doc, count=args.workers, kit=args.kit)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gravel", description="SKY130 analog blocks from equations to sign-off")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +96,17 @@ def main(argv=None):
         show.add_argument(f"--{axis}", type=float, required=True)
     show.add_argument("--root", default="build/lut", help="table folder")
     show.set_defaults(handler=_lut_lookup)
+
+    model = commands.add_parser("study", help="run a study that holds the sympy model against ngspice")
+    model.add_argument("name", help="study name (bandgap-model)")
+    model.add_argument("--spec", default="specs/bandgap.toml", help="specification with the tolerances")
+    model.add_argument("--out", default="build/studies/bandgap_model", help="output folder")
+    model.add_argument("--root", default="build/lut", help="table folder")
+    model.add_argument("--views", default=None, help="resistor views, comma separated (default: the specification's)")
+    model.add_argument("--doc", default=None, help="write the study page to this file")
+    model.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    model.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    model.set_defaults(handler=_study)
 
     # Join "--temps -40,27,125", which argparse would take for an option, into one argument.
     argv = list(sys.argv[1:] if argv is None else argv)

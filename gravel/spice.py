@@ -54,9 +54,11 @@ def run_one(job, folder):
     deck.write_text(job.deck)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationError(f"{job.name}: ngspice exited with {run.returncode}: {run.stderr.strip()[-300:]}")
+    # Name the first complaint, because the failed write that follows a failed analysis ends stderr.
     fatal = _fatal_line(run.stdout + "\n" + run.stderr)
+    if run.returncode != 0:
+        detail = fatal or run.stderr.strip()[-300:]
+        raise SimulationError(f"{job.name}: ngspice exited with {run.returncode}: {detail}")
     if fatal:
         raise SimulationError(f"{job.name}: {fatal}")
     for name in job.outputs:

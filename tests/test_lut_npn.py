@@ -70,7 +70,8 @@ def test_fit_stays_within_limit(tables):
     for (view, key), fit in sorted(data.fits.items()):
         worst = npn.check_fit(data.temps, data.beta[(view, key)], fit["coefficients"])
         print(f"{view} IC = {key} A: worst residual {worst:.4%} of {npn.FIT_LIMIT:.1%}", flush=True)
-        assert worst == pytest.approx(fit["worst_residual"], rel=1e-6)
+        # The table stores beta to 10 digits, so a residual worked out again from it moves by about 1e-9.
+        assert worst == pytest.approx(fit["worst_residual"], rel=1e-6, abs=1e-8)
     assert data.temps[0] == -40.0 and data.temps[-1] == 125.0
 
 

@@ -15,7 +15,7 @@ from .common import NPN_DEVICE, Config, TableError, header, parse_number
 SUBCKT = f"sky130_fd_pr__{NPN_DEVICE}"
 NAME = "npn_05v5"
 TEMPS = tuple(float(t) for t in range(-40, 126, 5))
-CURRENTS = (1e-7, 1e-6, 1e-5)
+CURRENTS = (1e-8, 1e-7, 1e-6, 1e-5)
 TREF = 27.0
 FIT_LIMIT = 0.005
 COLUMNS = ("view", "temp_c", "ic_a", "vbe_v", "beta", "ib_a")

@@ -1,0 +1,1 @@
+"""Bandgap core model and its study"""

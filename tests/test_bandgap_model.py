@@ -1,0 +1,183 @@
+"""Bandgap core model and bench checks"""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+from scipy import constants
+
+from gravel.bandgap import bench
+from gravel.bandgap.model import Core, CoreModel, Device, ModelError
+from gravel.lut import npn
+from gravel.lut.common import RES_DEVICE
+from gravel.spice import Job, SimulationError, run_one
+
+CASES = Path(__file__).resolve().parent / "cases" / "bandgap"
+FIT_FILE = f"{npn.NAME}_fit.json"
+RES_TABLE = f"{RES_DEVICE}.csv"
+N = 24
+
+# The hand figure leaves out the parasitic rb and re, the Early factors and the Q1 base terms,
+# which together move IC by under 0.1 % in this core. A doubled Re or a dropped nf moves it by
+# 4 % or more; dropping the base current term as well cancels most of the nf term, leaving 0.8 %.
+HAND_TOLERANCE = 0.005
+HAND_TEMP = 27.0
+
+
+def hand_ic(device, re_ohm, ic, emission=True, base=True):
+    """Return nf(T) VT ln(n) / (Re (1 + 1/beta2)), with beta2 taken at ic / n."""
+    card = device.card
+    dt = HAND_TEMP - card["tref"]
+    nf = card["nf"] * (1 + card["tnf1"] * dt + card["tnf2"] * dt ** 2) if emission else 1.0
+    kelvin = HAND_TEMP + constants.zero_Celsius
+    vt = constants.k * kelvin / constants.e
+    beta2 = float(device.beta_expr(kelvin, ic / N))
+    return nf * vt * math.log(N) / (re_ohm * ((1 + 1 / beta2) if base else 1.0))
+
+
+def test_ptat_current_matches_hand(tables):
+    device = Device.load("nom", root=tables)
+    core = Core(re_units=18, r2_units=111, r3_units=100, n=N)
+    model = CoreModel(device, core, rb_hint=0.0)
+    ic = float(model.value("ic", HAND_TEMP, 0.0))
+    re_ohm = core.re_units * device.unit_r27
+    hand = hand_ic(device, re_ohm, ic)
+    print(f"nom, Re {re_ohm / 1e3:.3f} kOhm, Rb 0, {HAND_TEMP:g} °C: model IC {ic * 1e6:.4f} uA, "
+          f"hand {hand * 1e6:.4f} uA ({hand / ic - 1:+.3%})", flush=True)
+    assert hand == pytest.approx(ic, rel=HAND_TOLERANCE)
+
+    # check that the tolerance would catch each planted error
+    planted = {
+        "Re doubled": hand_ic(device, 2 * re_ohm, ic),
+        "nf left out": hand_ic(device, re_ohm, ic, emission=False),
+        "nf and base current left out": hand_ic(device, re_ohm, ic, emission=False, base=False),
+    }
+    for label, wrong in planted.items():
+        print(f"{label}: hand IC {wrong * 1e6:.4f} uA ({wrong / ic - 1:+.2%})", flush=True)
+        assert abs(wrong / ic - 1) > HAND_TOLERANCE, label
+
+
+# Device data
+
+def copy_tables(tables, folder, leave_out=()):
+    """Copy the plain files of the table build, leaving out the transistor tables and run folders."""
+    folder.mkdir()
+    for path in Path(tables).iterdir():
+        if path.is_file() and path.suffix != ".npz" and path.name not in leave_out:
+            shutil.copy2(path, folder / path.name)
+    return folder
+
+
+def test_copied_tables_load(tables, tmp_path):
+    root = copy_tables(tables, tmp_path / "lut")
+    print(f"loading nom from the copy in {root}", flush=True)
+    assert Device.load("nom", root=root).unit_r27 == pytest.approx(Device.load("nom", root=tables).unit_r27)
+
+
+@pytest.mark.parametrize("name", [FIT_FILE, RES_TABLE])
+def test_missing_device_file_fails(tables, tmp_path, name):
+    root = copy_tables(tables, tmp_path / "lut", leave_out=(name,))
+    print(f"loading nom without {name} must fail", flush=True)
+    with pytest.raises(ModelError) as caught:
+        Device.load("nom", root=root)
+    print(f"refused: {caught.value}", flush=True)
+    assert name in str(caught.value)
+
+
+def test_garbled_fit_fails(tables, tmp_path):
+    root = copy_tables(tables, tmp_path / "lut")
+    path = root / FIT_FILE
+    text = path.read_text()
+    json.loads(text)
+    path.write_text(text[: len(text) // 2])
+    print(f"loading nom with {FIT_FILE} cut in half must fail", flush=True)
+    with pytest.raises(ModelError) as caught:
+        Device.load("nom", root=root)
+    print(f"refused: {caught.value}", flush=True)
+    assert FIT_FILE in str(caught.value) and "JSON" in str(caught.value)
+
+
+def test_unknown_view_fails(tables):
+    print("loading view nokit must fail", flush=True)
+    with pytest.raises(ModelError, match="nokit"):
+        Device.load("nokit", root=tables)
+
+
+# Bench runs
+
+def one_core():
+    return [bench.Core("k0", 18, rb_length=30.0)]
+
+
+def bench_job(name, cores, include=None):
+    """Return a one-point bench job, with a fixed deck fragment included ahead of the control block."""
+    job = bench.job(name, f"bandgap core, {name}", cores, "tt", sweep=None)
+    if include is not None:
+        assert job.deck.count(".control\n") == 1
+        job.deck = job.deck.replace(".control\n", f".include {CASES / include}\n\n.control\n")
+    return job
+
+
+@pytest.fixture(scope="module")
+def stuck(tmp_path_factory):
+    """Run a bench core beside a node with no DC solution; return the error and the run folder."""
+    folder = tmp_path_factory.mktemp("bench") / "stuck"
+    print("running a bench that cannot reach an operating point", flush=True)
+    with pytest.raises(SimulationError) as caught:
+        run_one(bench_job("stuck", one_core(), include="no_solution.inc"), folder)
+    print(f"run_one raised: {caught.value}", flush=True)
+    return str(caught.value), folder
+
+
+def test_failed_operating_point_raises(stuck):
+    message, folder = stuck
+    log = (folder / "ngspice.out").read_text().lower()
+    assert message.startswith("stuck: ")
+    assert "timestep too small" in log and "could not be simulated" in log
+    assert not (folder / bench.OP_RAW).exists()
+
+
+def test_failed_operating_point_names_complaint(stuck):
+    message, _ = stuck
+    complaints = ("timestep too small", "could not be simulated", "no convergence", "dc solution failed")
+    assert any(complaint in message.lower() for complaint in complaints), message
+
+
+@pytest.fixture(scope="module")
+def single(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench") / "one"
+    print("running one core at 27 °C", flush=True)
+    return run_one(bench_job("one", one_core()), folder)
+
+
+def test_single_core_reads(single):
+    result = bench.read(single, one_core(), sweep=None)["k0"]
+    print(f"k0: IC {result.ic * 1e6:.4f} uA, VB {result.vb:.4f} V, Rb {result.rb / 1e3:.2f} kOhm", flush=True)
+    assert 0.5e-6 < result.ic < 2e-6
+    assert 0.6 < result.vb < 0.85
+    assert result.rb > 0
+
+
+def test_missing_core_trace_fails(single):
+    cores = one_core() + [bench.Core("k1", 18, rb_length=30.0)]
+    print("reading core k1, which the deck does not hold, must fail", flush=True)
+    with pytest.raises(SimulationError, match=r"core k1: trace v\(k1_vb\) missing") as caught:
+        bench.read(single, cores, sweep=None)
+    print(f"refused: {caught.value}", flush=True)
+
+
+def test_missing_sweep_fails(single):
+    print("reading a temperature sweep from a bench run without one must fail", flush=True)
+    with pytest.raises(SimulationError, match=bench.SWEEP_RAW):
+        bench.read(single, one_core())
+
+
+def test_dead_core_fails(tmp_path):
+    cores = one_core()
+    print("running a core started from ramped supplies, which stays at zero current", flush=True)
+    folder = run_one(bench_job("dead", cores, include="dead_start.inc"), tmp_path / "dead")
+    with pytest.raises(SimulationError, match="did not reach its working point") as caught:
+        bench.read(folder, cores, sweep=None)
+    print(f"refused: {caught.value}", flush=True)

@@ -32,6 +32,8 @@ The bandgap core holds two vertical NPN devices, Q1 (one unit) and Q2 (24 units 
 
 The device tables that the sizing reads are built by `gravel lut build` into `build/lut/`: gm/ID tables of `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at five corners and three temperatures, VBE and beta of the NPN unit, R(T) of the resistor unit and the mismatch coefficients. `doc/lut.rst` is their user guide.
 
+The sympy model of the bandgap core lives in `gravel/bandgap/`. `make study` (or `gravel study bandgap-model`) holds it against a study bench of the kit's NPNs and resistors around an ideal opamp and mirror, in the nom, high and low resistor views, and prints each comparison with its tolerance from `specs/bandgap.toml` and the miss list. `doc/bandgap_model.rst` is the study's page, written by `make study-doc`. The study bench is never part of a signed-off block.
+
 The other cells of the bandgap, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
 ## Set-up and use
@@ -40,7 +42,8 @@ You need ngspice 45, Magic, Netgen, KLayout and `$PDK_ROOT/sky130A` on the machi
 
 ```
 make lut       # virtual environment, device tables in build/lut/
-make test      # tables, both layouts, layout check, pytest
+make study     # tables, then the model study in build/studies/bandgap_model/
+make test      # tables, both layouts, layout check, model study, pytest
 make signoff   # virtual environment, both layouts, signoff run signoff/bandgap.toml, open items
 ```
 
