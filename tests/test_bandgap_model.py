@@ -12,7 +12,7 @@ from gravel.bandgap import bench
 from gravel.bandgap.model import Core, CoreModel, Device, ModelError
 from gravel.lut import npn
 from gravel.lut.common import RES_DEVICE
-from gravel.spice import Job, SimulationError, run_one
+from gravel.spice import SimulationError, run_one
 
 CASES = Path(__file__).resolve().parent / "cases" / "bandgap"
 FIT_FILE = f"{npn.NAME}_fit.json"

@@ -1,7 +1,7 @@
 """Bandgap core model"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import cached_property
 
 import numpy as np
@@ -87,7 +87,6 @@ class Device:
     fits: dict
     unit_ohm: np.ndarray
     res_temps: np.ndarray
-    sigmas: dict = field(default_factory=dict)
 
     @classmethod
     def load(cls, view, root="build/lut", kit="sky130A"):
