@@ -147,6 +147,11 @@ class Device:
     def unit_r27(self):
         return self.res_fit[0]
 
+    def scale(self, temp_c):
+        """Return R(T) / R(27 °C) of the fit, for temperatures in °C as numbers, arrays or a sympy expression."""
+        _, c1, c2 = self.res_fit
+        return 1 + c1 * (temp_c - 27.0) + c2 * (temp_c - 27.0) ** 2
+
 
 class CoreModel:
     """VREF(T) of the core and divider in one view, with Rb and the mismatch sources as symbols."""
@@ -157,11 +162,20 @@ class CoreModel:
         self.T = sp.Symbol("T", positive=True)
         self.rb = sp.Symbol("R_b", positive=True)
         self.errors = {name: sp.Symbol(name) for name in SOURCES}
-        self._build(rb_hint)
+
+        # take beta at the 27 °C current of the hinted Rb, starting from 1 uA
+        current = 1e-6
+        point = {self.T: sp.Float(T27), self.rb: sp.Float(rb_hint), **{e: 0 for e in self.errors.values()}}
+        for _ in range(3):
+            self._build(current)
+            current = float(self.ic.xreplace(point))
+            if not (math.isfinite(current) and current > 0):
+                raise ModelError(f"Rb = {rb_hint:.4g} Ohm leaves no positive PTAT current")
+        self._build(current)
 
     # Expressions
 
-    def _build(self, rb_hint):
+    def _build(self, current):
         c = self.device.card
         core = self.core
         T, e = self.T, self.errors
@@ -171,8 +185,8 @@ class CoreModel:
         nf = c["nf"] * (1 + c["tnf1"] * dt + c["tnf2"] * dt ** 2)
         saturation = c["is"] * sp.exp((T / tref - 1) * c["eg"] / vt + c["xti"] * sp.log(T / tref)) \
             * (1 + c["tis1"] * dt + c["tis2"] * dt ** 2)
-        r27, c1, c2 = self.device.res_fit
-        scale = 1 + c1 * (T - T27) + c2 * (T - T27) ** 2
+        r27 = self.device.unit_r27
+        scale = self.device.scale(T - ZERO_C)
 
         # resistors at temperature
         re_ohm = core.re_units * r27 * scale * (1 + e["ere"])
@@ -182,8 +196,6 @@ class CoreModel:
         self.expr_scale = scale
 
         # beta at the 27 °C current of each device, and the Early factor at the collector voltage
-        current = self._current_27(rb_hint)
-        self.beta_current = current
         vcb_estimate = core.vc - nf * vt * sp.log(current / saturation)
         fitted1 = self.device.beta_expr(T, current)
         # Q1's base sits lower by its Rb drop and its collector higher by the offset, so its Early factor differs.
@@ -191,7 +203,6 @@ class CoreModel:
         vcb1 = vcb_estimate + e["vos"] + rb_drop
         beta1 = fitted1 * (1 + vcb1 / c["vaf"])
         beta2 = self.device.beta_expr(T, current / core.n) * (1 + vcb_estimate / c["vaf"])
-        self.beta1, self.beta2 = beta1, beta2
 
         # M2 output, with the opamp offset across a finite mirror resistance
         ratio = 1 + e["e23"]
@@ -216,29 +227,8 @@ class CoreModel:
         ic1 = ratio * self.ic
         vbe1 = nf * vt * sp.log(ic1 / (saturation * (1 + vcb1 / c["vaf"])))
         self.vb = ic1 * q1_base / beta1 + ic1 * (1 + 1 / beta1) * re_int + vbe1 + e["eq"]
-        self.i1 = (1 + e["e13"]) * self.ic
-        self.vref = (self.vb * r3 + self.i1 * r2 * r3) / (r2 + r3)
-
-    def _current_27(self, rb_hint):
-        """Return IC at 27 °C from the nominal equations, with beta at 1 uA as the first guess."""
-        c = self.device.card
-        core = self.core
-        r27 = self.device.unit_r27
-        vt = BOLTZMANN_Q * T27
-        nf = c["nf"] * (1 + c["tnf1"] * (T27 - c["tref"] - ZERO_C) + c["tnf2"] * (T27 - c["tref"] - ZERO_C) ** 2)
-        current = 1e-6
-        for _ in range(3):
-            b1 = float(self.device.beta_expr(sp.Float(T27), current))
-            b2 = float(self.device.beta_expr(sp.Float(T27), current / core.n))
-            re_ohm = core.re_units * r27
-            side1 = rb_hint if core.side == 1 else 0.0
-            side2 = rb_hint if core.side == 2 else 0.0
-            denominator = (1 + 1 / b2) * (re_ohm + c["re"] / core.n) + (side2 + c["rb"] / core.n) / b2 \
-                - (side1 + c["rb"]) / b1 - (1 + 1 / b1) * c["re"]
-            if denominator <= 0:
-                raise ModelError(f"Rb = {rb_hint:.4g} Ohm leaves no positive PTAT resistance")
-            current = nf * vt * math.log(core.n) / denominator
-        return current
+        i1 = (1 + e["e13"]) * self.ic
+        self.vref = (self.vb * r3 + i1 * r2 * r3) / (r2 + r3)
 
     # Numbers
 
@@ -314,15 +304,8 @@ class CoreModel:
         return box_tc(temps, self.value("vref", np.asarray(temps), rb))
 
     def rb_best_tc(self, low, high, points=201):
-        """Return the Rb of least box TC between low and high, by a grid and a bounded search."""
-        grid = np.linspace(low, high, points)
-        tcs = [self.tc(r) for r in grid]
-        best = least_index(tcs)
-        left = grid[max(best - 1, 0)]
-        right = grid[min(best + 1, points - 1)]
-        found = optimize.minimize_scalar(self.tc, bounds=(left, right), method="bounded",
-                                         options={"xatol": 1.0})
-        return float(found.x)
+        """Return the Rb of least box TC between low and high."""
+        return least_on_grid(self.tc, np.linspace(low, high, points), xatol=1.0)[0]
 
     def rb_for_vref(self, vref, low=1e3, high=1e6, temp_c=27.0):
         """Return the Rb that trims VREF at a temperature to a value."""
@@ -392,6 +375,17 @@ def least_index(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ModelError("the least value needs a list of finite values")
     return int(np.argmin(values))
+
+
+def least_on_grid(function, grid, xatol):
+    """Return (x, f(x)) of the least f, from the best grid point refined by a bounded search beside it."""
+    values = [function(x) for x in grid]
+    best = least_index(values)
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = optimize.minimize_scalar(function, bounds=(left, right), method="bounded", options={"xatol": xatol})
+    if found.fun < values[best]:
+        return float(found.x), float(found.fun)
+    return float(grid[best]), float(values[best])
 
 
 def budget(model, rb, sigmas):
