@@ -10,7 +10,7 @@ STUDY := build/studies/bandgap_model/results.json
 STUDY_SOURCES := $(wildcard gravel/bandgap/*.py) gravel/templates/core_bench.sp.j2 \
 	gravel/templates/bandgap_model.rst.j2 specs/bandgap.toml
 
-.PHONY: all venv lut study study-doc gds layout test signoff clean
+.PHONY: all venv lut study study-doc emit views gds layout test signoff clean
 
 all: signoff
 
@@ -40,6 +40,14 @@ study: $(STUDY)
 study-doc: $(LUT)
 	$(PY) -m gravel study bandgap-model --out build/studies/bandgap_model --doc doc/bandgap_model.rst
 
+# netlist and benches from the design point, into build/emit/
+emit: venv
+	$(PY) -m gravel emit bandgap --netlist --benches --out build/emit
+
+# rewrite the committed cells/ and benches/ copies
+views: venv
+	$(PY) -m gravel emit bandgap --netlist --benches
+
 # cell layouts alone, and with the layout check
 gds: venv
 	$(PY) -m gravel draw bandgap
@@ -47,11 +55,11 @@ gds: venv
 layout: venv
 	$(PY) -m gravel layout bandgap
 
-test: layout lut study
+test: layout emit lut study
 	$(PY) -m pytest -q
 
 # the whole sign-off run, then the open items
-signoff: layout
+signoff: layout emit
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -56,6 +56,20 @@ def _study(args):
     return 0
 
 
+def _emit(args):
+    from .bandgap import emit
+
+    if args.block != "bandgap":
+        print(f"gravel emit: no templates for block {args.block!r}", file=sys.stderr)
+        return 2
+    netlist, benches = args.netlist, args.benches
+    if not (netlist or benches):
+        netlist = benches = True
+    for path in emit.emit(args.design, args.out, netlist=netlist, benches=benches, kit=args.kit):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gravel", description="SKY130 analog blocks from equations to sign-off")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,6 +110,15 @@ def main(argv=None):
         show.add_argument(f"--{axis}", type=float, required=True)
     show.add_argument("--root", default="build/lut", help="table folder")
     show.set_defaults(handler=_lut_lookup)
+
+    emit = commands.add_parser("emit", help="render a block's netlist and testbenches from its design point")
+    emit.add_argument("block", help="block name (bandgap)")
+    emit.add_argument("--netlist", action="store_true", help="the cells (default: cells and benches)")
+    emit.add_argument("--benches", action="store_true", help="the sign-off benches (default: cells and benches)")
+    emit.add_argument("--design", default="designs/bandgap.toml", help="design point")
+    emit.add_argument("--out", default=".", help="folder that receives cells/ and benches/")
+    emit.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    emit.set_defaults(handler=_emit)
 
     model = commands.add_parser("study", help="run a study that holds the sympy model against ngspice")
     model.add_argument("name", help="study name (bandgap-model)")

@@ -8,10 +8,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from gravel.bandgap.design import load_design
 from gravel.layout import check, export, npn_array, res_array
+from gravel.layout.bandgap import res_counts
 from gravel.layout.tech import LAYERS, NPN_EMITTER, NPN_PITCH
 
 ROOT = Path(__file__).resolve().parents[1]
+DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
+RES = res_counts(DESIGN)
+SEGMENTS = 2 + DESIGN.re_units + DESIGN.rb_fixed_units + sum(DESIGN.trim_units)
 
 
 def build(generator, path, **options):
@@ -43,7 +48,7 @@ def misses_naming(result, words):
 def clean(tmp_path_factory):
     folder = tmp_path_factory.mktemp("clean")
     return {"npn_array": build(npn_array.generate, folder / "npn_array.gds"),
-            "res_array": build(res_array.generate, folder / "res_array.gds")}
+            "res_array": build(res_array.generate, folder / "res_array.gds", **RES)}
 
 
 def move_unit(layout, top, x, y, dx, dy):
@@ -64,7 +69,7 @@ def test_clean_npn_array_passes(clean):
 def test_clean_res_array_passes(clean):
     result = checked("res_array", clean["res_array"])
     assert result.misses == []
-    assert any("segments 56, dummies 2" in line for line in result.lines)
+    assert any(f"segments {SEGMENTS}, dummies 2" in line for line in result.lines)
 
 
 # guard ring
@@ -153,7 +158,7 @@ def test_q1_centre_limit(clean, tmp_path, move, passes):
 
 # dummies
 def test_no_dummies_fails(tmp_path):
-    path = build(res_array.generate, tmp_path / "res_array.gds", dummies=0)
+    path = build(res_array.generate, tmp_path / "res_array.gds", dummies=0, **RES)
     result = checked("res_array", path)
     assert misses_naming(result, "no dummy at the left end")
     assert misses_naming(result, "no dummy at the right end")
@@ -171,7 +176,7 @@ def test_right_dummy_removed_fails(clean, tmp_path):
 
     path = edit_copy(clean["res_array"], tmp_path / "right_dummy.gds", remove)
     result = checked("res_array", path)
-    assert any("segments 55, dummies 1" in line for line in result.lines)
+    assert any(f"segments {SEGMENTS - 1}, dummies 1" in line for line in result.lines)
     assert misses_naming(result, "no dummy at the right end")
     assert not misses_naming(result, "no dummy at the left end")
 
@@ -217,7 +222,7 @@ def test_unknown_kit_refused(tmp_path):
     with pytest.raises(ValueError):
         npn_array.generate(kit="nokit")
     with pytest.raises(ValueError):
-        res_array.generate(kit="nokit")
+        res_array.generate(kit="nokit", **RES)
     command = [sys.executable, "-m", "gravel", "layout", "bandgap", "--kit", "nokit", "--out", str(tmp_path)]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(run.stderr.strip(), flush=True)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from gravel import kit
+from gravel.bandgap.design import load_design
 from gravel.spice import Job, SimulationError, printed_values, run_one
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,8 +59,10 @@ def test_resistor_values_match_card(tmp_path):
         "trim 4": (v["t2"] - v["t3"]) * 1e6,
         "trim 8": v["t3"] * 1e6,
     }
-    expected = {"Re": 18 * unit, "Rb fixed": 21 * unit, "trim 1": unit,
-                "trim 2": 2 * unit, "trim 4": 4 * unit, "trim 8": 8 * unit}
+    design = load_design(ROOT / "designs" / "bandgap.toml")
+    trim = design.trim_units
+    expected = {"Re": design.re_units * unit, "Rb fixed": design.rb_fixed_units * unit, "trim 1": trim[0] * unit,
+                "trim 2": trim[1] * unit, "trim 4": trim[2] * unit, "trim 8": trim[3] * unit}
     for name, value in measured.items():
         print(f"{name}: {value:.0f} Ohm, card {expected[name]:.0f} Ohm")
         assert value == pytest.approx(expected[name], rel=0.01), name

@@ -4,13 +4,21 @@ import sys
 from pathlib import Path
 
 from .. import kit as kits
+from ..bandgap.design import load_design
 from . import check, export, npn_array, res_array
 
 
-def run(kit="sky130A", out=Path("build"), check_cells=True):
+def res_counts(design):
+    """Return the res_array generator's arguments for a design point."""
+    return dict(re_units=design.re_units, rb_units=design.rb_fixed_units, trim=design.trim_units,
+                unit_length=round(design.unit_l * 1000))
+
+
+def run(kit="sky130A", out=Path("build"), check_cells=True, design_path="designs/bandgap.toml"):
     """Draw the bandgap's cells, write their GDS and, unless told not to, run the layout check."""
     try:
         kits.kit_root(kit)
+        design = load_design(design_path, kit)
     except (ValueError, RuntimeError) as error:
         print(f"gravel layout: {error}", file=sys.stderr)
         return 2
@@ -21,10 +29,11 @@ def run(kit="sky130A", out=Path("build"), check_cells=True):
 
     # draw the cells
     cells = {}
-    for name, generator in (("npn_array", npn_array.generate), ("res_array", res_array.generate)):
+    for name, generator, options in (("npn_array", npn_array.generate, {}),
+                                      ("res_array", res_array.generate, res_counts(design))):
         print(f"drawing {name}", flush=True)
-        design, labels = generator(kit=kit)
-        cells[name] = export.write_gds(design, gds / f"{name}.gds", kit=kit, labels=labels)
+        drawn, labels = generator(kit=kit, **options)
+        cells[name] = export.write_gds(drawn, gds / f"{name}.gds", kit=kit, labels=labels)
         lines.append(f"{name}: {cells[name]}")
 
     if not check_cells:

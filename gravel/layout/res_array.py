@@ -7,16 +7,11 @@ from .. import kit as kits
 from . import tech
 from .tech import RULES, rect, res_head_boxes
 
-# unit segment 1.41 x 3.01 um, about 4.5 kOhm (the trim LSB)
-UNIT_LENGTH = 3010
-RE_UNITS = 18
-RB_UNITS = 21
-TRIM_UNITS = (1, 2, 4, 8)
 DUMMIES = 1
 RING_GAP = 2000
 
 
-def ports(trim=TRIM_UNITS):
+def ports(trim):
     taps = [f"RB_T{k}" for k in range(len(trim))]
     return ["RE_P", "RE_N", "RB_IN", *taps, "RB_OUT", "VSS"]
 
@@ -37,9 +32,8 @@ def chain_nodes(start, count):
     return nodes
 
 
-def generate(re_units=RE_UNITS, rb_units=RB_UNITS, trim=TRIM_UNITS, dummies=DUMMIES,
-             unit_length=UNIT_LENGTH, kit="sky130A"):
-    """Return the laygo2 design of the resistor row and its port labels."""
+def generate(re_units, rb_units, trim, unit_length, dummies=DUMMIES, kit="sky130A"):
+    """Return the laygo2 design of the resistor row and its port labels; the unit length is in nm."""
     kits.kit_root(kit)
     if re_units < 1 or rb_units < 1 or dummies < 0 or any(t < 1 for t in trim):
         raise ValueError("segment counts must be positive")

@@ -1,0 +1,155 @@
+"""Bandgap design point and emitter tests"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gravel.bandgap.design import DesignError, load_design
+from gravel.bandgap.emit import emit, render
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "bandgap.toml"
+
+
+def edited(tmp_path, old, new, count=1):
+    """Write a copy of the design point with one text replaced."""
+    text = DESIGN.read_text()
+    assert text.count(old) == count, f"{old!r} is not in the design point {count} times"
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def refused(tmp_path, path, words):
+    """Emit from path into a fresh folder, expect DesignError naming words, and no file written."""
+    out = tmp_path / "out"
+    print(f"emitting from {path.name}, expecting: {words}", flush=True)
+    with pytest.raises(DesignError) as caught:
+        emit(path, out)
+    print(f"refused: {caught.value}", flush=True)
+    assert words in str(caught.value)
+    assert not out.exists() or not any(out.rglob("*"))
+
+
+# design point
+def test_design_point_reads():
+    design = load_design(DESIGN)
+    assert design.rb_units(design.power_up_code) == design.rb_fixed_units + 7
+    assert design.rb_units(0) == design.rb_fixed_units + sum(design.trim_units)
+    assert design.rb_units(15) == design.rb_fixed_units
+    assert design.mirror.area >= 32
+    for code in (-1, 16, 1.0, True):
+        with pytest.raises(DesignError):
+            design.rb_units(code)
+
+
+def test_missing_design_point_fails(tmp_path):
+    refused(tmp_path, tmp_path / "absent.toml", "design point missing")
+
+
+def test_garbled_width_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "w = 20.0", 'w = "wide"'), "w = 'wide' is not a number")
+
+
+def test_width_off_grid_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "w = 20.0", "w = 20.002"), "off the 0.005 um grid")
+
+
+def test_broken_toml_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "r3_units = 101", "r3_units = = 101"), "not valid TOML")
+
+
+def test_missing_table_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "[switch]", "[switches]"), "table [switch] missing")
+
+
+def test_small_mirror_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "w = 8.0\nl = 4.0", "w = 7.0\nl = 4.0"), "below 32 um2")
+
+
+def test_power_up_code_at_an_end_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, "power_up_code = 8", "power_up_code = 15"), "power_up_code")
+
+
+def test_device_not_in_kit_fails(tmp_path):
+    refused(tmp_path, edited(tmp_path, 'device = "nfet_g5v0d10v5"\nw = 5.0', 'device = "nokit"\nw = 5.0'),
+            "not a nfet_ device")
+    refused(tmp_path, edited(tmp_path, 'device = "nfet_g5v0d10v5"\nw = 5.0', 'device = "nfet_nokit"\nw = 5.0'),
+            "device 'nfet_nokit' is not in the kit")
+
+
+def test_unknown_kit_fails(tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(ValueError):
+        emit(DESIGN, out, kit="nokit")
+    assert not out.exists()
+
+
+def test_command_line_refuses_missing_design(tmp_path):
+    command = [sys.executable, "-m", "gravel", "emit", "bandgap", "--design", str(tmp_path / "absent.toml"),
+               "--out", str(tmp_path / "out")]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(run.stderr.strip(), flush=True)
+    assert run.returncode != 0
+    assert "design point missing" in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# emitted views
+def test_emitted_twice_is_byte_equal(tmp_path):
+    first = emit(DESIGN, tmp_path / "a")
+    second = emit(DESIGN, tmp_path / "b")
+    assert [p.relative_to(tmp_path / "a") for p in first] == [p.relative_to(tmp_path / "b") for p in second]
+    for a, b in zip(first, second):
+        print(f"comparing {a.name}", flush=True)
+        assert a.read_bytes() == b.read_bytes()
+
+
+def changed_lines(old, new):
+    """Return the lines of two equally long texts that differ, as (old, new) pairs."""
+    old_lines, new_lines = old.splitlines(), new.splitlines()
+    assert len(old_lines) == len(new_lines)
+    return [(a, b) for a, b in zip(old_lines, new_lines) if a != b]
+
+
+@pytest.mark.parametrize("old, new, instances", [
+    ("[opamp.pair]\ndevice = \"pfet_g5v0d10v5\"\nw = 20.0", "[opamp.pair]\ndevice = \"pfet_g5v0d10v5\"\nw = 24.0",
+     {"xmp1", "xmp2"}),
+    ("[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 4.0", "[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 6.0",
+     {"xmn3"}),
+])
+def test_changed_width_changes_only_its_device(tmp_path, monkeypatch, old, new, instances):
+    # Render both from the same relative path, so that the generator line is alike.
+    monkeypatch.chdir(tmp_path)
+    relative = Path("designs/bandgap.toml")
+    relative.parent.mkdir()
+    relative.write_text(DESIGN.read_text())
+    base = render(load_design(relative))["cells/bandgap.spice"]
+    relative.write_text(edited(tmp_path, old, new).read_text())
+    changed = render(load_design(relative))["cells/bandgap.spice"]
+    pairs = changed_lines(base, changed)
+    names = {a.split()[0] for a, _ in pairs}
+    print(f"changed instances: {sorted(names)}", flush=True)
+    assert names == instances
+    for a, b in pairs:
+        assert re.sub(r"w=\S+", "", a) == re.sub(r"w=\S+", "", b)
+
+
+def test_netlist_counts_follow_the_design_point():
+    design = load_design(DESIGN)
+    netlist = render(design)["cells/bandgap.spice"]
+    instances = [line.split()[0] for line in netlist.splitlines() if line.startswith("x")]
+    assert len(instances) == len(set(instances)), "an instance name is used twice"
+    assert sum(name.startswith("xs") for name in instances) == 4 * design.switch_count
+    assert sum(name.startswith("xr2_") for name in instances) == design.r2_units
+    assert sum(name.startswith("xr3_") for name in instances) == design.r3_units
+    legs = sum(re.fullmatch(r"xm[0-9_]+", name) is not None for name in instances)
+    assert legs == sum(design.legs.values())
+    assert " m=" not in netlist
+    assert netlist.splitlines()[0].startswith("* bandgap: generated by gravel emit from")
+    cells = render(design)["cells/res_array.spice"]
+    units = sum(line.startswith(("xre_", "xrb_", "xrt")) for line in cells.splitlines())
+    assert units == design.re_units + design.rb_fixed_units + sum(design.trim_units)
