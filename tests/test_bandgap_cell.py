@@ -9,6 +9,7 @@ from gravel.bandgap import characterise
 from gravel.bandgap.design import RON_LIMIT, idd_hand, load_design, switch_ron_hand
 from gravel.bandgap.emit import render
 from gravel.bandgap.model import Core, CoreModel, Device
+from gravel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
@@ -54,3 +55,11 @@ def test_idd_against_the_hand_sum_of_the_legs(tables, tmp_path):
     one_leg = ic * 1e6
     assert abs(found["idd_ua"] - (hand * 1e6 + one_leg)) > IDD_TOLERANCE * found["idd_ua"]
     assert abs(found["idd_ua"] - (hand * 1e6 - one_leg)) > IDD_TOLERANCE * found["idd_ua"]
+
+
+def test_broken_netlist_is_an_error(tmp_path):
+    views = render(DESIGN)
+    views["cells/bandgap.spice"] = views["cells/bandgap.spice"].replace(".ends bandgap", "")
+    print("running the supply bench on a netlist without its .ends", flush=True)
+    with pytest.raises(SimulationError):
+        characterise.supply_point(views, tmp_path)

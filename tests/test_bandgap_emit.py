@@ -67,11 +67,16 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_small_mirror_fails(tmp_path):
-    refused(tmp_path, edited(tmp_path, "w = 8.0\nl = 4.0", "w = 7.0\nl = 4.0"), "below 32 um2")
+    refused(tmp_path, edited(tmp_path, "w = 8.0\nl = 4.0", "w = 7.995\nl = 4.0"), "below 32 um2")
+    refused(tmp_path, edited(tmp_path, "w = 8.0\nl = 4.0", "w = 4.0\nl = 7.995"), "below 32 um2")
+    assert load_design(edited(tmp_path, "w = 8.0\nl = 4.0", "w = 6.4\nl = 5.0")).mirror.area == pytest.approx(32.0)
 
 
 def test_power_up_code_at_an_end_fails(tmp_path):
     refused(tmp_path, edited(tmp_path, "power_up_code = 8", "power_up_code = 15"), "power_up_code")
+    refused(tmp_path, edited(tmp_path, "power_up_code = 8", "power_up_code = 0"), "power_up_code")
+    assert load_design(edited(tmp_path, "power_up_code = 8", "power_up_code = 14")).power_up_code == 14
+    assert load_design(edited(tmp_path, "power_up_code = 8", "power_up_code = 1")).power_up_code == 1
 
 
 def test_device_not_in_kit_fails(tmp_path):

@@ -11,8 +11,8 @@ from .design import load_design
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 PREFIX = "sky130_fd_pr__"
 
-# Working point of the supply bench, below VDD for the mirror gate and the Q2 collector.
-# It lies within 0.15 V of the op at every corner from -40 to 125 °C and 3.0 to 3.6 V.
+# Working point of the benches, below VDD for the mirror gate and both collectors, in volts.
+# It reaches the working point in every supply bench run: five corners, -40 and 125 °C, 3.0 and 3.6 V.
 NODESET = {"pg": 1.73, "c2": 1.97, "e2": 0.09}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
