@@ -63,3 +63,16 @@ def test_broken_netlist_is_an_error(tmp_path):
     print("running the supply bench on a netlist without its .ends", flush=True)
     with pytest.raises(SimulationError):
         characterise.supply_point(views, tmp_path)
+
+
+def test_dead_start_prints_no_figure(tmp_path):
+    views = render(DESIGN)
+    bench = views["benches/bandgap/supply.sp"]
+    views["benches/bandgap/supply.sp"] = "\n".join(line for line in bench.splitlines()
+                                                   if not line.startswith(".nodeset")) + "\n"
+    print("running the supply bench without its .nodeset", flush=True)
+    with pytest.raises(SimulationError, match="no value of idd_ua"):
+        characterise.supply_point(views, tmp_path)
+    out = (tmp_path / "supply" / "ngspice.out").read_text()
+    print([line for line in out.splitlines() if line.startswith("supply:")], flush=True)
+    assert "off the working point" in out

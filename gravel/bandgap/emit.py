@@ -15,6 +15,9 @@ PREFIX = "sky130_fd_pr__"
 # It reaches the working point in every supply bench run: five corners, -40 and 125 °C, 3.0 and 3.6 V.
 NODESET = {"pg": 1.73, "c2": 1.97, "e2": 0.09}
 
+# Working point test of the benches: collectors within 10 mV (about 1 mV apart at every corner) and VREF above 0.3 V
+SETTLE = {"collectors": 0.01, "vref": 0.3}
+
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
 BENCHES = {"supply": "supply.sp.j2"}
 
@@ -39,6 +42,7 @@ def _context(design):
         "code": design.power_up_code,
         "code_bits": format(design.power_up_code, "04b"),
         "nodeset": NODESET,
+        "settle": SETTLE,
     }
 
 
