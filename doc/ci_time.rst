@@ -7,7 +7,7 @@ CI must end within 60 minutes on a 2-core machine. You measure each step on a cl
 
 ``.ci/run`` prints the time of each step at its end. Record the figures here whenever a step is added.
 
-Runs A and B are of 2026-12-24, run C of 2026-12-25, each on an 8-core session machine pinned to cores 0 and 1. Run A is on commit "Add gravel lut build: gm/ID tables with named-axis lookups, NPN and resistor sweeps, mismatch coefficients, their tests and user guide"; run B is on commit "Share the table error and number parsing of the NPN, resistor and MOS tables", on a later machine of the same kind; run C is on commit "Write the model study page from a run on the committed tree", on a machine like that of run B. The machines of A and B differ by a factor of about 2.5 in ngspice speed, so you read the budget against the slower one:
+Runs A and B are of 2026-12-24, runs C and D of 2026-12-25, each on an 8-core session machine pinned to cores 0 and 1. Run A is on commit "Add gravel lut build: gm/ID tables with named-axis lookups, NPN and resistor sweeps, mismatch coefficients, their tests and user guide"; run B is on commit "Share the table error and number parsing of the NPN, resistor and MOS tables", on a later machine of the same kind; run C is on commit "Write the model study page from a run on the committed tree", on a machine like that of run B; run D is on commit "Run the supply bench at the crossings, and test the limits of the design point one step past each", on a machine like that of run B. The machines of A and B differ by a factor of about 2.5 in ngspice speed, so you read the budget against the slower one:
 
 .. list-table::
    :header-rows: 1
@@ -16,36 +16,49 @@ Runs A and B are of 2026-12-24, run C of 2026-12-25, each on an 8-core session m
      - Run A
      - Run B
      - Run C
+     - Run D
      - Budget on 2 cores
    * - install (system tools checked, ``.venv`` from PyPI with an empty pip cache)
      - 75 s
      - 31 s
      - 31 s
+     - 30 s
      - 3 min
    * - ``make lut`` (40 ngspice runs on 2 workers)
      - 3 min 21 s
      - 1 min 17 s
      - 1 min 22 s
+     - 1 min 17 s
      - 8 min
    * - ``make study`` (10 ngspice runs on 2 workers, model study in all three resistor views)
      - not built
      - not built
      - 1 min 18 s
+     - 1 min 31 s
      - no budget of its own in the plan; counted against the 5 min of size, emit and layout
-   * - ``make test`` (both layouts, layout check, pytest: 112 cases in A, 115 in B, 201 in C)
+   * - ``make emit`` (netlist and supply bench from the design point, no ngspice run)
+     - not built
+     - not built
+     - not built
+     - 0 s
+     - counted against the 5 min of size, emit and layout
+   * - ``make test`` (both layouts, layout check, pytest: 112 cases in A, 115 in B, 201 in C, 220 in D)
      - 1 min 50 s
      - 54 s
      - 51 s
+     - 1 min 18 s
      - 5 min for size, emit and layout, 6 min for pytest
-   * - ``signoff run signoff/bandgap.toml`` (drc, lvs, pex of both cells, two planted faults)
+   * - ``signoff run signoff/bandgap.toml`` (drc, lvs, pex of both cells, two planted faults; in D also the supply bench, 25 runs on the schematic)
      - 39 s
      - 13 s
      - 15 s
+     - 23 s
      - 28 min
    * - whole run
      - 7 min 5 s
      - about 3 min (sum of the steps, 2 min 55 s)
      - about 4 min (sum of the steps, 4 min 17 s)
+     - about 5 min (sum of the steps, 4 min 59 s)
      - 60 min
 
-At the speed of run A's machine, run C would take about 11 min. The sizing, the bandgap benches and the comparator's sign-off (8 min) are not built yet, so their budgets are still unspent.
+At the speed of run A's machine, run D would take about 13 min. The sizing, the bandgap benches other than ``supply`` and the comparator's sign-off (8 min) are not built yet, so their budgets are still unspent.
