@@ -124,11 +124,9 @@ def _device(data, where, kind, kit):
     return name
 
 
-def _mos(data, key, where, kind, kit):
-    part = _table(data, key, where)
-    here = f"{where} [{key}]" if where != "design point" else f"[{key}]"
-    return Mos(_device(part, here, kind, kit), _number(part, "w", here, grid=True),
-               _number(part, "l", here, grid=True))
+def _mos(part, where, kind, kit):
+    return Mos(_device(part, where, kind, kit), _number(part, "w", where, grid=True),
+               _number(part, "l", where, grid=True))
 
 
 def load_design(path="designs/bandgap.toml", kit="sky130A"):
@@ -173,19 +171,16 @@ def load_design(path="designs/bandgap.toml", kit="sky130A"):
         trim_units=tuple(trim),
         r2_units=_number(resistor, "r2_units", "[resistor]", whole=True),
         r3_units=_number(resistor, "r3_units", "[resistor]", whole=True),
-        mirror=Mos(_device(mirror, "[mirror]", "pfet_", kit), _number(mirror, "w", "[mirror]", grid=True),
-                   _number(mirror, "l", "[mirror]", grid=True)),
+        mirror=_mos(mirror, "[mirror]", "pfet_", kit),
         degeneration_segments=_number(mirror, "degeneration_segments", "[mirror]", whole=True),
-        cascode=Mos(_device(cascode, "[cascode]", "pfet_", kit), _number(cascode, "w", "[cascode]", grid=True),
-                    _number(cascode, "l", "[cascode]", grid=True)),
+        cascode=_mos(cascode, "[cascode]", "pfet_", kit),
         bias_segments=_number(cascode, "bias_segments", "[cascode]", whole=True),
         tail_legs=_number(opamp, "tail_legs", "[opamp]", whole=True),
         output_legs=_number(opamp, "output_legs", "[opamp]", whole=True),
-        pair=_mos(opamp, "pair", "[opamp]", "pfet_", kit),
-        load=_mos(opamp, "load", "[opamp]", "nfet_", kit),
-        driver=_mos(opamp, "driver", "[opamp]", "nfet_", kit),
-        switch=Mos(_device(switch, "[switch]", "nfet_", kit), _number(switch, "w", "[switch]", grid=True),
-                   _number(switch, "l", "[switch]", grid=True)),
+        pair=_mos(_table(opamp, "pair", "[opamp]"), "[opamp.pair]", "pfet_", kit),
+        load=_mos(_table(opamp, "load", "[opamp]"), "[opamp.load]", "nfet_", kit),
+        driver=_mos(_table(opamp, "driver", "[opamp]"), "[opamp.driver]", "nfet_", kit),
+        switch=_mos(switch, "[switch]", "nfet_", kit),
         switch_count=_number(switch, "count", "[switch]", whole=True),
     )
     if design.mirror.area < MIRROR_AREA:
