@@ -8,9 +8,7 @@ whole-segment values of designs/bandgap.toml. Run from the repository root after
     .venv/bin/python studies/bandgap_design.py
 """
 
-import json
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -26,8 +24,10 @@ TEMPS = np.array(BOX)
 class CardDevice(Device):
     """A resistor view with the card's body and head coefficients on top of the swept R(T)."""
 
+    card_values = None
+
     def scale(self, temp_c):
-        card = json.loads(Path("build/lut/res_xhigh_po.json").read_text())["views"][self.view]
+        card = self.card_values
         body = card["rs_ohm_per_sq"] * res.LENGTH / res.WIDTH
         head = self.unit_r27 - body
 
@@ -57,6 +57,7 @@ def main():
     design = load_design()
     device = Device.load(VIEW)
     card = CardDevice(**{k: getattr(device, k) for k in device.__dataclass_fields__})
+    card.card_values = res.load_res().card[VIEW]
     core = Core(design.re_units, 1, 1, design.n)
     unit = device.unit_r27
 

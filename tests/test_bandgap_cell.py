@@ -76,3 +76,17 @@ def test_dead_start_prints_no_figure(tmp_path):
     out = (tmp_path / "supply" / "ngspice.out").read_text()
     print([line for line in out.splitlines() if line.startswith("supply:")], flush=True)
     assert "off the working point" in out
+
+
+def test_corner_table_from_the_lock():
+    assert characterise.CORNERS["sf_hot"] == ("sf", 3.0, 125.0)
+    assert list(characterise.CORNERS) == ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+
+
+def test_missing_or_garbled_corner_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="no corner table"):
+        characterise.sign_off_corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "high"\ntemp = 27\n')
+    with pytest.raises(ValueError, match="no corner table"):
+        characterise.sign_off_corners(garbled)

@@ -1,19 +1,26 @@
 """Bandgap cell characterisation runs"""
 
+import tomllib
 from pathlib import Path
 
 from .. import kit as kits
 from ..spice import Job, printed_values, run_jobs
 from .design import SWITCH_VDS
 
-# Process, VDD and temperature of the five sign-off corners
-CORNERS = {
-    "tt": ("tt", 3.3, 27.0),
-    "ss_cold": ("ss", 3.0, -40.0),
-    "ff_hot": ("ff", 3.6, 125.0),
-    "sf_hot": ("sf", 3.0, 125.0),
-    "fs_cold": ("fs", 3.6, -40.0),
-}
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
+
+
+def sign_off_corners(path=LIMITS):
+    """Return {corner: (process, VDD, temperature)} of the locked specification table."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+        return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in corners}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"no corner table in {path}: {error}") from error
+
+
+CORNERS = sign_off_corners()
 
 # Highest source voltage of a trim switch, VB at -40 °C, which leaves the least gate drive
 SWITCH_SOURCE_V = 0.85
@@ -51,7 +58,7 @@ def supply_deck(views, section, temp, vdd, kit="sky130A"):
     """
     bench = views["benches/bandgap/supply.sp"].splitlines()
     cells = [views["cells/bandgap.spice"], views["cells/res_array.spice"],
-             (Path(__file__).resolve().parents[2] / "cells" / "npn_array.spice").read_text()]
+             (ROOT / "cells" / "npn_array.spice").read_text()]
     head = [bench[0], kits.lib_line(section, kit), f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(head + "\n".join(cells).splitlines() + bench[1:]) + "\n"
 
