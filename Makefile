@@ -8,9 +8,12 @@ LUT := build/lut/manifest.json
 LUT_SOURCES := $(wildcard gravel/lut/*.py) gravel/spice.py gravel/kit.py gravel/card.py
 STUDY := build/studies/bandgap_model/results.json
 STUDY_SOURCES := $(wildcard gravel/bandgap/*.py) gravel/templates/core_bench.sp.j2 \
-	gravel/templates/bandgap_model.rst.j2 specs/bandgap.toml
+	gravel/templates/bandgap_model.rst.j2 specs/bandgap.toml signoff/pending
 
 .PHONY: all venv lut study study-doc emit views gds layout test signoff clean
+
+# Delete a target whose recipe fails, so that a failed study leaves no results.json behind.
+.DELETE_ON_ERROR:
 
 all: signoff
 

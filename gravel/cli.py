@@ -51,9 +51,10 @@ def _study(args):
     if args.name != "bandgap-model":
         print(f"gravel study: no study named {args.name!r}, use bandgap-model", file=sys.stderr)
         return 2
-    study.run(spec_path=args.spec, out=args.out, root=args.root, views=_csv(args.views) if args.views else None,
-              doc=args.doc, count=args.workers, kit=args.kit)
-    return 0
+    _, results = study.run(spec_path=args.spec, out=args.out, root=args.root,
+                           views=_csv(args.views) if args.views else None, doc=args.doc, count=args.workers,
+                           kit=args.kit, pending=args.pending)
+    return 1 if results["failures"] else 0
 
 
 def _emit(args):
@@ -127,6 +128,7 @@ def main(argv=None):
     model.add_argument("--root", default="build/lut", help="table folder")
     model.add_argument("--views", default=None, help="resistor views, comma separated (default: the specification's)")
     model.add_argument("--doc", default=None, help="write the study page to this file")
+    model.add_argument("--pending", default="signoff/pending", help="pending list with the gravel:model:* rows")
     model.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
     model.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the cores)")
     model.set_defaults(handler=_study)

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from gravel.bandgap.design import load_design
-from gravel.bandgap.model import BOX, Core, CoreModel, Device, box_tc, least_on_grid
+from gravel.bandgap.model import BOX, Core, CoreModel, Device, ModelError, box_tc, least_index, least_on_grid
 from gravel.lut import res
 
 VIEW = "nom"
@@ -63,7 +63,7 @@ def main():
 
     # divider for each Rb: VREF = a VB + Rp I R at 27 °C, t = Rp / a left free
     print(f"{'Rb kOhm':>8s} {'worst':>6s} {'ngspice':>8s} {'card':>6s} {'a':>6s} {'Rp kOhm':>8s}")
-    best = None
+    rows = []
     for rb in RB_GRID:
         figures, vb27, ir27 = views_at(device, card, core, rb)
 
@@ -72,14 +72,19 @@ def main():
             return a, a * t
 
         grid = np.linspace(0.0, 2.0 * vb27 / ir27, 201)
-        t, worst = least_on_grid(lambda t: worst_tc(figures, *divider(t)), grid, xatol=1e-4 * grid[-1])
+        t, worst = least_on_grid(lambda t: worst_tc(figures, *divider(t)), grid, xatol=1e-4 * grid[-1],
+                                 closed_start=True)
         a, rp = divider(t)
         each = [box_tc(TEMPS, a * vb + rp * ir) for vb, ir in figures]
         print(f"{rb / 1e3:8.1f} {worst:6.1f} {each[0]:8.1f} {each[1]:6.1f} {a:6.3f} {rp / 1e3:8.1f}")
-        if best is None or worst < best[1]:
-            best = (rb, worst, a, rp)
+        rows.append((rb, worst, a, rp))
 
-    rb, worst, a, rp = best
+    # refuse a least worst TC at an end of the Rb grid
+    best = least_index([row[1] for row in rows])
+    if best in (0, len(rows) - 1):
+        raise ModelError(f"the least worst TC lies at the end of the Rb grid ({rows[best][0] / 1e3:.0f} kOhm); "
+                         f"widen RB_GRID")
+    rb, worst, a, rp = rows[best]
     print(f"least worst TC {worst:.1f} ppm/°C at Rb {rb / 1e3:.0f} kOhm ({rb / unit:.1f} units), "
           f"R2 {rp / a / unit:.1f} and R3 {rp / (1 - a) / unit:.1f} units")
 

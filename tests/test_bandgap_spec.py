@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gravel.bandgap.model import ModelError, box_tc
+from gravel.bandgap.model import ModelError, box_tc, least_on_grid
 from gravel.bandgap.spec import FACTOR_OF_TWO, TOLERANCES, SpecError, Tolerance, compare, load_spec, misses
 from gravel.bandgap.study import StudyError, best_ratio_tc, least_rb, rises, trim_range
 
@@ -185,10 +185,25 @@ def test_missing_spec_fails(tmp_path):
 
 def test_least_rb_picks_least_tc():
     rbs = [100e3, 120e3, 140e3]
-    for tcs, expected in (([9.0, 4.0, 7.0], 120e3), ([3.0, 4.0, 7.0], 100e3), ([8.0, 6.0, 5.5], 140e3)):
-        print(f"TCs {tcs} over Rb {rbs}: expecting {expected / 1e3:g} kOhm", flush=True)
-        assert least_rb(rbs, tcs) == expected
-        assert least_rb(rbs[::-1], tcs[::-1]) == expected
+    for tcs, expected in (([9.0, 4.0, 7.0], 120e3), ([7.0, 4.0, 9.0], 120e3), ([5.0, 4.0, 4.5, 6.0], 120e3)):
+        sweep = rbs + [160e3] if len(tcs) == 4 else rbs
+        print(f"TCs {tcs} over Rb {sweep}: expecting {expected / 1e3:g} kOhm", flush=True)
+        assert least_rb(sweep, tcs) == expected
+        assert least_rb(sweep[::-1], tcs[::-1]) == expected
+
+
+@pytest.mark.parametrize("rbs, tcs", [
+    ([100e3, 120e3, 140e3], [3.0, 4.0, 7.0]),
+    ([100e3, 120e3, 140e3], [8.0, 6.0, 5.5]),
+    ([140e3, 120e3, 100e3], [7.0, 4.0, 3.0]),
+    ([120e3, 100e3, 140e3], [4.0, 3.0, 7.0]),
+    ([120e3, 140e3, 100e3], [6.0, 5.5, 8.0]),
+], ids=["first", "last", "first-reversed", "low-end-unsorted", "high-end-unsorted"])
+def test_least_rb_refuses_an_end_of_the_sweep(rbs, tcs):
+    print(f"TCs {tcs} over Rb {rbs}: the least lies at an end of the sweep, must raise", flush=True)
+    with pytest.raises(StudyError, match="end of the sweep") as caught:
+        least_rb(rbs, tcs)
+    print(f"refused: {caught.value}", flush=True)
 
 
 def test_least_rb_refuses_bad_lists():
@@ -201,6 +216,41 @@ def test_least_rb_refuses_bad_lists():
         least_rb([100e3, 120e3, 140e3], [9.0, math.nan, 7.0])
     with pytest.raises(StudyError):
         least_rb([100e3, math.nan, 140e3], [9.0, 4.0, 7.0])
+
+
+# Least value on a grid
+
+GRID = np.linspace(0.0, 10.0, 11)
+
+
+@pytest.mark.parametrize("centre", [3.3, 6.7])
+def test_least_on_grid_finds_an_inner_least(centre):
+    x, value = least_on_grid(lambda x: (x - centre) ** 2 + 1.0, GRID, xatol=1e-6)
+    print(f"parabola about {centre}: least at {x:.6f}, value {value:.6f}", flush=True)
+    assert x == pytest.approx(centre, abs=1e-4)
+    assert value == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("centre, closed_start", [(-0.5, False), (10.5, False), (10.5, True), (0.2, False)],
+                         ids=["below-start", "beyond-end", "beyond-end-closed-start", "at-start"])
+def test_least_on_grid_refuses_an_end(centre, closed_start):
+    print(f"parabola about {centre} on a grid 0 to 10, closed_start {closed_start}: must raise", flush=True)
+    with pytest.raises(ModelError, match="end of the grid") as caught:
+        least_on_grid(lambda x: (x - centre) ** 2, GRID, xatol=1e-6, closed_start=closed_start)
+    print(f"refused: {caught.value}", flush=True)
+
+
+def test_least_on_grid_takes_a_closed_start():
+    x, value = least_on_grid(lambda x: (x + 0.5) ** 2, GRID, xatol=1e-9, closed_start=True)
+    print(f"rising from a closed start at 0: least at {x:.3g}, value {value:.4g}", flush=True)
+    assert x == pytest.approx(0.0, abs=1e-6) and value == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("grid", [[0.0, 1.0], [0.0, math.nan, 2.0], [0.0, 2.0, 1.0]], ids=str)
+def test_least_on_grid_refuses_a_bad_grid(grid):
+    print(f"grid {grid} must raise", flush=True)
+    with pytest.raises(ModelError, match="grid search"):
+        least_on_grid(lambda x: x, grid, xatol=1e-6)
 
 
 def test_rises():
@@ -298,3 +348,19 @@ def test_best_ratio_tc():
     print(f"with a parabola on VB: least TC {curved:.3f} ppm/°C, at the flat ratio {expected:.3f}", flush=True)
     assert curved > 1.0
     assert curved == pytest.approx(expected, rel=1e-3)
+
+
+def test_best_ratio_tc_takes_zero_and_refuses_the_far_end():
+    # VB and IR both fall, so every t > 0 steepens the curve and t = 0, a real bound, is the least
+    vb = 0.65 - 2e-3 * (BOX - 27.0)
+    ir = 1e-6 - 4e-9 * (BOX - 27.0)
+    found = best_ratio_tc(BOX, vb, ir)
+    print(f"falling VB and IR: least TC {found:.3f} ppm/°C, VB alone {box_tc(BOX, vb):.3f}", flush=True)
+    assert found == pytest.approx(box_tc(BOX, vb), rel=1e-9)
+
+    # IR rises so little that VB + t IR is flat only beyond the grid's top of 2 VB / IR
+    ir = 1e-6 + 1e-12 * (BOX - 27.0)
+    print("a flat ratio beyond the grid must raise", flush=True)
+    with pytest.raises(ModelError, match="end of the grid"):
+        best_ratio_tc(BOX, vb, ir)
+

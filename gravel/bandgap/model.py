@@ -377,11 +377,22 @@ def least_index(values):
     return int(np.argmin(values))
 
 
-def least_on_grid(function, grid, xatol):
-    """Return (x, f(x)) of the least f, from the best grid point refined by a bounded search beside it."""
+def least_on_grid(function, grid, xatol, closed_start=False):
+    """Return (x, f(x)) of the least f, from the best grid point refined by a bounded search beside it.
+
+    A least value at either end of the grid is refused, because the true least may lie beyond it.
+    closed_start marks the first point as a real bound of x (a divider ratio of zero, say), where
+    the least value may sit.
+    """
+    grid = np.asarray(grid, dtype=float)
+    if grid.size < 3 or not np.all(np.isfinite(grid)) or not np.all(np.diff(grid) > 0):
+        raise ModelError("a grid search needs three or more finite, rising points")
     values = [function(x) for x in grid]
     best = least_index(values)
-    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    if best == grid.size - 1 or (best == 0 and not closed_start):
+        raise ModelError(f"the least value lies at the end of the grid, x = {grid[best]:.6g} "
+                         f"(grid {grid[0]:.6g} to {grid[-1]:.6g}); widen the grid")
+    left, right = grid[max(best - 1, 0)], grid[best + 1]
     found = optimize.minimize_scalar(function, bounds=(left, right), method="bounded", options={"xatol": xatol})
     if found.fun < values[best]:
         return float(found.x), float(found.fun)

@@ -40,7 +40,7 @@ The model takes every term from the kit and the tables of ``gravel lut build``:
 
 The model writes the Rb term with gamma = 1 + Rb/Re of section II, as Re (1 + 1/beta2 - (gamma - 1)/beta1), so gamma sets how far beta bends IC. At the study core's Rb, gamma is {{ "%.2f"|format(1 + results.rb_design / (core.re_units * figures.nom.unit_ohm)) }} at nom. The Rb that cancels the quadratic term is the root of d2 VREF / dT2 = 0 at the centre of the box ({{ "%g"|format((-40 + 125) / 2) }} °C). The model takes its derivatives in forward mode over the common subexpressions of sympy, and ``sympy.nsolve`` finds the root. The box temperature coefficient is (max - min) / (mean x 165 °C) over -40 to 125 °C in 5 °C steps.
 
-You run the study with ``make study``, or with ``gravel study bandgap-model --doc doc/bandgap_model.rst`` to rewrite this page. It reads ``specs/bandgap.toml`` and ``build/lut/``, runs {{ results.run.runs }} ngspice decks in ``build/studies/bandgap_model/runs/`` and writes ``results.json`` there. A comparison outside its tolerance goes on the printed miss list. The command fails on a missing table, a garbled specification or an ngspice run that does not converge.
+You run the study with ``make study``, or with ``gravel study bandgap-model --doc doc/bandgap_model.rst`` to rewrite this page. It reads ``specs/bandgap.toml`` and ``build/lut/``, runs {{ results.run.runs }} ngspice decks in ``build/studies/bandgap_model/runs/`` and writes ``results.json`` there. A comparison outside its tolerance goes on the printed miss list, and each miss must stand under a ``gravel:model:NAME`` row of ``signoff/pending``, NAME being the tolerance. The command exits non-zero when a miss is not listed, when a listed row is met by every comparison of its name (so that the row must be removed), or when the sign check fails. It also fails on a missing table, a garbled specification or pending list, an ngspice run that does not converge, a least value at an end of its sweep, and a tree that git cannot read.
 
 Study core
 ----------
@@ -192,7 +192,7 @@ The sigmas come from ``build/lut/mismatch.json``: a resistor of k units has the 
      - {{ "%.2f"|format(step.bench * 1e6) }}
 {% endfor %}
 
-The whole budget gives a sigma of {{ "%.2f"|format(results.mismatch.sigma_full * 1e3) }} mV, {{ "%.2f"|format(results.mismatch.sigma_full / spec.vref * 100) }} % of VREF, against the design target of {{ "%.1f"|format(spec.sigma_fraction * 100) }} %. The bench has ideal opamp and mirrors, so its {{ results.mismatch.samples }} samples at ``tt_mm`` (seed {{ results.mismatch.seed }}) draw only the NPNs and resistors. They give a sigma of {{ "%.3f"|format(results.mismatch.sigma_bench * 1e3) }} mV against the model's {{ "%.3f"|format(results.mismatch.sigma_model * 1e3) }} mV for the same sources, with a mean VREF of {{ "%.2f"|format(results.mismatch.mean * 1e3) }} mV.
+The whole budget gives a sigma of {{ "%.2f"|format(results.mismatch.sigma_full * 1e3) }} mV, {{ "%.2f"|format(results.mismatch.sigma_full / spec.vref * 100) }} % of VREF, against the design target of {{ "%.1f"|format(spec.sigma_fraction * 100) }} %. The bench has ideal opamp and mirrors, so its {{ results.mismatch.samples }} samples at ``tt_mm`` ({{ results.mismatch.decks }} decks of up to 40 cores, with seeds from {{ results.mismatch.seed }} up) draw only the NPNs and resistors. They give a sigma of {{ "%.3f"|format(results.mismatch.sigma_bench * 1e3) }} mV against the model's {{ "%.3f"|format(results.mismatch.sigma_model * 1e3) }} mV for the same sources, with a mean VREF of {{ "%.2f"|format(results.mismatch.mean * 1e3) }} mV.
 
 Trim range
 ----------
@@ -218,7 +218,7 @@ The least range that keeps every optimum an LSB inside both end codes is {{ resu
 Comparisons and misses
 ----------------------
 
-Each tolerance is stated in ``specs/bandgap.toml``. A comparison holds when the model is within max(rel x bench, abs) of the bench. {{ comparisons|length }} comparisons were made and {{ misses|length }} missed.
+Each tolerance is stated in ``specs/bandgap.toml``. A comparison holds when the model is within max(rel x bench, abs) of the bench. {{ comparisons|length }} comparisons were made and {{ misses|length }} missed.{% if results.listed %} The pending list holds {% for name, reason in results.listed.items() %}``gravel:model:{{ name }}``{{ ", " if not loop.last else "" }}{% endfor %}.{% endif %} {% if results.failures %}The study failed: {% for failure in results.failures %}{{ failure }}{{ "; " if not loop.last else "." }}{% endfor %}{% else %}Every miss is listed, so the study passed.{% endif %}
 
 .. list-table::
    :header-rows: 1

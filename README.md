@@ -35,7 +35,7 @@ The bandgap core holds two vertical NPN devices, Q1 (one unit) and Q2 (24 units 
 
 The device tables that the sizing reads are built by `gravel lut build` into `build/lut/`: gm/ID tables of `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at five corners and three temperatures, VBE and beta of the NPN unit, R(T) of the resistor unit and the mismatch coefficients. `doc/lut.rst` is their user guide.
 
-The sympy model of the bandgap core lives in `gravel/bandgap/`. `make study` (or `gravel study bandgap-model`) holds it against a study bench of the kit's NPNs and resistors around an ideal opamp and mirror, in the nom, high and low resistor views, and prints each comparison with its tolerance from `specs/bandgap.toml` and the miss list. `doc/bandgap_model.rst` is the study's page, written by `make study-doc`. The study bench is never part of a signed-off block.
+The sympy model of the bandgap core lives in `gravel/bandgap/`. `make study` (or `gravel study bandgap-model`) holds it against a study bench of the kit's NPNs and resistors around an ideal opamp and mirror, in the nom, high and low resistor views, and prints each comparison with its tolerance from `specs/bandgap.toml` and the miss list. Each miss must stand in `signoff/pending` under a `gravel:model:NAME` row, NAME being the tolerance. The study exits non-zero on a miss that is not listed, on a listed row that every comparison of its name now meets (remove the row), and on a failed sign check. `doc/bandgap_model.rst` is the study's page, written by `make study-doc`. The study bench is never part of a signed-off block.
 
 The compensation, the start-up circuit and the layout of the bandgap cell, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
@@ -68,5 +68,6 @@ The planted faults live in `tests/faults/`:
 |---|---|---|
 | `npn_removed` | one Q2 unit left out of the array generator | lvs |
 | `guard_ring_removed` | the guard ring left out of the array generator | the layout check (`make layout`) |
+| `ic_tolerance_tight` | the model study's PTAT current tolerance cut to 1e-5 in `specs/bandgap.toml` | the model study (`make study`) |
 
 The design review table is `doc/design_review.rst`, and the time of each CI step is in `doc/ci_time.rst`.
