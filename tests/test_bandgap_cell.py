@@ -1,5 +1,6 @@
 """Bandgap cell simulation tests"""
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -7,39 +8,63 @@ import pytest
 
 from gravel.bandgap import characterise
 from gravel.bandgap.design import RON_LIMIT, idd_hand, load_design, switch_ron_hand
-from gravel.bandgap.emit import render
+from gravel.bandgap.emit import SETTLE, render
 from gravel.bandgap.model import Core, CoreModel, Device
-from gravel.spice import SimulationError
+from gravel.spice import Job, SimulationError, printed_values, run_jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
+HALVED = replace(DESIGN, switch_count=DESIGN.switch_count // 2)
+STANDIN = ROOT / "tests" / "cases" / "bandgap" / "supply_standin.spice"
 
 # A factor of 2, or a leg counted twice or left out (one leg in seven), falls outside these.
 RON_TOLERANCE = 0.10
 IDD_TOLERANCE = 0.05
 
 
-def hand_ron(corner, tables):
+def hand_ron(design, corner, tables):
     process, vdd, temp = characterise.CORNERS[corner]
-    return switch_ron_hand(DESIGN, process, temp, vdd, characterise.SWITCH_SOURCE_V, root=tables)
+    return switch_ron_hand(design, process, temp, vdd, characterise.SWITCH_SOURCE_V, root=tables)
 
 
-def test_switch_on_resistance_at_its_worst_corner(tables, tmp_path):
-    hand = {corner: hand_ron(corner, tables) for corner in characterise.CORNERS}
+@pytest.fixture(scope="module")
+def full_ron(tmp_path_factory):
+    """Simulate the on-resistance of the design's switch at every corner."""
+    folder = tmp_path_factory.mktemp("switch_full")
+    return characterise.switch_ron(DESIGN, list(characterise.CORNERS), folder, count=2)
+
+
+@pytest.fixture(scope="module")
+def halved_ron(tables, tmp_path_factory):
+    """Simulate the switch of half the device count at its worst corner by hand; return (corner, Ohm)."""
+    hand = {corner: hand_ron(HALVED, corner, tables) for corner in characterise.CORNERS}
+    worst = max(hand, key=hand.get)
+    folder = tmp_path_factory.mktemp("switch_halved")
+    return worst, characterise.switch_ron(HALVED, [worst], folder, count=2)[worst]
+
+
+def test_switch_on_resistance_at_its_worst_corner(tables, full_ron):
+    hand = {corner: hand_ron(DESIGN, corner, tables) for corner in characterise.CORNERS}
     worst = max(hand, key=hand.get)
     print("hand on-resistance: " + ", ".join(f"{c} {r:.1f}" for c, r in hand.items()) + f"; worst {worst}", flush=True)
-    simulated = characterise.switch_ron(DESIGN, list(characterise.CORNERS), tmp_path)
-    print("simulated: " + ", ".join(f"{c} {r:.1f}" for c, r in simulated.items()), flush=True)
-    assert max(simulated, key=simulated.get) == worst
-    assert simulated[worst] == pytest.approx(hand[worst], rel=RON_TOLERANCE)
-    assert max(simulated.values()) <= RON_LIMIT
+    print("simulated: " + ", ".join(f"{c} {r:.1f}" for c, r in full_ron.items()), flush=True)
+    assert max(full_ron, key=full_ron.get) == worst
+    assert full_ron[worst] == pytest.approx(hand[worst], rel=RON_TOLERANCE)
+    assert max(full_ron.values()) <= RON_LIMIT
 
 
-def test_switch_hand_calculation_sees_a_halved_width(tables):
-    halved = replace(DESIGN, switch_count=DESIGN.switch_count // 2)
-    process, vdd, temp = characterise.CORNERS["sf_hot"]
-    ratio = switch_ron_hand(halved, process, temp, vdd, 0.85, tables) / hand_ron("sf_hot", tables)
-    assert ratio == pytest.approx(2.0, rel=1e-6)
+def test_halved_switch_against_its_simulation(tables, full_ron, halved_ron):
+    corner, simulated = halved_ron
+    hand_halved = hand_ron(HALVED, corner, tables)
+    hand_full = hand_ron(DESIGN, corner, tables)
+    print(f"{corner}: {HALVED.switch_count} devices simulated {simulated:.1f}, hand {hand_halved:.1f} Ohm; "
+          f"{DESIGN.switch_count} devices simulated {full_ron[corner]:.1f}, hand {hand_full:.1f} Ohm", flush=True)
+    assert simulated == pytest.approx(hand_halved, rel=RON_TOLERANCE), \
+        f"{corner}: the halved switch simulates {simulated:.1f} Ohm against {hand_halved:.1f} Ohm by hand"
+
+    # refuse each hand figure against the simulation of the other count
+    assert simulated != pytest.approx(hand_full, rel=RON_TOLERANCE)
+    assert full_ron[corner] != pytest.approx(hand_halved, rel=RON_TOLERANCE)
 
 
 def test_idd_against_the_hand_sum_of_the_legs(tables, tmp_path):
@@ -76,6 +101,116 @@ def test_dead_start_prints_no_figure(tmp_path):
     out = (tmp_path / "supply" / "ngspice.out").read_text()
     print([line for line in out.splitlines() if line.startswith("supply:")], flush=True)
     assert "off the working point" in out
+
+
+# Working-point guard of the supply bench
+
+# Stand-in node voltages at VDD = 3.3 V, near the working point of the cell
+STANDIN_VDD = 3.3
+STANDIN_NODES = {"pg": 1.57, "c2": 1.33, "e2": 0.09}
+STANDIN_LOAD = 1e6
+
+# One step past each guard limit, in volts
+GUARD_STEP = {"collectors": 0.001, "vref": 0.01}
+
+# Case: c1 - c2 as (sign, steps from the collector limit) or None for equal collectors,
+# VREF in steps from its limit or None for the nominal VREF, and whether a figure is printed
+GUARD_CASES = {
+    "collectors_inside_c1_high": ((+1, -1), None, True),
+    "collectors_inside_c2_high": ((-1, -1), None, True),
+    "collectors_past_c1_high": ((+1, +1), None, False),
+    "collectors_past_c2_high": ((-1, +1), None, False),
+    "vref_above": (None, +1, True),
+    "vref_below": (None, -1, False),
+}
+
+
+def guard_limits(bench):
+    """Return the collector and VREF limits of the guard in a rendered supply bench, refusing a bench without them."""
+    limits = {}
+    for name, pattern in (("collectors", r"^\s*if apart < (\S+)\s*$"), ("vref", r"^\s*if vref_v > (\S+)\s*$")):
+        found = re.findall(pattern, bench, re.M)
+        if len(found) != 1:
+            raise ValueError(f"the supply bench holds {len(found)} guard lines on {name}, expected 1")
+        try:
+            limits[name] = float(found[0])
+        except ValueError as error:
+            raise ValueError(f"the guard limit on {name} is not a number: {found[0]!r}") from error
+    return limits
+
+
+def standin_voltages(case, limits):
+    """Return the stand-in's c1, c2 and VREF for a case, one step inside or past the limits."""
+    collectors, vref_steps, _ = GUARD_CASES[case]
+    c2 = STANDIN_NODES["c2"]
+    c1 = c2
+    if collectors is not None:
+        sign, steps = collectors
+        c1 = c2 + sign * (limits["collectors"] + steps * GUARD_STEP["collectors"])
+    vref = DESIGN.vref_v if vref_steps is None else limits["vref"] + vref_steps * GUARD_STEP["vref"]
+    return c1, c2, vref
+
+
+def standin_views(c1, c2, vref):
+    """Return the rendered views with the bandgap cell replaced by the stand-in at the given voltages."""
+    values = {**STANDIN_NODES, "c1": c1, "c2": c2, "vref": vref, "load": STANDIN_LOAD}
+    params = [f".param standin_{name}={value:.9g}" for name, value in values.items()]
+    views = render(DESIGN)
+    views["cells/bandgap.spice"] = "\n".join(params) + "\n" + STANDIN.read_text()
+    return views
+
+
+@pytest.fixture(scope="module")
+def guard_runs(tmp_path_factory):
+    """Run the emitted supply bench on the stand-in for every case; return {case: (c1, c2, VREF, output)}."""
+    limits = guard_limits(render(DESIGN)["benches/bandgap/supply.sp"])
+    print(f"guard limits of the rendered bench: collectors {limits['collectors']:g} V, VREF {limits['vref']:g} V",
+          flush=True)
+    for name in GUARD_STEP:
+        assert 0 < GUARD_STEP[name] < limits[name], f"a step of {GUARD_STEP[name]:g} V does not fit the {name} limit"
+    voltages = {case: standin_voltages(case, limits) for case in GUARD_CASES}
+    jobs = [Job(case, characterise.supply_deck(standin_views(*voltages[case]), "tt", 27.0, STANDIN_VDD))
+            for case in GUARD_CASES]
+    folders = run_jobs(jobs, tmp_path_factory.mktemp("guard"), label="supply guard", count=2)
+    return {case: (*voltages[case], (folders[case] / "ngspice.out").read_text()) for case in GUARD_CASES}
+
+
+def test_guard_limits_are_those_of_the_emitter():
+    assert guard_limits(render(DESIGN)["benches/bandgap/supply.sp"]) == SETTLE
+
+
+def test_bench_without_a_guard_fails():
+    bench = render(DESIGN)["benches/bandgap/supply.sp"]
+    print("reading the guard limits of a bench without the VREF test must fail", flush=True)
+    with pytest.raises(ValueError, match="0 guard lines on vref"):
+        guard_limits("\n".join(line for line in bench.splitlines() if "if vref_v" not in line))
+    with pytest.raises(ValueError, match="not a number"):
+        guard_limits(bench.replace("if apart < ", "if apart < ten"))
+
+
+@pytest.mark.parametrize("case", [case for case, (_, _, prints) in GUARD_CASES.items() if prints])
+def test_guard_prints_inside_the_limits(guard_runs, case):
+    c1, c2, vref, out = guard_runs[case]
+    messages = [line for line in out.splitlines() if line.startswith("supply:")]
+    print(f"{case}: c1 - c2 = {(c1 - c2) * 1e3:+.1f} mV, VREF {vref:.3f} V, messages {messages}", flush=True)
+    found = printed_values(out, ["idd_ua", "vref_v"])
+    print(f"{case}: printed idd_ua {found['idd_ua']:.4f}, vref_v {found['vref_v']:.4f}", flush=True)
+    assert not messages
+    assert found["vref_v"] == pytest.approx(vref, rel=1e-6)
+    assert found["idd_ua"] == pytest.approx(STANDIN_VDD / STANDIN_LOAD * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", [case for case, (_, _, prints) in GUARD_CASES.items() if not prints])
+def test_guard_prints_no_figure_past_the_limits(guard_runs, case):
+    c1, c2, vref, out = guard_runs[case]
+    messages = [line for line in out.splitlines() if line.startswith("supply:")]
+    print(f"{case}: c1 - c2 = {(c1 - c2) * 1e3:+.1f} mV, VREF {vref:.3f} V, messages {messages}", flush=True)
+    printed = [name for name in ("idd_ua", "vref_v") if re.search(rf"^\s*{name}\s*=", out, re.M | re.I)]
+    assert not printed, f"{case}: the guard printed {' and '.join(printed)} one step past its limit"
+    with pytest.raises(SimulationError, match="no value of idd_ua"):
+        printed_values(out, ["idd_ua", "vref_v"])
+    expected = "the collectors are apart" if case.startswith("collectors") else "VREF collapsed"
+    assert len(messages) == 1 and expected in messages[0], f"{case}: the guard gave {messages}, not {expected!r}"
 
 
 def test_corner_table_from_the_lock():
