@@ -2,61 +2,126 @@
 
 import json
 import math
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 from scipy import constants
 
+from gravel import kit as kits
 from gravel.bandgap import bench
 from gravel.bandgap.model import Core, CoreModel, Device, ModelError
-from gravel.lut import npn
+from gravel.card import Card
+from gravel.lut import npn, res
 from gravel.lut.common import RES_DEVICE
 from gravel.spice import SimulationError, run_one
 
-CASES = Path(__file__).resolve().parent / "cases" / "bandgap"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "bandgap"
+FAULTS = ROOT / "tests" / "faults"
 FIT_FILE = f"{npn.NAME}_fit.json"
 RES_TABLE = f"{RES_DEVICE}.csv"
 N = 24
 
-# The hand figure leaves out the parasitic rb and re, the Early factors and the Q1 base terms,
-# which together move IC by under 0.1 % in this core. A doubled Re or a dropped nf moves it by
-# 4 % or more; dropping the base current term as well cancels most of the nf term, leaving 0.8 %.
-HAND_TOLERANCE = 0.005
-HAND_TEMP = 27.0
+# The hand figure is nF(T) VT ln(N) / (Re (1 + 1/beta2)) from the card and the tables alone. It
+# leaves out the parasitic rb and re (0.055 % of IC here) and the Early factor of beta2 (0.027 %),
+# and takes 1/beta linear in ln IC between the 10 nA and 0.1 uA sweeps, which reads beta2 2 % below
+# the model's interpolation (0.063 %). It sits 0.14 % below the model's IC in all, and each planted
+# model fault moves the model's IC 0.57 % or more off it.
+HAND_TOLERANCE = 0.003
+HAND_TEMP = 25.0
+HAND_VIEW = "nom"
+HAND_CORE = {"re_units": 18, "r2_units": 111, "r3_units": 100, "n": N}
+MODEL_FAULTS = ("model_re_doubled", "model_nf_dropped", "model_nf_and_base_dropped")
+
+# Print the model's IC at the hand point, run with the gravel package first on PYTHONPATH
+MODEL_PROBE = """
+import json, sys
+from gravel.bandgap import model
+core = model.Core(**json.loads(sys.argv[3]))
+device = model.Device.load(sys.argv[2], root=sys.argv[1])
+print(f"module = {model.__file__}")
+print(f"ic = {float(model.CoreModel(device, core, rb_hint=0.0).value('ic', float(sys.argv[4]), 0.0))!r}")
+"""
 
 
-def hand_ic(device, re_ohm, ic, emission=True, base=True):
-    """Return nf(T) VT ln(n) / (Re (1 + 1/beta2)), with beta2 taken at ic / n."""
-    card = device.card
-    dt = HAND_TEMP - card["tref"]
-    nf = card["nf"] * (1 + card["tnf1"] * dt + card["tnf2"] * dt ** 2) if emission else 1.0
-    kelvin = HAND_TEMP + constants.zero_Celsius
-    vt = constants.k * kelvin / constants.e
-    beta2 = float(device.beta_expr(kelvin, ic / N))
-    return nf * vt * math.log(N) / (re_ohm * ((1 + 1 / beta2) if base else 1.0))
+def beta_between_sweeps(tables, current):
+    """Return beta at HAND_TEMP with 1/beta linear in ln IC between the 10 nA and 0.1 uA sweeps."""
+    low, high = 1e-8, 1e-7
+    if not low <= current <= high:
+        raise ValueError(f"IC = {current:g} A lies outside the {low:g} to {high:g} A sweeps")
+    weight = math.log(current / low) / math.log(high / low)
+    inverse = (1 - weight) / npn.beta(HAND_VIEW, low, HAND_TEMP, tables) \
+        + weight / npn.beta(HAND_VIEW, high, HAND_TEMP, tables)
+    return 1 / inverse
+
+
+def hand_ic(tables):
+    """Return nF(T) VT ln(N) / (Re (1 + 1/beta2)) of HAND_CORE, with beta2 taken at its own IC / N."""
+    card = Card("models_bjt.spice", npn.SUBCKT, kits.RES_SECTIONS[HAND_VIEW])
+    nf, tnf1, tnf2, tref = (card.value(name, model=f"{npn.SUBCKT}_model") for name in ("nf", "tnf1", "tnf2", "tref"))
+    dt = HAND_TEMP - tref
+    emission = nf * (1 + tnf1 * dt + tnf2 * dt ** 2)
+    vt = constants.k * (HAND_TEMP + constants.zero_Celsius) / constants.e
+    re_ohm = HAND_CORE["re_units"] * res.resistance(HAND_VIEW, HAND_TEMP, tables)
+
+    # iterate on beta2, which moves slowly with the current
+    ic = 1e-6
+    for _ in range(4):
+        beta2 = beta_between_sweeps(tables, ic / N)
+        ic = emission * vt * math.log(N) / (re_ohm * (1 + 1 / beta2))
+    print(f"hand: nF {emission:.6f}, Re {re_ohm / 1e3:.4f} kOhm, beta2 {beta2:.3f} at {ic / N * 1e9:.2f} nA", flush=True)
+    return ic
+
+
+def model_ic(tables):
+    device = Device.load(HAND_VIEW, root=tables)
+    return float(CoreModel(device, Core(**HAND_CORE), rb_hint=0.0).value("ic", HAND_TEMP, 0.0))
+
+
+def patched_model_ic(tables, folder, fault):
+    """Return the IC of a copy of the gravel package with one planted fault, run in a process of its own."""
+    patch = FAULTS / f"{fault}.patch"
+    assert patch.read_text().startswith("Deliberate test bug"), f"{patch.name} does not say it is a test bug"
+    shutil.copytree(ROOT / "gravel", folder / "gravel", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=folder,
+                             capture_output=True, text=True)
+    if applied.returncode != 0:
+        pytest.fail(f"{patch.name} does not apply: {applied.stdout}{applied.stderr}")
+    environment = {**os.environ, "PYTHONPATH": str(folder), "PYTHONDONTWRITEBYTECODE": "1"}
+    run = subprocess.run([sys.executable, "-c", MODEL_PROBE, str(Path(tables).resolve()), HAND_VIEW,
+                          json.dumps(HAND_CORE), f"{HAND_TEMP:g}"],
+                         cwd=folder, env=environment, capture_output=True, text=True)
+    if run.returncode != 0:
+        pytest.fail(f"the model of {patch.name} did not run: {run.stderr[-600:]}")
+    values = dict(line.split(" = ", 1) for line in run.stdout.splitlines() if " = " in line)
+    assert Path(values["module"]).resolve().is_relative_to(folder.resolve()), \
+        f"the probe read {values['module']}, not the patched copy"
+    return float(values["ic"])
 
 
 def test_ptat_current_matches_hand(tables):
-    device = Device.load("nom", root=tables)
-    core = Core(re_units=18, r2_units=111, r3_units=100, n=N)
-    model = CoreModel(device, core, rb_hint=0.0)
-    ic = float(model.value("ic", HAND_TEMP, 0.0))
-    re_ohm = core.re_units * device.unit_r27
-    hand = hand_ic(device, re_ohm, ic)
-    print(f"nom, Re {re_ohm / 1e3:.3f} kOhm, Rb 0, {HAND_TEMP:g} °C: model IC {ic * 1e6:.4f} uA, "
-          f"hand {hand * 1e6:.4f} uA ({hand / ic - 1:+.3%})", flush=True)
-    assert hand == pytest.approx(ic, rel=HAND_TOLERANCE)
+    ic = model_ic(tables)
+    hand = hand_ic(tables)
+    deviation = ic / hand - 1
+    print(f"{HAND_VIEW}, Re {HAND_CORE['re_units']} units, Rb 0, {HAND_TEMP:g} °C: model IC {ic * 1e6:.5f} uA, "
+          f"hand {hand * 1e6:.5f} uA, model {deviation:+.3%} off the hand figure", flush=True)
+    assert abs(deviation) <= HAND_TOLERANCE, \
+        f"model IC {ic * 1e6:.5f} uA is {deviation:+.3%} off the hand figure {hand * 1e6:.5f} uA, " \
+        f"outside the hand tolerance of {HAND_TOLERANCE:.1%}"
 
-    # check that the tolerance would catch each planted error
-    planted = {
-        "Re doubled": hand_ic(device, 2 * re_ohm, ic),
-        "nf left out": hand_ic(device, re_ohm, ic, emission=False),
-        "nf and base current left out": hand_ic(device, re_ohm, ic, emission=False, base=False),
-    }
-    for label, wrong in planted.items():
-        print(f"{label}: hand IC {wrong * 1e6:.4f} uA ({wrong / ic - 1:+.2%})", flush=True)
-        assert abs(wrong / ic - 1) > HAND_TOLERANCE, label
+
+@pytest.mark.parametrize("fault", MODEL_FAULTS)
+def test_hand_figure_refuses_a_planted_model_fault(tables, tmp_path, fault):
+    hand = hand_ic(tables)
+    print(f"applying {fault}.patch to a copy of gravel in {tmp_path}", flush=True)
+    ic = patched_model_ic(tables, tmp_path, fault)
+    deviation = ic / hand - 1
+    print(f"{fault}: model IC {ic * 1e6:.5f} uA, {deviation:+.3%} off the hand figure {hand * 1e6:.5f} uA", flush=True)
+    assert abs(deviation) > HAND_TOLERANCE, f"{fault}: the patched model stays within the hand tolerance"
 
 
 # Device data
