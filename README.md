@@ -68,5 +68,10 @@ The planted faults live in `tests/faults/`:
 |---|---|---|
 | `npn_removed` | one Q2 unit left out of the array generator | lvs |
 | `guard_ring_removed` | the guard ring left out of the array generator | the layout check (`make layout`) |
+| `supply_guard_sign` | the supply bench guard takes c1 - c2 without its magnitude | `tests/test_bandgap_cell.py -k guard` |
+| `switch_deck_count_fixed` | the trim switch deck repeats six devices whatever the count | `tests/test_bandgap_cell.py -k test_halved_switch_against_its_simulation` |
+| `model_re_doubled` | Re counted twice in the core model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
+| `model_nf_dropped` | nF(T) left out of the model's PTAT term | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
+| `model_nf_and_base_dropped` | nF(T) and the Q2 base current left out of the model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
 
 The design review table is `doc/design_review.rst`, and the time of each CI step is in `doc/ci_time.rst`.
