@@ -19,11 +19,12 @@ from gravel.spice import Job, SimulationError, read_raw, run_jobs
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "lut" / "mismatch"
 
-# A 40-pair sigma scatters by about 11 %, so 35 % at one size is three standard errors and still
-# refuses a factor of 2. The three-size fit scatters by about 6.5 %, so 20 % is three standard
-# errors and also refuses a sqrt(2) slip between a pair and a single device.
-SIZE_TOLERANCE = 0.35
-FIT_TOLERANCE = 0.20
+# A 200-pair sigma scatters by about 1 / sqrt(2 * 199) = 5.0 % and the three-size fit by about 2.9 %,
+# so three standard errors (15 % and 8.7 %) lie inside these limits. Both limits lie below
+# (sqrt(2) - 1) / (sqrt(2) + 1) = 17.2 %, so a value that passes fails once it is multiplied or
+# divided by sqrt(2), the slip between a pair and a single device.
+SIZE_TOLERANCE = 0.17
+FIT_TOLERANCE = 0.12
 
 
 # hand calculations from the card, for a pair: one instance's step at one sigma of its draw, times sqrt(2)
@@ -86,6 +87,16 @@ def close(measured, expected, tolerance):
     return abs(measured / expected - 1) <= tolerance
 
 
+def check_against_card(label, measured, expected, tolerance):
+    """Assert that measured lies within tolerance of the card and that a sqrt(2) slip either way does not."""
+    print(f"{label}: {measured / expected:.3f} of the card, "
+          f"x sqrt(2) {math.sqrt(2) * measured / expected:.3f}, / sqrt(2) {measured / expected / math.sqrt(2):.3f}, "
+          f"limit {1 - tolerance:.2f} to {1 + tolerance:.2f}")
+    assert close(measured, expected, tolerance), f"{label}: {measured:.4g} against the card's {expected:.4g}"
+    assert not close(math.sqrt(2) * measured, expected, tolerance), f"{label}: measured x sqrt(2) passes too"
+    assert not close(measured / math.sqrt(2), expected, tolerance), f"{label}: measured / sqrt(2) passes too"
+
+
 # the mismatch part of the table build (make lut), shared by the tests below
 
 @pytest.fixture(scope="module")
@@ -122,14 +133,14 @@ def test_vth_coefficient_matches_card(full_run):
         record = document["devices"][device]
         for row in record["sizes"]:
             expected = hand_dvth(device, row["w_um"], row["l_um"])
-            print(f"{device} W={row['w_um']:g} L={row['l_um']:g}: sigma dVTH {row['sigma_dvth']:.3f} mV, "
-                  f"card {expected:.3f} mV")
-            assert close(row["sigma_dvth"], expected, SIZE_TOLERANCE)
+            label = f"{device} W={row['w_um']:g} L={row['l_um']:g}"
+            print(f"{label}: sigma dVTH {row['sigma_dvth']:.3f} mV, card {expected:.3f} mV")
+            check_against_card(label, row["sigma_dvth"], expected, SIZE_TOLERANCE)
         fitted = record["coefficients"]["a_vt"]["value"]
         expected = hand_dvth(device, 1.0, 1.0)
         print(f"{device}: A_VT {fitted:.2f} mV um, card {expected:.2f} mV um, "
               f"A_beta {record['coefficients']['a_beta']['value']:.3f} % um")
-        assert close(fitted, expected, FIT_TOLERANCE)
+        check_against_card(f"{device} A_VT", fitted, expected, FIT_TOLERANCE)
 
 
 def test_resistor_coefficient_matches_card(full_run):
@@ -139,14 +150,14 @@ def test_resistor_coefficient_matches_card(full_run):
     for row in record["sizes"]:
         expected = hand_dr(row["w_um"], row["l_um"])
         expected_sigmas.append(expected)
-        print(f"{RES_DEVICE} W={row['w_um']:g} L={row['l_um']:g}: sigma dR/R {row['sigma_dr']:.3f} %, "
-              f"card {expected:.3f} %")
-        assert close(row["sigma_dr"], expected, SIZE_TOLERANCE)
+        label = f"{RES_DEVICE} W={row['w_um']:g} L={row['l_um']:g}"
+        print(f"{label}: sigma dR/R {row['sigma_dr']:.3f} %, card {expected:.3f} %")
+        check_against_card(label, row["sigma_dr"], expected, SIZE_TOLERANCE)
     areas = [row["area_um2"] for row in record["sizes"]]
     fitted = record["coefficients"]["a_r"]["value"]
     expected = mismatch.pelgrom(areas, expected_sigmas)
     print(f"{RES_DEVICE}: A_R {fitted:.2f} % um, card {expected:.2f} % um")
-    assert close(fitted, expected, FIT_TOLERANCE)
+    check_against_card(f"{RES_DEVICE} A_R", fitted, expected, FIT_TOLERANCE)
 
 
 def test_npn_spread_matches_card(full_run):
@@ -154,16 +165,37 @@ def test_npn_spread_matches_card(full_run):
     measured = document["devices"][NPN_DEVICE]["coefficients"]["sigma_dvbe"]["value"]
     expected = hand_dvbe()
     print(f"{NPN_DEVICE}: sigma dVBE {measured:.4f} mV at 1 uA, card {expected:.4f} mV")
-    assert close(measured, expected, SIZE_TOLERANCE)
+    check_against_card(f"{NPN_DEVICE} sigma dVBE", measured, expected, SIZE_TOLERANCE)
 
 
 def test_hand_checks_refuse_a_factor_of_two():
     expected = hand_dvth("nfet_g5v0d10v5", 4.0, 4.0)
     print(f"card sigma dVTH at 16 um2: {expected:.3f} mV")
-    assert not close(2 * expected, expected, SIZE_TOLERANCE)
-    assert not close(expected / 2, expected, SIZE_TOLERANCE)
-    assert not close(math.sqrt(2) * expected, expected, FIT_TOLERANCE)
-    assert not close(expected / math.sqrt(2), expected, FIT_TOLERANCE)
+    for tolerance in (SIZE_TOLERANCE, FIT_TOLERANCE):
+        assert not close(2 * expected, expected, tolerance)
+        assert not close(expected / 2, expected, tolerance)
+        assert not close(math.sqrt(2) * expected, expected, tolerance)
+        assert not close(expected / math.sqrt(2), expected, tolerance)
+
+
+def test_close_edges():
+    for tolerance in (SIZE_TOLERANCE, FIT_TOLERANCE):
+        print(f"limit {100 * tolerance:.0f} %: 0.1 % inside passes, 0.1 % outside fails, on both sides")
+        assert close(1 + tolerance - 0.001, 1.0, tolerance) and close(1 - tolerance + 0.001, 1.0, tolerance)
+        assert not close(1 + tolerance + 0.001, 1.0, tolerance)
+        assert not close(1 - tolerance - 0.001, 1.0, tolerance)
+
+
+def test_tolerances_sit_between_chance_and_a_sqrt2_slip():
+    size_error = 1 / math.sqrt(2 * (mismatch.SAMPLES - 1))
+    slip_limit = (math.sqrt(2) - 1) / (math.sqrt(2) + 1)
+    print(f"{mismatch.SAMPLES} pairs: standard error {100 * size_error:.1f} % at one size, "
+          f"a sqrt(2) slip passes above {100 * slip_limit:.1f} %")
+    assert 3 * size_error <= SIZE_TOLERANCE < slip_limit
+    for device in (*MOS_DEVICES, RES_DEVICE):
+        fit_error = size_error / math.sqrt(len(mismatch.sizes(device)))
+        print(f"{device}: standard error of the fit {100 * fit_error:.1f} %")
+        assert 3 * fit_error <= FIT_TOLERANCE < slip_limit
 
 
 def test_collect_repeats_on_the_same_raw_files(full_run, tmp_path):

@@ -14,7 +14,7 @@ from .mos import polarity
 # Run settings
 SECTION = "tt_mm"
 TEMP = 27.0
-SAMPLES = 40
+SAMPLES = 200
 RAW = "mismatch.raw"
 JSON_NAME = "mismatch.json"
 CSV_NAME = "mismatch.csv"
@@ -36,7 +36,7 @@ NPN_CURRENT = 1e-6
 MOS_PARAMS = ("vth", "id", "gm")
 
 # A size whose sigma times sqrt(W L) is further than this from the fitted coefficient fails the fit.
-# A 40-sample sigma scatters by about 11 %, so 40 % is well beyond chance.
+# A 200-sample sigma scatters by about 5 %, so 40 % is well beyond chance.
 FIT_TOLERANCE = 0.40
 
 # Quantities per device: (key in the file, unit of the sigma, coefficient key, coefficient unit)
