@@ -14,10 +14,19 @@ from gravel.spice import Job, SimulationError, printed_values, run_one
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "lut"
 
-# one bias point of each device, the nfet between two VGS steps of the grid
+# One bias point of each device, VGS between two steps of the grid and the pfet's VDS between two
+# grid values. L stays on a grid value, because at 3.5 um the linear step in L leaves the pfet's
+# gds/ID 3.8 % off, past the 1 % tolerance.
 POINTS = {
     "nfet_g5v0d10v5": dict(corner="tt", temp=27.0, l=2.0, vgs=1.1125, vds=1.0, vsb=0.25),
-    "pfet_g5v0d10v5": dict(corner="ss", temp=-40.0, l=4.0, vgs=1.3, vds=1.0, vsb=0.0),
+    "pfet_g5v0d10v5": dict(corner="ss", temp=-40.0, l=4.0, vgs=1.3125, vds=1.75, vsb=0.5),
+}
+
+# Node voltages of the direct deck, with the source at 0 V. A reverse body bias puts the nfet's
+# body below its source and the pfet's above it.
+NODES = {
+    "nfet_g5v0d10v5": dict(gate=1.1125, drain=1.0, body=-0.25),
+    "pfet_g5v0d10v5": dict(gate=-1.3125, drain=-1.75, body=0.5),
 }
 
 OP_DECK = """{device} operating point
@@ -44,10 +53,10 @@ print cap
 
 def direct(device, tmp_path, ac_on, point):
     """Simulate one device of the table's width at one point; return its op values and one capacitance."""
-    sign = mos.polarity(device)
+    nodes = NODES[device]
     inst = "m.xm1.msky130_fd_pr__" + device
     deck = OP_DECK.format(device=device, lib=kit.lib_line(point["corner"]), temp=point["temp"],
-                          vg=sign * point["vgs"], vd=sign * point["vds"], vb=-sign * point["vsb"],
+                          vg=nodes["gate"], vd=nodes["drain"], vb=nodes["body"],
                           ac_gate=1 if ac_on == "gate" else 0, ac_drain=1 if ac_on == "drain" else 0,
                           w=mos.WIDTH, l=point["l"], inst=inst)
     folder = run_one(Job(f"op_{device}_{ac_on}", deck), tmp_path / ac_on)
@@ -111,6 +120,34 @@ def test_axes_are_named_and_each_table_is_complete(tables):
                 assert table.meta["axes"] == ["l", "vgs", "vds", "vsb"]
                 assert table.meta["device"] == device and table.meta["corner"] == corner
                 assert table.meta["temp"] == temp
+
+
+def test_point_and_node_voltages_agree():
+    for device, point in POINTS.items():
+        nodes = NODES[device]
+        print(f"{device}: VGS {point['vgs']} V, VDS {point['vds']} V, VSB {point['vsb']} V; "
+              f"gate {nodes['gate']} V, drain {nodes['drain']} V, body {nodes['body']} V")
+        assert (abs(nodes["gate"]), abs(nodes["drain"]), abs(nodes["body"])) == \
+            (point["vgs"], point["vds"], point["vsb"])
+
+
+@pytest.mark.parametrize("device", sorted(POINTS))
+def test_current_falls_as_the_body_bias_rises(device, tables):
+    manifest = json.loads((tables / "manifest.json").read_text())
+    assert device in manifest["devices"], f"the table build in {tables} holds no {device}"
+    point = POINTS[device]
+    bias = dict(l=point["l"], vgs=point["vgs"], vds=point["vds"])
+
+    # id_w at every VSB of the axis, at every corner and temperature of the build
+    for corner in manifest["corners"]:
+        for temp in manifest["temps"]:
+            found = lut.table(device, corner, temp, root=tables)
+            steps = found.axes["vsb"]
+            current = np.array([found.lookup("id_w", vsb=vsb, **bias) for vsb in steps])
+            print(f"{device} {corner} {temp:g} C: id_w at VSB " +
+                  ", ".join(f"{v:g} V {c:.3g}" for v, c in zip(steps, current)) + " A/um")
+            assert steps.size >= 2
+            assert np.all(np.diff(current) < 0), f"{device} {corner} {temp:g} C: id_w does not fall with VSB"
 
 
 def test_current_rises_with_gate_and_drain_voltage(tables):
