@@ -190,7 +190,7 @@ def test_tolerances_sit_between_chance_and_a_sqrt2_slip():
     size_error = 1 / math.sqrt(2 * (mismatch.SAMPLES - 1))
     slip_limit = (math.sqrt(2) - 1) / (math.sqrt(2) + 1)
     print(f"{mismatch.SAMPLES} pairs: standard error {100 * size_error:.1f} % at one size, "
-          f"a sqrt(2) slip passes above {100 * slip_limit:.1f} %")
+          f"a limit above {100 * slip_limit:.1f} % passes a sqrt(2) slip")
     assert 3 * size_error <= SIZE_TOLERANCE < slip_limit
     for device in (*MOS_DEVICES, RES_DEVICE):
         fit_error = size_error / math.sqrt(len(mismatch.sizes(device)))
