@@ -61,4 +61,4 @@ Runs A and B are of 2026-12-24, runs C and D of 2026-12-25, each on an 8-core se
      - about 5 min (sum of the steps, 4 min 59 s)
      - 60 min
 
-At the speed of run A's machine, run D would take about 13 min. The sizing, the bandgap benches other than ``supply`` and the comparator's sign-off (8 min) are not built yet, so their budgets are still unspent.
+Runs A to D build the tables with 40 mismatch pairs. ``doc/lut.rst`` gives the time of the build at 200 pairs, measured on one machine beside the 40-pair build. At the speed of run A's machine, run D would take about 13 min. The sizing, the bandgap benches other than ``supply`` and the comparator's sign-off (8 min) are not built yet, so their budgets are still unspent.

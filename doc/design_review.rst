@@ -36,7 +36,7 @@ Findings
      - A planned test that the beta fit recovers the card's tbf1 and tbf2 within 5 % fails on a correct sweep. The ISE term draws base current, so the swept beta lies 3 to 12 % below the card and tbf2 comes out 23 to 39 % off.
      - medium
      - The fit is tested against the swept beta (residual below 0.5 % from -40 to 125 °C). One hand calculation of bf(T) from the card plus the ISE current is compared with the sweep at one point.
-     - ``tests/test_lut_npn.py``. The fit's worst residual is 0.05 % in the ``make lut`` run that ``doc/lut.rst`` names, and the card's bf(T) plus the ISE current agrees with the sweep within 0.2 % at -40, 25 and 125 °C in all three resistor views.
+     - ``tests/test_lut_npn.py``. In ``taskset -c 0,1 make lut`` on commit ``1748a28`` the worst residual of any fit is 0.29 % (high view, 0.01 uA), and the card's bf(T) plus the ISE current agrees with the sweep within 0.2 % at -40, 25 and 125 °C in all three resistor views.
    * - DR5
      - CI on a 2-core machine. The first budget of 40 minutes on 8 cores grows to about 130 minutes.
      - high

@@ -14,7 +14,7 @@ You build the tables with::
 
 The command collects every sweep as one list of ngspice runs and spreads them over one worker for each core that the process may use (``nproc``). Each run has its own folder under ``build/lut/runs/`` and runs with one thread, and the command prints a line as each run ends. A run that exits non-zero, prints an error or leaves out an output file stops the build, and ``build/lut/manifest.json`` is written only when every part has been written. ``--only mos,npn,res,mismatch`` builds some parts while you work, and ``--workers N`` sets the number of parallel runs.
 
-The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. ``make lut`` took 78 s on the 8-core session machine and 3 min 21 s in CI on two cores (both runs of 2026-12-24 on the tree of the commit that adds ``gravel lut build``, the second is run A in ``doc/ci_time.rst``). On a later, faster machine, CI on two cores took 1 min 17 s (run B in ``doc/ci_time.rst``) and a run on eight cores 52 s; those two runs wrote the same tables, compared value by value. The figures quoted on this page come from the first run.
+The build makes 40 ngspice runs: 30 for the MOS tables, three each for the NPN and the resistor, and four for mismatch. The figures quoted on this page come from ``taskset -c 0,1 make lut`` on commit ``1748a28``, which ran on two workers in 2 min 14 s on the 8-core session machine while other jobs shared it. The same command on commit ``07afde4``, the last with 40 mismatch pairs, took 1 min 57 s on that machine and wrote the same MOS, NPN and resistor files, compared value by value. The four mismatch decks make the difference: ``.venv/bin/python -m gravel lut build --only mismatch --workers 2`` took 32 s at 200 pairs on ``1748a28`` and 13 s at 40 pairs on ``07afde4``. The CI times of the 40-pair build are runs A to D in ``doc/ci_time.rst``, which names their commits.
 
 MOS gm/ID tables
 ----------------
@@ -145,7 +145,7 @@ NPN unit
      - 9.4, 18.7, 34.0
      - 0.01 %
 
-At 0.01 uA and 27 °C beta is 27.9 at nom, 38.2 at high and 16.5 at low, and the worst residual of any fit is 0.29 % (high view, 0.01 uA), from ``make lut`` on 2026-12-25.
+At 0.01 uA and 27 °C beta is 27.9 at nom, 38.2 at high and 16.5 at low, and the worst residual of any fit is 0.29 % (high view, 0.01 uA), in the ``make lut`` run on ``1748a28``.
 
 The swept beta lies 1.4 to 12.4 % below the card's bf (1 + tbf1 dT + tbf2 dT^2), because the ISE term draws base current at 1 uA. Note that ngspice reads the card's ``tref = 30`` as the nominal temperature. A hand calculation of bf(T) plus the ISE current, with the card values read from ``models_bjt.spice``, agrees with the sweep within 0.2 % at -40, 25 and 125 °C in every view. A hand calculation of VBE from IS(T) and NF(T), as ngspice scales them, plus the drops on RB and RE, agrees within 0.1 mV at the same points (both in ``tests/test_lut_npn.py``).
 
@@ -167,7 +167,7 @@ Poly resistor
      - 4,471 Ohm
    * - high
      - 5,162 Ohm
-     - 5,166 Ohm
+     - 5,165 Ohm
      - 5,139 Ohm
    * - low
      - 3,821 Ohm
@@ -179,7 +179,7 @@ Poly resistor
 Mismatch coefficients
 ---------------------
 
-``mismatch.json`` holds 40-sample mismatch runs at ``tt_mm`` and 27 °C, with one fixed seed for each device (``.options seed``). Each run places all 40 pairs at every size in one deck, because the kit draws its mismatch for each instance. The MOS pairs are biased in strong inversion, the resistor pairs carry 10 uA and the NPN pairs 1 uA with VCB = 0.
+``mismatch.json`` holds 200-sample mismatch runs at ``tt_mm`` and 27 °C, with one fixed seed for each device (``.options seed``). Each run places all 200 pairs at every size in one deck, because the kit draws its mismatch for each instance. The MOS pairs are biased in strong inversion, the resistor pairs carry 10 uA and the NPN pairs 1 uA with VCB = 0. The figures below come from the ``make lut`` run on ``1748a28``.
 
 .. list-table:: Fitted coefficients
    :header-rows: 1
@@ -192,76 +192,66 @@ Mismatch coefficients
    * - nfet_g5v0d10v5
      - A_VT of a pair
      - W/L 4/1, 8/2, 16/4
-     - 12.1 mV um
+     - 11.5 mV um
      - 11.6 mV um
    * - pfet_g5v0d10v5
      - A_VT of a pair
      - W/L 4/1, 8/2, 16/4
-     - 16.4 mV um
+     - 17.2 mV um
      - 17.0 mV um
    * - nfet_g5v0d10v5
      - A_beta of a pair
      - as above
-     - 0.10 % um
+     - 0.096 % um
      - none
    * - pfet_g5v0d10v5
      - A_beta of a pair
      - as above
-     - 0.42 % um
+     - 0.440 % um
      - none
    * - res_xhigh_po
      - A_R of a pair
      - 1.41 x 3.01, 12.04, 48.16 um
-     - 7.5 % um
-     - 6.5 % um
+     - 6.62 % um
+     - 6.48 % um
    * - npn_05v5_W1p00L1p00
      - sigma of delta VBE of a pair at 1 uA
      - one unit
-     - 0.23 mV
-     - 0.18 mV
+     - 0.179 mV
+     - 0.180 mV
 
-The card draws the MOS mismatch on ``delvto`` alone, so A_beta is only the part of that VTH step that the mobility model passes on to the current. The card draws the resistor's body over sqrt(W L) and both heads together over sqrt(W), so the area law holds for the body alone. A sigma from 40 samples scatters by about 11 % (one sigma). The MOS figures lie within 5 % of the card, but the resistor's lies 15 % and the NPN's 28 % above it, 1.4 and 2.5 times that scatter. To tell chance from a card term that the hand figure leaves out, ``studies/mismatch_seeds.py`` reruns the same decks with 200 pairs at seeds 2201 and 2202 (run of 2026-12-24 on the 8-core session machine, 36 s):
+The card draws the MOS mismatch on ``delvto`` alone, so A_beta is only the part of that VTH step that the mobility model passes on to the current. The card draws the resistor's body over sqrt(W L) and both heads together over sqrt(W), so the area law holds for the body alone. A sigma from 200 samples scatters by about 5 % (one sigma, 1/sqrt(2 x 199)), and a coefficient fitted over three sizes by about 2.9 %. Every fitted coefficient lies within 2.2 % of the card and every size within 8 % (the furthest is the pfet at W/L 16/4). The build drew 40 pairs before commit ``c97c3c3``, and in the ``make lut`` run on ``07afde4`` its A_R lay 16 % and its NPN figure 27 % above the card.
 
-.. list-table:: Coefficients at a second seed count
+``studies/mismatch_seeds.py`` reruns the same decks at the build's 200 pairs with seeds 2201 and 2202, so that you can see the scatter between seeds at the count that the table uses. The figures below come from ``.venv/bin/python studies/mismatch_seeds.py`` on commit ``8a7afbc``, on two workers in 52 s, and the script prints them beside those of the ``make lut`` run on ``1748a28`` (the table above):
+
+.. list-table:: Coefficients at two other seeds, 200 pairs each
    :header-rows: 1
 
    * - Coefficient
-     - 40 pairs (build/lut)
-     - 200 pairs, seed 2201
-     - 200 pairs, seed 2202
-     - From the card
+     - Seed 2201
+     - Seed 2202
    * - nfet A_VT
-     - 12.1 mV um
-     - 11.2 mV um
-     - 11.6 mV um
-     - 11.6 mV um
+     - 11.20 mV um
+     - 11.62 mV um
    * - pfet A_VT
-     - 16.4 mV um
-     - 16.7 mV um
-     - 16.5 mV um
-     - 17.0 mV um
+     - 16.65 mV um
+     - 16.53 mV um
    * - nfet A_beta
-     - 0.10 % um
-     - 0.09 % um
-     - 0.10 % um
-     - none
+     - 0.093 % um
+     - 0.097 % um
    * - pfet A_beta
-     - 0.42 % um
-     - 0.43 % um
-     - 0.42 % um
-     - none
+     - 0.427 % um
+     - 0.424 % um
    * - res_xhigh_po A_R
-     - 7.5 % um
-     - 6.5 % um
-     - 6.3 % um
-     - 6.5 % um
+     - 6.47 % um
+     - 6.28 % um
    * - NPN sigma of delta VBE
-     - 0.23 mV
-     - 0.19 mV
-     - 0.17 mV
-     - 0.18 mV
+     - 0.187 mV
+     - 0.173 mV
 
-At 200 pairs the resistor and the NPN agree with the card within 5 %, so the 40-pair figures of the table are high draws of their seeds, and the error budgets that read them are that much pessimistic. The build keeps its 40 pairs for each size. ``tests/test_lut_mismatch.py`` compares each size with the card within 35 % and each fit within 20 %, limits that a factor of 2 or a slip of sqrt(2) between a device and a pair would break. You read the sigmas with ``gravel.lut.mismatch.sigma_dvth(device, w, l)``, ``sigma_dbeta``, ``sigma_dr(w, l)`` and ``sigma_dvbe()``.
+At all three seeds each coefficient with a card figure lies within 5 % of it (the furthest is the NPN at seed 2201, 4.2 % above).
+
+``tests/test_lut_mismatch.py`` refuses a size whose sigma lies more than 17 % from the card's hand figure (the NPN's one unit among them), and a fitted coefficient more than 12 % from it. Three standard errors of chance at 200 pairs (15 % for one size, 8.7 % for a fit) lie inside these limits. Both limits lie below (sqrt(2) - 1) / (sqrt(2) + 1) = 17.2 %, so any figure that passes fails once it is multiplied or divided by sqrt(2), and each test asserts that for the measured figure too. The limits therefore refuse a factor of 2 and a slip of sqrt(2) between a pair and a single device, at every size and in every fit. An error smaller than the limit, such as a 10 % error in one size, passes. You read the sigmas with ``gravel.lut.mismatch.sigma_dvth(device, w, l)``, ``sigma_dbeta``, ``sigma_dr(w, l)`` and ``sigma_dvbe()``.
 
 Tests
 -----
@@ -274,12 +264,12 @@ Tests
    * - Test file
      - What it checks
    * - ``tests/test_lut_mos.py``
-     - a lookup of ID/W, gm/ID, gds/ID, VTH and VDSAT at one bias point of each device against a direct ngspice operating point within 1 %, cgg/W and cgd/W against an AC run within 2 %, gm/ID against the slope of ln(ID), refusals outside the grid, inverse lookups on synthetic tables, garbled and missing tables
+     - a lookup of ID/W, gm/ID, gds/ID, VTH and VDSAT at one bias point of each device (the pfet between grid points at VSB = 0.5 V) against a direct ngspice operating point within 1 %, cgg/W and cgd/W against an AC run within 2 %, gm/ID against the slope of ln(ID), ID/W falling along the whole ``vsb`` axis in every table of the build, refusals outside the grid, inverse lookups on synthetic tables, garbled and missing tables
    * - ``tests/test_lut_npn.py``
      - the fit residual below 0.5 %, the card's bf(T) plus the ISE current and the card's VBE against the sweep, garbled and missing files
    * - ``tests/test_lut_res.py``
      - R at 27 °C against the card's sheet resistance and size, the shape of R(T), garbled and missing files
    * - ``tests/test_lut_mismatch.py``
-     - each sigma and fit against the card's mismatch parameters, the Pelgrom fit on synthetic values, the seed, garbled and missing files
+     - each sigma and fit against the card's mismatch parameters, with the measured figure times and over sqrt(2) refused, the Pelgrom fit on synthetic values, the seed, garbled and missing files
    * - ``tests/test_card.py``
      - the card evaluator that the hand calculations use: a random draw at its mean and at one sigma, the resistor body's one-sigma step against a hand calculation, garbled expressions
