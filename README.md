@@ -74,5 +74,6 @@ The planted faults live in `tests/faults/`:
 | `model_re_doubled` | Re counted twice in the core model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
 | `model_nf_dropped` | nF(T) left out of the model's PTAT term | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
 | `model_nf_and_base_dropped` | nF(T) and the Q2 base current left out of the model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
+| `pfet_body_reversed` | the pfet table deck biases the body forward | `tests/test_lut_mos.py -k pfet`, on tables rebuilt at ss and -40 °C |
 
 The design review table is `doc/design_review.rst`, and the time of each CI step is in `doc/ci_time.rst`.
