@@ -3,6 +3,7 @@
 import json
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -57,6 +58,83 @@ def test_ptat_current_matches_hand(tables):
     for label, wrong in planted.items():
         print(f"{label}: hand IC {wrong * 1e6:.4f} uA ({wrong / ic - 1:+.2%})", flush=True)
         assert abs(wrong / ic - 1) > HAND_TOLERANCE, label
+
+
+# The hand loop repeats the model's terms with plain floats and iterates to the current, so only the
+# model's own passes lie between the two (about 1e-6 of IC). At 125 °C, beta taken at the 27 °C
+# current moves IC by about 0.05 % and a dropped knee by about 0.08 %.
+LOOP_TOLERANCE = 2e-5
+LOOP_CORE = Core(re_units=18, r2_units=110, r3_units=100, n=N)
+LOOP_RB_UNITS = 34
+
+
+def loop_ic(device, core, rb, temp_c, own=True, knee=True):
+    """Return IC of the loop through both bases, with beta, VCB and the knee at the current or at its 27 °C value."""
+    card = device.card
+    kelvin = temp_c + constants.zero_Celsius
+    tref = card["tref"] + constants.zero_Celsius
+    dt = kelvin - tref
+    vt = constants.k * kelvin / constants.e
+    nf = card["nf"] * (1 + card["tnf1"] * dt + card["tnf2"] * dt ** 2)
+    saturation = card["is"] * math.exp((kelvin / tref - 1) * card["eg"] / vt + card["xti"] * math.log(kelvin / tref)) \
+        * (1 + card["tis1"] * dt + card["tis2"] * dt ** 2)
+    inverse_knee = 1 / (card["ikf"] * (1 + card["tikf1"] * dt + card["tikf2"] * dt ** 2)) if knee else 0.0
+    scale = device.scale(temp_c)
+    re_ohm = core.re_units * device.unit_r27 * scale
+    rb_ohm = rb * scale
+    fixed = None if own else loop_ic(device, core, rb, 27.0)
+
+    ic = 1e-6
+    for _ in range(40):
+        at = ic if own else fixed
+        vcb2 = core.vc - nf * vt * math.log(at / saturation)
+        fitted1 = float(device.beta_expr(kelvin, at))
+        early1 = 1 + (vcb2 + rb_ohm * at / fitted1) / card["vaf"]
+        early2 = 1 + vcb2 / card["vaf"]
+        beta1 = fitted1 * early1
+        beta2 = float(device.beta_expr(kelvin, at / core.n)) * early2
+        knee1 = 1 + at * inverse_knee / early1
+        knee2 = 1 + at * inverse_knee / (core.n * early2)
+        ptat = nf * vt * math.log(core.n * early2 / early1 * knee1 / knee2)
+        denominator = re_ohm * (1 + 1 / beta2) - rb_ohm / beta1 + (1 + 1 / beta2) * card["re"] / core.n \
+            + card["rb"] / (core.n * beta2) - card["rb"] / beta1 - (1 + 1 / beta1) * card["re"]
+        ic = ptat / denominator
+    return ic
+
+
+@pytest.fixture(scope="module")
+def loop_model(tables):
+    device = Device.load("nom", root=tables)
+    rb = LOOP_RB_UNITS * device.unit_r27
+    print(f"building the nom model with Rb {rb / 1e3:.2f} kOhm", flush=True)
+    return device, rb, CoreModel(device, LOOP_CORE, rb_hint=rb)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 125.0])
+def test_ic_takes_beta_and_knee_at_its_own_current(loop_model, temp_c):
+    device, rb, model = loop_model
+    ic = float(model.value("ic", temp_c, rb))
+    hand = loop_ic(device, LOOP_CORE, rb, temp_c)
+    print(f"{temp_c:g} °C: model IC {ic * 1e6:.6f} uA, hand loop {hand * 1e6:.6f} uA ({ic / hand - 1:+.2e})",
+          flush=True)
+    assert ic == pytest.approx(hand, rel=LOOP_TOLERANCE)
+
+    # check that the tolerance would catch each planted simplification
+    planted = {"knee left out": loop_ic(device, LOOP_CORE, rb, temp_c, knee=False)}
+    if temp_c != 27.0:
+        planted["beta, VCB and knee at the 27 °C current"] = loop_ic(device, LOOP_CORE, rb, temp_c, own=False)
+    for label, wrong in planted.items():
+        print(f"{label}: hand IC {wrong * 1e6:.6f} uA ({wrong / hand - 1:+.3%})", flush=True)
+        assert abs(wrong / hand - 1) > LOOP_TOLERANCE, label
+
+
+def test_knee_other_than_half_power_fails(tables):
+    device = Device.load("nom", root=tables)
+    bent = replace(device, card=dict(device.card, nkf=0.6))
+    print("building the model with nkf = 0.6 must fail", flush=True)
+    with pytest.raises(ModelError, match="nkf") as caught:
+        CoreModel(bent, LOOP_CORE, rb_hint=150e3)
+    print(f"refused: {caught.value}", flush=True)
 
 
 # Device data

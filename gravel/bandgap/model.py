@@ -17,7 +17,11 @@ ZERO_C = constants.zero_Celsius
 BOLTZMANN_Q = constants.k / constants.e
 T27 = 27.0 + ZERO_C
 MODEL = f"{npn.SUBCKT}_model"
-CARD_NAMES = ("is", "nf", "ne", "vaf", "rb", "re", "tref", "eg", "xti", "tnf1", "tnf2", "tis1", "tis2")
+CARD_NAMES = ("is", "nf", "ne", "vaf", "rb", "re", "tref", "eg", "xti", "tnf1", "tnf2", "tis1", "tis2",
+              "ikf", "tikf1", "tikf2", "nkf")
+
+# Passes that take beta, VCB and the knee at the current of the pass before, after a first one at 27 °C
+OWN_PASSES = 1
 
 # Box temperatures of the specification, and the centre about which the quadratic term is taken
 BOX = tuple(float(t) for t in range(-40, 126, 5))
@@ -121,15 +125,29 @@ class Device:
         return low, high, weight
 
     def beta_expr(self, temp, current):
-        """Return beta(T) at a fixed collector current as a sympy expression of T in kelvin."""
-        low, high, weight = self.beta_weights(current)
+        """Return beta(T) as a sympy expression of T in kelvin, at a current that may itself be an expression of T.
+
+        A fixed current must lie within the swept currents. A current that moves with T takes, at each
+        temperature, the two swept currents about it, and follows the card's form past the ends.
+        """
         x = temp - T27
+        power = self.card["nf"] / self.card["ne"] - 1
 
         def poly(c):
             a, b, q = (sp.Float(v) for v in self.fits[c])
             return a + b * x + q * x ** 2
 
-        return 1 / ((1 - sp.Float(weight)) / poly(low) + sp.Float(weight) / poly(high))
+        def between(low, high, weight):
+            return 1 / ((1 - weight) / poly(low) + weight / poly(high))
+
+        if not isinstance(current, sp.Basic) or current.is_number:
+            return between(*self.beta_weights(float(current)))
+        pieces = []
+        for low, high in zip(self.currents[:-1], self.currents[1:]):
+            weight = (current ** power - low ** power) / (high ** power - low ** power)
+            pieces.append((between(low, high, weight), current < high))
+        pieces[-1] = (pieces[-1][0], True)
+        return sp.Piecewise(*pieces)
 
     @cached_property
     def res_fit(self):
@@ -162,8 +180,10 @@ class CoreModel:
         self.T = sp.Symbol("T", positive=True)
         self.rb = sp.Symbol("R_b", positive=True)
         self.errors = {name: sp.Symbol(name) for name in SOURCES}
+        if device.card["nkf"] != 0.5:
+            raise ModelError(f"the knee factor 1 + IC/IKF holds for nkf = 0.5, not {device.card['nkf']:g}")
 
-        # take beta at the 27 °C current of the hinted Rb, starting from 1 uA
+        # find the 27 °C current of the hinted Rb, at which the first pass takes beta, starting from 1 uA
         current = 1e-6
         point = {self.T: sp.Float(T27), self.rb: sp.Float(rb_hint), **{e: 0 for e in self.errors.values()}}
         for _ in range(3):
@@ -195,37 +215,48 @@ class CoreModel:
         r3 = core.r3_units * r27 * scale * (1 + e["er3"])
         self.expr_scale = scale
 
-        # beta at the 27 °C current of each device, and the Early factor at the collector voltage
-        vcb_estimate = core.vc - nf * vt * sp.log(current / saturation)
-        fitted1 = self.device.beta_expr(T, current)
-        # Q1's base sits lower by its Rb drop and its collector higher by the offset, so its Early factor differs.
-        rb_drop = (rb_ohm if core.side == 1 else 0) * current / fitted1
-        vcb1 = vcb_estimate + e["vos"] + rb_drop
-        beta1 = fitted1 * (1 + vcb1 / c["vaf"])
-        beta2 = self.device.beta_expr(T, current / core.n) * (1 + vcb_estimate / c["vaf"])
+        # high-injection knee, whose qb is exactly 1 + IC / (Early factor x IKF) with nkf = 0.5
+        inverse_knee = 1 / (c["ikf"] * (1 + c["tikf1"] * dt + c["tikf2"] * dt ** 2)) if c["ikf"] > 0 else 0
 
         # M2 output, with the opamp offset across a finite mirror resistance
         ratio = 1 + e["e23"]
         if math.isfinite(core.mirror_ro):
             ratio = ratio - e["vos"] / (current * core.mirror_ro)
 
-        # equal base node: Q1 side minus Q2 side, solved for the Q2 collector current
-        # gamma = 1 + Rb/Re bends the PTAT current through beta, with opposite signs in the two bases.
         rb_int, re_int, n = c["rb"], c["re"], core.n
         self.gamma = 1 + rb_ohm / re_ohm
-        if core.side == 1:
-            bend = 1 + 1 / beta2 - ratio * (self.gamma - 1) / beta1
-        else:
-            bend = 1 + 1 / beta2 + (self.gamma - 1) / beta2
-        parasitic = (1 + 1 / beta2) * re_int / n + rb_int / (n * beta2) \
-            - ratio * (rb_int / beta1 + (1 + 1 / beta1) * re_int)
-        denominator = re_ohm * bend + parasitic
         q1_base = rb_int + (rb_ohm if core.side == 1 else 0)
-        early_ratio = (1 + vcb_estimate / c["vaf"]) / (1 + vcb1 / c["vaf"])
-        ptat = nf * vt * sp.log(n * ratio * early_ratio) + e["eq"]
-        self.ic = ptat / denominator
+
+        def solve(at):
+            """Return IC and the Q1 terms of VB, with beta, VCB and the knee taken at the current at."""
+            vcb2 = core.vc - nf * vt * sp.log(at / saturation)
+            fitted1 = self.device.beta_expr(T, at)
+            # Q1's base sits lower by its Rb drop and its collector higher by the offset, so its Early factor differs.
+            rb_drop = (rb_ohm if core.side == 1 else 0) * at / fitted1
+            early1 = 1 + (vcb2 + e["vos"] + rb_drop) / c["vaf"]
+            early2 = 1 + vcb2 / c["vaf"]
+            beta1 = fitted1 * early1
+            beta2 = self.device.beta_expr(T, at / n) * early2
+            knee1 = 1 + ratio * at * inverse_knee / early1
+            knee2 = 1 + at * inverse_knee / (n * early2)
+
+            # equal base node: Q1 side minus Q2 side, solved for the Q2 collector current
+            # gamma = 1 + Rb/Re bends the PTAT current through beta, with opposite signs in the two bases.
+            if core.side == 1:
+                bend = 1 + 1 / beta2 - ratio * (self.gamma - 1) / beta1
+            else:
+                bend = 1 + 1 / beta2 + (self.gamma - 1) / beta2
+            parasitic = (1 + 1 / beta2) * re_int / n + rb_int / (n * beta2) \
+                - ratio * (rb_int / beta1 + (1 + 1 / beta1) * re_int)
+            ptat = nf * vt * sp.log(n * ratio * early2 / early1 * knee1 / knee2) + e["eq"]
+            return ptat / (re_ohm * bend + parasitic), beta1, early1, knee1
+
+        # take the first pass at the 27 °C current and each later one at the current of the pass before
+        self.ic = sp.Float(current)
+        for _ in range(OWN_PASSES + 1):
+            self.ic, beta1, early1, knee1 = solve(self.ic)
         ic1 = ratio * self.ic
-        vbe1 = nf * vt * sp.log(ic1 / (saturation * (1 + vcb1 / c["vaf"])))
+        vbe1 = nf * vt * sp.log(ic1 * knee1 / (saturation * early1))
         self.vb = ic1 * q1_base / beta1 + ic1 * (1 + 1 / beta1) * re_int + vbe1 + e["eq"]
         i1 = (1 + e["e13"]) * self.ic
         self.vref = (self.vb * r3 + i1 * r2 * r3) / (r2 + r3)
@@ -286,18 +317,14 @@ class CoreModel:
         return float(self.evaluate("d2_vref", temp_c, rb))
 
     def rb_quadratic(self, low=1e3, high=1e6):
-        """Return the Rb that cancels the quadratic term of VREF(T) at the centre of the box, solved by sympy."""
+        """Return the Rb that cancels the quadratic term of VREF(T) at the centre of the box.
+
+        The root is found on the lambdified cse form of the sympy derivative, because the derivative
+        written out as one expression in Rb takes about a minute to lambdify.
+        """
         if self.curvature(low) * self.curvature(high) > 0:
             raise ModelError(f"no Rb between {low:g} and {high:g} Ohm cancels the quadratic term")
-        start = optimize.brentq(self.curvature, low, high, xtol=1.0)
-
-        # substitute the centre temperature and zero errors step by step, leaving an equation in Rb
-        steps, forms = self._forms
-        known = {self.T: sp.Float(CENTRE + ZERO_C), **{e: sp.Integer(0) for e in self.errors.values()}}
-        for symbol, value in steps:
-            known[symbol] = value.xreplace(known)
-        equation = forms["d2_vref"].xreplace(known)
-        return float(sp.nsolve(equation, self.rb, start, tol=1e-18))
+        return float(optimize.brentq(self.curvature, low, high, xtol=1e-4, rtol=1e-15))
 
     def tc(self, rb, temps=BOX):
         """Return the box TC in ppm/°C at one Rb."""

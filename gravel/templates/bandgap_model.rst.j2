@@ -30,15 +30,17 @@ The model takes every term from the kit and the tables of ``gravel lut build``:
    * - nF(T), IS(T), rb, re, VAF
      - the card of ``sky130_fd_pr__npn_05v5_W1p00L1p00``, scaled with temperature as the level 1 BJT of ngspice scales them (EG, XTI, tnf1, tnf2, tref = 30 °C)
    * - beta1(T), beta2(T)
-     - the fitted polynomials of ``npn_05v5_fit.json``, taken at the 27 °C collector current of Q1 and of one Q2 unit. Between swept currents 1/beta is interpolated along the card's form a + b IC^(nF/nE - 1), so the Q2 units at about 45 nA need the 10 nA sweep
+     - the fitted polynomials of ``npn_05v5_fit.json``, taken at the collector current of Q1 and of one Q2 unit at each temperature. Between swept currents 1/beta is interpolated along the card's form a + b IC^(nF/nE - 1), so the Q2 units at about 45 nA need the 10 nA sweep. IC is solved twice, first with beta at the 27 °C current and then with beta at the current of the first pass
+   * - high-injection knee
+     - qb = 1 + IC / (IKF(T) x Early factor), which the level 1 BJT gives exactly with the card's nkf = 0.5. IKF falls from 0.84 mA at 30 °C to 0.55 mA at 125 °C (tikf1, tikf2), so the knee of Q1 grows with temperature, while each Q2 unit carries 1/N of the current
    * - Early factor
      - 1 + VCB/VAF on the collector current and on beta, with the collectors at {{ spec.study.vc_v }} V. Q1's VCB is larger by its Rb drop and by the opamp offset
    * - R(T)
      - a quadratic fitted to the ``res_xhigh_po`` unit sweep, which ngspice holds flat within 0.5 %
    * - VBE1(T)
-     - nF VT ln(IC / (IS(T) x Early factor)), which carries the curvature of section II: the XTI term and, larger here, the quadratic tnf2 term of nF
+     - nF VT ln(IC qb / (IS(T) x Early factor)), which carries the curvature of section II: the XTI term and, larger here, the quadratic tnf2 term of nF. The ratio of the two knees enters the PTAT voltage as nF VT ln(qb1 / qb2)
 
-The model writes the Rb term with gamma = 1 + Rb/Re of section II, as Re (1 + 1/beta2 - (gamma - 1)/beta1), so gamma sets how far beta bends IC. At the study core's Rb, gamma is {{ "%.2f"|format(1 + results.rb_design / (core.re_units * figures.nom.unit_ohm)) }} at nom. The Rb that cancels the quadratic term is the root of d2 VREF / dT2 = 0 at the centre of the box ({{ "%g"|format((-40 + 125) / 2) }} °C). The model takes its derivatives in forward mode over the common subexpressions of sympy, and ``sympy.nsolve`` finds the root. The box temperature coefficient is (max - min) / (mean x 165 °C) over -40 to 125 °C in 5 °C steps.
+The model writes the Rb term with gamma = 1 + Rb/Re of section II, as Re (1 + 1/beta2 - (gamma - 1)/beta1), so gamma sets how far beta bends IC. At the study core's Rb, gamma is {{ "%.2f"|format(1 + results.rb_design / (core.re_units * figures.nom.unit_ohm)) }} at nom. The Rb that cancels the quadratic term is the root of d2 VREF / dT2 = 0 at the centre of the box ({{ "%g"|format((-40 + 125) / 2) }} °C). The model takes its derivatives in forward mode over the common subexpressions of sympy, and scipy's ``brentq`` finds the root of their lambdified form. The box temperature coefficient is (max - min) / (mean x 165 °C) over -40 to 125 °C in 5 °C steps.
 
 You run the study with ``make study``, or with ``gravel study bandgap-model --doc doc/bandgap_model.rst`` to rewrite this page. It reads ``specs/bandgap.toml`` and ``build/lut/``, runs {{ results.run.runs }} ngspice decks in ``build/studies/bandgap_model/runs/`` and writes ``results.json`` there. A comparison outside its tolerance goes on the printed miss list. The command fails on a missing table, a garbled specification or an ngspice run that does not converge.
 
@@ -104,6 +106,12 @@ The model finds the bench's least TC within {{ "%.0f"|format(spec.tolerances.rb_
 
 Note that the trim to the nominal VREF moves Rb {{ "%.0f"|format((figures.nom.bench_rb_trim / figures.nom.bench_rb_best - 1) * 100) }} % above the least TC at nom with this divider, which costs the TC after trim shown above. The joint sizing of the design point chooses the divider so that the two coincide.
 
+{% set gap = namespace(worst=0.0) %}
+{% for f in figures.values() %}
+{% set gap.worst = [gap.worst, ((f.tc_trim / f.bench_tc_trim - 1) * 100)|abs]|max %}
+{% endfor %}
+In the run of ``gravel study bandgap-model`` at ``07afde4``, the model's trimmed TC ran 22 to 30 % above the bench's in every view (28.5 against 22.8 ppm/°C at nom, 18.5 against 14.3 at high and 36.4 against 29.8 at low). That model left out the high-injection knee of the NPN, which raises VBE1 by about nF VT IC / IKF while IKF falls with temperature, so at nom its IC sat 0.04 % low at 27 °C and 0.10 % low at 125 °C, and in every view its VREF sat 0.31 to 0.37 mV low at 125 °C. Evaluated at the bench's trimmed Rb, it read 27.4 ppm/°C at nom, so 4.6 ppm/°C of the gap came from its VREF(T) and 1.1 ppm/°C from the 0.7 % higher Rb that it trimmed to, because its VREF at 27 °C sat 0.12 mV low. The knee alone accounts for 3.8 ppm/°C of the gap at nom, and beta taken at the 27 °C current, 2.4 % low for a Q2 unit at 125 °C, for 1.6 ppm/°C. The model now carries the knee and takes beta at each temperature's own current, and in this run its trimmed TC lies within {{ "%.0f"|format(gap.worst) }} % of the bench in every view. Note that the sweep cores draw Rb as one long segment, which lacks the temperature coefficient of the unit's heads, and this alone lowers the bench's trimmed TC by 0.35 to 0.6 ppm/°C against Rb in whole units.
+
 Predictions against the bench
 -----------------------------
 
@@ -137,7 +145,11 @@ The bench core holds Rb of {{ results.rb_units }} units and the drawn divider.
 {% endfor %}
 {% endfor %}
 
-The sweeps hold no divider, to keep the decks small. Their VREF is worked out from VB and IC with the unit's R(T), and the drawn divider of the prediction core checks that figure at every temperature.
+{% set derived = namespace(worst=0.0) %}
+{% for c in comparisons if "derived divider" in c.where %}
+{% set derived.worst = [derived.worst, c.predicted - c.measured]|max %}
+{% endfor %}
+The sweeps hold no divider, to keep the decks small. Their VREF is worked out from VB and IC with the unit's R(T), and the drawn divider of the prediction core checks that figure at every temperature. The drawn divider reads up to {{ "%.3f"|format(derived.worst * 1e3) }} mV below the worked-out figure, because the substrate term of the ``res_xhigh_po`` body lowers each segment by about 0.05 % per volt above VSS. The model leaves that term out, as the worked-out figure does.
 
 Rb in either base
 -----------------
