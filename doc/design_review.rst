@@ -31,7 +31,7 @@ Findings
      - Every hot corner. ngspice 45 applies no temperature coefficient to ``res_xhigh_po`` (a unit segment at 1 uA reads 82.02 mV at -40 °C and 82.00 mV at 125 °C). A sympy model built on the card's -2500 ppm/°C would miss the swept best Rb by about 35 % and the hot PTAT current by about 25 %.
      - medium
      - That ngspice ignores the card's coefficient is the premise of the plan and is not changed. ``gravel lut build`` measures R(T) of a unit segment, and the sympy model uses what ngspice applies. The datasheet gives the effect of the card's coefficient as a hand calculation, and the trim range spans the Rb optimum with and without it. SR1 shows what the coefficient does to the temperature coefficient of VREF.
-     - ``tests/test_lut_res.py`` measures R(T) of a unit segment in each resistor view and checks it against the card's sheet resistance at 27 °C. Only the heads follow their card coefficients, so the unit moves by about 0.5 % from -40 to 125 °C (``doc/lut.rst``). The model study (``make study``, ``doc/bandgap_model.rst``) builds the sympy model on that R(T) and holds it against an ideal-opamp core bench in all three views. The model's least-TC Rb agrees with the sweep within 3 %, and its PTAT current within 0.15 % at -40, 27 and 125 °C. The sympy Rb that cancels the quadratic term lies 16 to 29 % above the swept best Rb and stands in ``signoff/pending`` as ``gravel:model:rb_quadratic``. The comparison in ``gravel check`` comes with that command.
+     - ``tests/test_lut_res.py`` measures R(T) of a unit segment in each resistor view and checks it against the card's sheet resistance at 27 °C. Only the heads follow their card coefficients, so the unit moves by about 0.5 % from -40 to 125 °C (``doc/lut.rst``). The model study (``make study``, ``doc/bandgap_model.rst``) builds the sympy model on that R(T) and holds it against an ideal-opamp core bench in all three views. The model's least-TC Rb agrees with the sweep within 1.1 %, and its PTAT current within 0.02 % at -40, 27 and 125 °C. The sympy Rb that cancels the quadratic term lies 14 to 28 % above the swept best Rb and stands in ``signoff/pending`` as ``gravel:model:rb_quadratic``. The comparison in ``gravel check`` comes with that command.
    * - DR4
      - A planned test that the beta fit recovers the card's tbf1 and tbf2 within 5 % fails on a correct sweep. The ISE term draws base current, so the swept beta lies 3 to 12 % below the card and tbf2 comes out 23 to 39 % off.
      - medium
