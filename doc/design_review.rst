@@ -31,7 +31,7 @@ Findings
      - Every hot corner. ngspice 45 applies no temperature coefficient to ``res_xhigh_po`` (a unit segment at 1 uA reads 82.02 mV at -40 °C and 82.00 mV at 125 °C). A sympy model built on the card's -2500 ppm/°C would miss the swept best Rb by about 35 % and the hot PTAT current by about 25 %.
      - medium
      - That ngspice ignores the card's coefficient is the premise of the plan and is not changed. ``gravel lut build`` measures R(T) of a unit segment, and the sympy model uses what ngspice applies. The datasheet gives the effect of the card's coefficient as a hand calculation, and the trim range spans the Rb optimum with and without it. SR1 shows what the coefficient does to the temperature coefficient of VREF.
-     - ``tests/test_lut_res.py`` measures R(T) of a unit segment in each resistor view and checks it against the card's sheet resistance at 27 °C. Only the heads follow their card coefficients, so the unit moves by about 0.5 % from -40 to 125 °C (``doc/lut.rst``). The model study (``make study``, ``doc/bandgap_model.rst``) builds the sympy model on that R(T) and holds it against an ideal-opamp core bench in all three views. The model's least-TC Rb agrees with the sweep within 1.1 %, and its PTAT current within 0.02 % at -40, 27 and 125 °C. The sympy Rb that cancels the quadratic term lies 14 to 28 % above the swept best Rb and stands in ``signoff/pending`` as ``gravel:model:rb_quadratic``. The comparison in ``gravel check`` comes with that command.
+     - ``tests/test_lut_res.py`` measures R(T) of a unit segment in each resistor view and checks it against the card's sheet resistance at 27 °C. Only the heads follow their card coefficients, so the unit moves by about 0.5 % from -40 to 125 °C (``doc/lut.rst``). The model study (``make study``, ``doc/bandgap_model.rst``) builds the sympy model on that R(T) and holds it against an ideal-opamp core bench in all three views. In the run that ``doc/bandgap_model.rst`` names, the model's least-TC Rb agrees with the sweep within 1.1 %, and its PTAT current within 0.02 % at -40, 27 and 125 °C. The sympy Rb that cancels the quadratic term lies 14 to 28 % above the swept best Rb and stands in ``signoff/pending`` as ``gravel:model:rb_quadratic``. The comparison in ``gravel check`` comes with that command.
    * - DR4
      - A planned test that the beta fit recovers the card's tbf1 and tbf2 within 5 % fails on a correct sweep. The ISE term draws base current, so the swept beta lies 3 to 12 % below the card and tbf2 comes out 23 to 39 % off.
      - medium
@@ -71,7 +71,7 @@ Findings
      - Untrimmed VREF sigma at tt with resistors 0.69 um wide. Re and R3 add 0.46 % and 0.24 % of VREF to the mirror's 0.42 %, for 0.70 % in all, over the 0.6 % row. A sympy budget of three terms predicts only about 0.45 %.
      - high
      - Resistors are 1.41 um wide, and the mirror devices have W L of at least 32 um2 with full degeneration, for about 0.42 % in all. The sympy budget carries resistor and NPN terms beside the three terms of Sub-bandgap NPN reference paper, section III. The design target is 0.5 %.
-     - Locked row ``sigma``, and the sympy budget compared with the sigma of 40 samples in ``gravel check``. The model study (``doc/bandgap_model.rst``) carries the resistor and NPN terms, agrees with 40 samples of the ideal core within 4 %, and gives 0.46 % for the whole budget at the study sizes. The 1.41 um resistor width is already drawn in ``res_array``. The row comes with the bandgap core and is listed in ``signoff/pending`` as ``bandgap:spec:sigma`` until then.
+     - Locked row ``sigma``, and the sympy budget compared with the sigma of 40 samples in ``gravel check``. The model study carries the resistor and NPN terms. In the run that ``doc/bandgap_model.rst`` names, its sigma for those terms (1.75 mV) lies 3 % below that of 200 samples of the ideal core (1.80 mV), inside a tolerance of 20 % that refuses a slip of sqrt(2), and the whole budget gives 0.43 % at the study sizes. The 1.41 um resistor width is already drawn in ``res_array``. The row comes with the bandgap core and is listed in ``signoff/pending`` as ``bandgap:spec:sigma`` until then.
    * - DR12
      - Area of the NPN array. The 6.3 um deep-nwell spacing makes the 5x5 array a 65 um square, about 4,900 um2 with the guard ring, twice the first estimate.
      - low

@@ -232,6 +232,7 @@ Comparisons and misses
 
 Each tolerance is stated in ``specs/bandgap.toml``. A comparison holds when the model is within max(rel x bench, abs) of the bench. {{ comparisons|length }} comparisons were made and {{ misses|length }} missed.{% if results.listed %} The pending list holds {% for name, reason in results.listed.items() %}``gravel:model:{{ name }}``{{ ", " if not loop.last else "" }}{% endfor %}.{% endif %} {% if results.failures %}The study failed: {% for failure in results.failures %}{{ failure }}{{ "; " if not loop.last else "." }}{% endfor %}{% else %}Every miss is listed, so the study passed.{% endif %}
 
+
 .. list-table::
    :header-rows: 1
 
