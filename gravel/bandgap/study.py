@@ -427,8 +427,8 @@ def run(spec_path="specs/bandgap.toml", out="build/studies/bandgap_model", root=
     full_sigmas = kit_sigmas(core, rb_units, root, spec.study["opamp"], spec.study["mirror"])
     full_rows, sigma_full = budget(model, rb0, full_sigmas)
     results["mismatch"] = {
-        "samples": samples, "seed": spec.study["mc_seed"], "decks": len(mc_names), "mean": float(values.mean()), "sigma_bench": sigma_bench,
-        "sigma_model": sigma_model, "rows": {k: list(v) for k, v in rows.items()},
+        "samples": samples, "seed": spec.study["mc_seed"], "decks": len(mc_names), "mean": float(values.mean()),
+        "sigma_bench": sigma_bench, "sigma_model": sigma_model, "rows": {k: list(v) for k, v in rows.items()},
         "sigma_full": sigma_full, "full_rows": {k: list(v) for k, v in full_rows.items()}}
 
     # trim range over the views
@@ -471,9 +471,9 @@ def report(comparisons, sign_holds, trim, listed, failures):
           f"model {'holds' if sign_holds['model'] else 'FAILS'}")
     print(f"trim range: {trim['fixed_units']} units plus 15 steps of {trim['lsb_units']}; a doubled Rb "
           f"{'lies outside' if trim['doubled_outside'] else 'can be trimmed back'}")
-    listed_here = misses(comparisons)
-    print("miss list:" + ("" if listed_here else " empty"))
-    for c in listed_here:
+    missed = misses(comparisons)
+    print("miss list:" + ("" if missed else " empty"))
+    for c in missed:
         row = f"{MODEL_ROW}{c.name}" if c.name in listed else "not listed"
         print(f"  {c.name} at {c.where}: model {c.predicted:.6g}, bench {c.measured:.6g}, limit {c.limit:.3g} "
               f"({row})")
