@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from gravel.bandgap.design import load_design
-from gravel.bandgap.model import BOX, Core, CoreModel, Device, ModelError, box_tc, least_index, least_on_grid
+from gravel.bandgap.model import BOX, Core, CoreModel, Device, box_tc, least_inside, least_on_grid
 from gravel.lut import res
 
 VIEW = "nom"
@@ -80,11 +80,7 @@ def main():
         rows.append((rb, worst, a, rp))
 
     # refuse a least worst TC at an end of the Rb grid
-    best = least_index([row[1] for row in rows])
-    if best in (0, len(rows) - 1):
-        raise ModelError(f"the least worst TC lies at the end of the Rb grid ({rows[best][0] / 1e3:.0f} kOhm); "
-                         f"widen RB_GRID")
-    rb, worst, a, rp = rows[best]
+    rb, worst, a, rp = rows[least_inside([row[1] for row in rows])]
     print(f"least worst TC {worst:.1f} ppm/°C at Rb {rb / 1e3:.0f} kOhm ({rb / unit:.1f} units), "
           f"R2 {rp / a / unit:.1f} and R3 {rp / (1 - a) / unit:.1f} units")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gravel.bandgap.model import ModelError, box_tc, least_on_grid
+from gravel.bandgap.model import ModelError, box_tc, least_inside, least_on_grid
 from gravel.bandgap.spec import FACTOR_OF_TWO, TOLERANCES, SpecError, Tolerance, compare, load_spec, misses
 from gravel.bandgap.study import StudyError, best_ratio_tc, least_rb, rises, trim_range
 
@@ -201,7 +201,7 @@ def test_least_rb_picks_least_tc():
 ], ids=["first", "last", "first-reversed", "low-end-unsorted", "high-end-unsorted"])
 def test_least_rb_refuses_an_end_of_the_sweep(rbs, tcs):
     print(f"TCs {tcs} over Rb {rbs}: the least lies at an end of the sweep, must raise", flush=True)
-    with pytest.raises(StudyError, match="end of the sweep") as caught:
+    with pytest.raises(ModelError, match="end of the grid") as caught:
         least_rb(rbs, tcs)
     print(f"refused: {caught.value}", flush=True)
 
@@ -219,6 +219,21 @@ def test_least_rb_refuses_bad_lists():
 
 
 # Least value on a grid
+
+@pytest.mark.parametrize("values, closed_start, expected", [
+    ([3.0, 1.0, 2.0], False, 1), ([2.0, 1.0, 3.0], False, 1), ([1.0, 2.0, 3.0], True, 0)], ids=str)
+def test_least_inside_picks_an_inner_or_bound_least(values, closed_start, expected):
+    print(f"{values}, closed_start {closed_start}: expecting index {expected}", flush=True)
+    assert least_inside(values, closed_start) == expected
+
+
+@pytest.mark.parametrize("values, closed_start", [
+    ([1.0, 2.0, 3.0], False), ([3.0, 2.0, 1.0], False), ([3.0, 2.0, 1.0], True)], ids=str)
+def test_least_inside_refuses_an_end(values, closed_start):
+    print(f"{values}, closed_start {closed_start}: must raise", flush=True)
+    with pytest.raises(ModelError, match="end of the grid"):
+        least_inside(values, closed_start)
+
 
 GRID = np.linspace(0.0, 10.0, 11)
 

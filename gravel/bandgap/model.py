@@ -404,21 +404,32 @@ def least_index(values):
     return int(np.argmin(values))
 
 
+def least_inside(values, closed_start=False):
+    """Return the index of the least value, refusing one at either end of the list.
+
+    The true least may lie beyond an end. closed_start marks the first value as taken at a real
+    bound (a divider ratio of zero, say), where the least value may sit.
+    """
+    best = least_index(values)
+    if best == len(values) - 1 or (best == 0 and not closed_start):
+        raise ModelError(f"the least value lies at the end of the grid, point {best} of {len(values)}; "
+                         f"widen the grid")
+    return best
+
+
 def least_on_grid(function, grid, xatol, closed_start=False):
     """Return (x, f(x)) of the least f, from the best grid point refined by a bounded search beside it.
 
-    A least value at either end of the grid is refused, because the true least may lie beyond it.
-    closed_start marks the first point as a real bound of x (a divider ratio of zero, say), where
-    the least value may sit.
+    A least value at an end of the grid is refused as least_inside refuses it.
     """
     grid = np.asarray(grid, dtype=float)
     if grid.size < 3 or not np.all(np.isfinite(grid)) or not np.all(np.diff(grid) > 0):
         raise ModelError("a grid search needs three or more finite, rising points")
     values = [function(x) for x in grid]
-    best = least_index(values)
-    if best == grid.size - 1 or (best == 0 and not closed_start):
-        raise ModelError(f"the least value lies at the end of the grid, x = {grid[best]:.6g} "
-                         f"(grid {grid[0]:.6g} to {grid[-1]:.6g}); widen the grid")
+    try:
+        best = least_inside(values, closed_start)
+    except ModelError as error:
+        raise ModelError(f"{error} (x from {grid[0]:.6g} to {grid[-1]:.6g})") from error
     left, right = grid[max(best - 1, 0)], grid[best + 1]
     found = optimize.minimize_scalar(function, bounds=(left, right), method="bounded", options={"xatol": xatol})
     if found.fun < values[best]:
