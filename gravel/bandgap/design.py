@@ -62,6 +62,11 @@ class Design:
     driver: Mos
     switch: Mos
     switch_count: int
+    sense_legs: int
+    sense_segments: int
+    inverter_n: Mos
+    inverter_p: Mos
+    pulldown: Mos
 
     def rb_units(self, code):
         """Return Rb in unit segments at a trim code; a set bit shorts its segment."""
@@ -73,7 +78,7 @@ class Design:
     def legs(self):
         """Return {leg: copies of the unit current} of every branch fed from VDD."""
         return {"M1 output": 1, "M2 Q1": 1, "M3 Q2": 1, "M4 opamp tail": self.tail_legs,
-                "M5 opamp output": self.output_legs}
+                "M5 opamp output": self.output_legs, "M6 start-up sense": self.sense_legs}
 
 
 # Reading
@@ -148,6 +153,7 @@ def load_design(path="designs/bandgap.toml", kit="sky130A"):
     cascode = _table(data, "cascode", where)
     opamp = _table(data, "opamp", where)
     switch = _table(data, "switch", where)
+    startup = _table(data, "startup", where)
 
     trim = resistor.get("trim_units")
     if not (isinstance(trim, list) and len(trim) == TRIM_BITS
@@ -182,6 +188,11 @@ def load_design(path="designs/bandgap.toml", kit="sky130A"):
         driver=_mos(_table(opamp, "driver", "[opamp]"), "[opamp.driver]", "nfet_", kit),
         switch=_mos(switch, "[switch]", "nfet_", kit),
         switch_count=_number(switch, "count", "[switch]", whole=True),
+        sense_legs=_number(startup, "sense_legs", "[startup]", whole=True),
+        sense_segments=_number(startup, "sense_segments", "[startup]", whole=True),
+        inverter_n=_mos(_table(startup, "inverter_n", "[startup]"), "[startup.inverter_n]", "nfet_", kit),
+        inverter_p=_mos(_table(startup, "inverter_p", "[startup]"), "[startup.inverter_p]", "pfet_", kit),
+        pulldown=_mos(_table(startup, "pulldown", "[startup]"), "[startup.pulldown]", "nfet_", kit),
     )
     if design.mirror.area < MIRROR_AREA:
         raise DesignError(f"[mirror]: W L = {design.mirror.area:g} um2 is below {MIRROR_AREA:g} um2")
