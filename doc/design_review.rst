@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through two rounds of design review. The table below is the project's record of what both rounds found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that will show the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round. Neither the bandgap core nor the comparator exists, so nothing could be simulated for the second round, and each of its cases holds for the plan as far as reading shows.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2 and TR5 come from the third round, held on the first netlist of the bandgap cell.
 
-Only part of the bandgap is built so far. It consists of the two layout cells ``npn_array`` and ``res_array``, their hand-written schematics, the layout check that ``gravel layout bandgap`` runs, and the device tables of ``gravel lut build``. In ``signoff run signoff/bandgap.toml`` the drc, lvs and pex checks pass for both cells, the planted fault ``npn_removed`` fails lvs, and ``guard_ring_removed`` fails the layout check. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
+Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
 Findings
 --------
@@ -102,6 +102,19 @@ Findings
      - high
      - ``bor_hold`` must run at all five corners. A further row must hold the detector threshold above the supply at which VREF leaves regulation, at every corner and with mismatch.
      - Not built yet. Listed in ``signoff/pending`` as ``gravel:bor_comp:detector_margin``.
+
+   * - TR2
+     - The ``.nodeset`` of the supply bench lost the working point at 6 of the 16 codes at tt, and VDD sweeps fell into the zero-current state between 2.7 and 3.1 V, so temperature benches over all codes could not run before a start-up existed.
+     - high
+     - The start-up circuit comes before the temperature benches, and every ``.nodeset`` of the cell's benches goes. The working-point bench shows the working point without it.
+     - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). TR2_RESULT
+   * - TR5
+     - Released at 20 % of the working current, the start-up leaves the collectors above the PMOS pair's input range at ss_cold and 2.8 V (about 0.15 V of margin, and the degeneration drop shrinks with the current), so the opamp cannot finish the start.
+     - high
+     - The release current is set from the headroom: about half the working current at ss_cold and below the working current of every corner. The ``release`` bench prints the pair's tail VSD and VDSAT at release.
+     - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. TR5_RESULT
+
+Rows TR2 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR3, TR4, TR6 and TR7) are taken up with the temperature benches, the compensation and the mismatch work, and enter this table with those parts.
 
 The first round also checked one concern that turned out not to be a fault. The locked ``psrr`` row has a negative maximum (-45 dB), and a trial run of ``signoff`` passed a figure of -60 dB against it without ``as_printed``.
 

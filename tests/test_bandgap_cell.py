@@ -8,14 +8,15 @@ import pytest
 
 from gravel.bandgap import characterise
 from gravel.bandgap.design import RON_LIMIT, idd_hand, load_design, switch_ron_hand
-from gravel.bandgap.emit import SETTLE, render
+from gravel.bandgap.emit import RAIL_MARGIN, SETTLE, render
 from gravel.bandgap.model import Core, CoreModel, Device
 from gravel.spice import Job, SimulationError, printed_values, run_jobs
+from standin import NODES, standin_views
+from standin import VDD as STANDIN_VDD
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
 HALVED = replace(DESIGN, switch_count=DESIGN.switch_count // 2)
-STANDIN = ROOT / "tests" / "cases" / "bandgap" / "supply_standin.spice"
 
 # A factor of 2, or a leg counted twice or left out (one leg in seven), falls outside these.
 RON_TOLERANCE = 0.10
@@ -90,48 +91,52 @@ def test_broken_netlist_is_an_error(tmp_path):
         characterise.supply_point(views, tmp_path)
 
 
-def test_dead_start_prints_no_figure(tmp_path):
+def test_cell_without_its_pull_down_prints_no_figure(tmp_path):
     views = render(DESIGN)
-    bench = views["benches/bandgap/supply.sp"]
-    views["benches/bandgap/supply.sp"] = "\n".join(line for line in bench.splitlines()
-                                                   if not line.startswith(".nodeset")) + "\n"
-    print("running the supply bench without its .nodeset", flush=True)
+    cell = views["cells/bandgap.spice"]
+    views["cells/bandgap.spice"] = "\n".join(line for line in cell.splitlines() if not line.startswith("xmsu ")) + "\n"
+    print("running the supply bench on the cell without its start-up pull-down", flush=True)
     with pytest.raises(SimulationError, match="no value of idd_ua"):
         characterise.supply_point(views, tmp_path)
     out = (tmp_path / "supply" / "ngspice.out").read_text()
     print([line for line in out.splitlines() if line.startswith("supply:")], flush=True)
-    assert "off the working point" in out
+    assert "off the working point" in out or "outside the rails" in out
 
 
 # Working-point guard of the supply bench
 
-# Stand-in node voltages at VDD = 3.3 V, near the working point of the cell
-STANDIN_VDD = 3.3
-STANDIN_NODES = {"pg": 1.57, "c2": 1.33, "e2": 0.09}
-STANDIN_LOAD = 1e6
-
 # One step past each guard limit, in volts
-GUARD_STEP = {"collectors": 0.001, "vref": 0.01}
+GUARD_STEP = {"collectors": 0.001, "vref": 0.01, "rail": 0.05}
 
 # Case: c1 - c2 as (sign, steps from the collector limit) or None for equal collectors,
-# VREF in steps from its limit or None for the nominal VREF, and whether a figure is printed
+# VREF in steps from its limit or None for the nominal VREF, an inner node as (side, steps from
+# the rail margin) or None, and whether a figure is printed
 GUARD_CASES = {
-    "collectors_inside_c1_high": ((+1, -1), None, True),
-    "collectors_inside_c2_high": ((-1, -1), None, True),
-    "collectors_past_c1_high": ((+1, +1), None, False),
-    "collectors_past_c2_high": ((-1, +1), None, False),
-    "vref_above": (None, +1, True),
-    "vref_below": (None, -1, False),
+    "collectors_inside_c1_high": ((+1, -1), None, None, True),
+    "collectors_inside_c2_high": ((-1, -1), None, None, True),
+    "collectors_past_c1_high": ((+1, +1), None, None, False),
+    "collectors_past_c2_high": ((-1, +1), None, None, False),
+    "vref_above": (None, +1, None, True),
+    "vref_below": (None, -1, None, False),
+    "node_inside_above_vdd": (None, None, (+1, -1), True),
+    "node_past_above_vdd": (None, None, (+1, +1), False),
+    "node_inside_below_vss": (None, None, (-1, -1), True),
+    "node_past_below_vss": (None, None, (-1, +1), False),
 }
+# Inner node that the rails cases move, one of the Rb segment nodes where ngspice has found
+# solutions outside the rails
+WILD_NODE = "xdut.xr.rb_5"
+MESSAGES = {"collectors": "the collectors are apart", "vref": "VREF collapsed", "node": "outside the rails"}
 
 
 def guard_limits(bench):
-    """Return the collector and VREF limits of the guard in a rendered supply bench, refusing a bench without them."""
+    """Return the collector, VREF and rail limits of the guard in a rendered supply bench, refusing a bench without them."""
     limits = {}
-    for name, pattern in (("collectors", r"^\s*if apart < (\S+)\s*$"), ("vref", r"^\s*if vref_v > (\S+)\s*$")):
+    for name, pattern in (("collectors", r"^\s*if apart < (\S+)\s*$"), ("vref", r"^\s*if vref_v > (\S+)\s*$"),
+                          ("rail", r"\(vecmax\(v\(\$node\) - v\(vdd\)\) gt ([^)\s]+)\)")):
         found = re.findall(pattern, bench, re.M)
-        if len(found) != 1:
-            raise ValueError(f"the supply bench holds {len(found)} guard lines on {name}, expected 1")
+        if len(found) < 1 or len(set(found)) != 1:
+            raise ValueError(f"the supply bench holds {len(set(found))} guard limits on {name}, expected 1")
         try:
             limits[name] = float(found[0])
         except ValueError as error:
@@ -139,77 +144,79 @@ def guard_limits(bench):
     return limits
 
 
-def standin_voltages(case, limits):
-    """Return the stand-in's c1, c2 and VREF for a case, one step inside or past the limits."""
-    collectors, vref_steps, _ = GUARD_CASES[case]
-    c2 = STANDIN_NODES["c2"]
+def standin_values(case, limits):
+    """Return the stand-in's c1, c2, VREF and wild-node voltage for a case, one step inside or past the limits."""
+    collectors, vref_steps, node, _ = GUARD_CASES[case]
+    c2 = NODES["c2"]
     c1 = c2
     if collectors is not None:
         sign, steps = collectors
         c1 = c2 + sign * (limits["collectors"] + steps * GUARD_STEP["collectors"])
     vref = DESIGN.vref_v if vref_steps is None else limits["vref"] + vref_steps * GUARD_STEP["vref"]
-    return c1, c2, vref
+    wild = 0.0
+    if node is not None:
+        side, steps = node
+        margin = limits["rail"] + steps * GUARD_STEP["rail"]
+        wild = STANDIN_VDD + margin if side > 0 else -margin
+    return {"c1": c1, "c2": c2, "vref": vref, "wild": wild}
 
 
-def standin_views(c1, c2, vref):
-    """Return the rendered views with the bandgap cell replaced by the stand-in at the given voltages."""
-    values = {**STANDIN_NODES, "c1": c1, "c2": c2, "vref": vref, "load": STANDIN_LOAD}
-    params = [f".param standin_{name}={value:.9g}" for name, value in values.items()]
-    views = render(DESIGN)
-    views["cells/bandgap.spice"] = "\n".join(params) + "\n" + STANDIN.read_text()
-    return views
+def standin_expected(case):
+    collectors, vref_steps, node, _ = GUARD_CASES[case]
+    return MESSAGES["collectors" if collectors else "vref" if vref_steps is not None else "node"]
 
 
 @pytest.fixture(scope="module")
 def guard_runs(tmp_path_factory):
-    """Run the emitted supply bench on the stand-in for every case; return {case: (c1, c2, VREF, output)}."""
+    """Run the emitted supply bench on the stand-in for every case; return {case: (values, output)}."""
     limits = guard_limits(render(DESIGN)["benches/bandgap/supply.sp"])
-    print(f"guard limits of the rendered bench: collectors {limits['collectors']:g} V, VREF {limits['vref']:g} V",
-          flush=True)
+    print(f"guard limits of the rendered bench: {limits}", flush=True)
     for name in GUARD_STEP:
         assert 0 < GUARD_STEP[name] < limits[name], f"a step of {GUARD_STEP[name]:g} V does not fit the {name} limit"
-    voltages = {case: standin_voltages(case, limits) for case in GUARD_CASES}
-    jobs = [Job(case, characterise.supply_deck(standin_views(*voltages[case]), "tt", 27.0, STANDIN_VDD))
-            for case in GUARD_CASES]
+    values = {case: standin_values(case, limits) for case in GUARD_CASES}
+    jobs = [Job(case, characterise.supply_deck(standin_views("supply", WILD_NODE, **values[case]), "tt", 27.0,
+                                               STANDIN_VDD)) for case in GUARD_CASES]
     folders = run_jobs(jobs, tmp_path_factory.mktemp("guard"), label="supply guard", count=2)
-    return {case: (*voltages[case], (folders[case] / "ngspice.out").read_text()) for case in GUARD_CASES}
+    return {case: (values[case], (folders[case] / "ngspice.out").read_text()) for case in GUARD_CASES}
 
 
 def test_guard_limits_are_those_of_the_emitter():
-    assert guard_limits(render(DESIGN)["benches/bandgap/supply.sp"]) == SETTLE
+    assert guard_limits(render(DESIGN)["benches/bandgap/supply.sp"]) == {**SETTLE, "rail": RAIL_MARGIN}
 
 
 def test_bench_without_a_guard_fails():
     bench = render(DESIGN)["benches/bandgap/supply.sp"]
     print("reading the guard limits of a bench without the VREF test must fail", flush=True)
-    with pytest.raises(ValueError, match="0 guard lines on vref"):
+    with pytest.raises(ValueError, match="0 guard limits on vref"):
         guard_limits("\n".join(line for line in bench.splitlines() if "if vref_v" not in line))
     with pytest.raises(ValueError, match="not a number"):
         guard_limits(bench.replace("if apart < ", "if apart < ten"))
+    with pytest.raises(ValueError, match="0 guard limits on rail"):
+        guard_limits("\n".join(line for line in bench.splitlines() if "let wild = wild" not in line))
 
 
-@pytest.mark.parametrize("case", [case for case, (_, _, prints) in GUARD_CASES.items() if prints])
+@pytest.mark.parametrize("case", [case for case, row in GUARD_CASES.items() if row[-1]])
 def test_guard_prints_inside_the_limits(guard_runs, case):
-    c1, c2, vref, out = guard_runs[case]
+    values, out = guard_runs[case]
     messages = [line for line in out.splitlines() if line.startswith("supply:")]
-    print(f"{case}: c1 - c2 = {(c1 - c2) * 1e3:+.1f} mV, VREF {vref:.3f} V, messages {messages}", flush=True)
+    print(f"{case}: {values}, messages {messages}", flush=True)
     found = printed_values(out, ["idd_ua", "vref_v"])
     print(f"{case}: printed idd_ua {found['idd_ua']:.4f}, vref_v {found['vref_v']:.4f}", flush=True)
     assert not messages
-    assert found["vref_v"] == pytest.approx(vref, rel=1e-6)
-    assert found["idd_ua"] == pytest.approx(STANDIN_VDD / STANDIN_LOAD * 1e6, rel=1e-6)
+    assert found["vref_v"] == pytest.approx(values["vref"], rel=1e-6)
+    assert found["idd_ua"] == pytest.approx(STANDIN_VDD / NODES["load"] * 1e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("case", [case for case, (_, _, prints) in GUARD_CASES.items() if not prints])
+@pytest.mark.parametrize("case", [case for case, row in GUARD_CASES.items() if not row[-1]])
 def test_guard_prints_no_figure_past_the_limits(guard_runs, case):
-    c1, c2, vref, out = guard_runs[case]
+    values, out = guard_runs[case]
     messages = [line for line in out.splitlines() if line.startswith("supply:")]
-    print(f"{case}: c1 - c2 = {(c1 - c2) * 1e3:+.1f} mV, VREF {vref:.3f} V, messages {messages}", flush=True)
+    print(f"{case}: {values}, messages {messages}", flush=True)
     printed = [name for name in ("idd_ua", "vref_v") if re.search(rf"^\s*{name}\s*=", out, re.M | re.I)]
     assert not printed, f"{case}: the guard printed {' and '.join(printed)} one step past its limit"
     with pytest.raises(SimulationError, match="no value of idd_ua"):
         printed_values(out, ["idd_ua", "vref_v"])
-    expected = "the collectors are apart" if case.startswith("collectors") else "VREF collapsed"
+    expected = standin_expected(case)
     assert len(messages) == 1 and expected in messages[0], f"{case}: the guard gave {messages}, not {expected!r}"
 
 

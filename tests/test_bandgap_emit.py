@@ -123,8 +123,10 @@ def changed_lines(old, new):
 @pytest.mark.parametrize("old, new, instances", [
     ("[opamp.pair]\ndevice = \"pfet_g5v0d10v5\"\nw = 20.0", "[opamp.pair]\ndevice = \"pfet_g5v0d10v5\"\nw = 24.0",
      {"xmp1", "xmp2"}),
-    ("[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 4.0", "[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 6.0",
+    ("[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 16.0", "[opamp.driver]\ndevice = \"nfet_g5v0d10v5\"\nw = 18.0",
      {"xmn3"}),
+    ("[startup.pulldown]\ndevice = \"nfet_g5v0d10v5\"\nw = 1.0", "[startup.pulldown]\ndevice = \"nfet_g5v0d10v5\"\nw = 2.0",
+     {"xmsu"}),
 ])
 def test_changed_width_changes_only_its_device(tmp_path, monkeypatch, old, new, instances):
     # Render both from the same relative path, so that the generator line is alike.
@@ -151,6 +153,7 @@ def test_netlist_counts_follow_the_design_point():
     assert sum(name.startswith("xs") for name in instances) == 4 * design.switch_count
     assert sum(name.startswith("xr2_") for name in instances) == design.r2_units
     assert sum(name.startswith("xr3_") for name in instances) == design.r3_units
+    assert sum(name.startswith("xrs_") for name in instances) == design.sense_segments
     legs = sum(re.fullmatch(r"xm[0-9_]+", name) is not None for name in instances)
     assert legs == sum(design.legs.values())
     assert " m=" not in netlist

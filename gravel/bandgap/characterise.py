@@ -51,16 +51,21 @@ def switch_ron(design, corners, folder, kit="sky130A", count=None):
                                    ["ron_ohm"])["ron_ohm"] for corner in corners}
 
 
-def supply_deck(views, section, temp, vdd, kit="sky130A"):
-    """Return the emitted supply bench with models, temperature, VDD and the cells put in.
+def bench_deck(views, bench, section, temp, vdd, kit="sky130A"):
+    """Return an emitted bench with models, temperature, VDD and the cells put in.
 
     views holds the emitted texts by relative path; npn_array comes from cells/ of the project.
     """
-    bench = views["benches/bandgap/supply.sp"].splitlines()
+    lines = views[f"benches/bandgap/{bench}.sp"].splitlines()
     cells = [views["cells/bandgap.spice"], views["cells/res_array.spice"],
              (ROOT / "cells" / "npn_array.spice").read_text()]
-    head = [bench[0], kits.lib_line(section, kit), f".temp {temp:g}", f".param vdd={vdd:g}"]
-    return "\n".join(head + "\n".join(cells).splitlines() + bench[1:]) + "\n"
+    head = [lines[0], kits.lib_line(section, kit), f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(head + "\n".join(cells).splitlines() + lines[1:]) + "\n"
+
+
+def supply_deck(views, section, temp, vdd, kit="sky130A"):
+    """Return the emitted supply bench, ready to run."""
+    return bench_deck(views, "supply", section, temp, vdd, kit)
 
 
 def supply_point(views, folder, section="tt", temp=27.0, vdd=3.3, kit="sky130A"):

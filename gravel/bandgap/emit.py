@@ -21,13 +21,53 @@ RAIL_MARGIN = 0.3
 # gmin of each operating-point try: ngspice's own value first, then two others
 GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
 
-# Codes and steps of the working-point bench's temperature and supply sweeps
+# Codes, and (start, stop, step), of the working-point bench's supply and temperature sweeps
 SWEEP_CODES = (0, 8, 15)
-TEMP_STEP = 15
-VDD_STEP = -0.1
+VDD_SWEEP = (3.6, 2.8, -0.2)
+TEMP_SWEEP = (-40, 125, 33)
+
+# Working point of the working-point bench: the Re drop in units of VT ln(N) lies between 1.05 and
+# 1.24 at every corner, code and temperature (the base current through Rb and the NPN's nF raise it
+# above 1), so it is at most WORKING_DROP on the working point. A drop below HALF x WORKING_DROP is
+# below half of the working current, and a drop above WORKING_DROP is a state of higher current.
+WORKING_DROP = 1.3
+HALF = 0.5
+
+# Solver options of the benches: KLU, because the default sparse solver loses its pivots on the kit's
+# resistor model ("Pivot for step not found"). Under ngspice's HSPICE mode, which signoff sets for the
+# kit, that model's Newton steps converge only linearly (nine iterations a point on a two-segment
+# chain, where two do without the mode), so in this cell most DC points fall back to gmin stepping
+# whatever the Newton limits; limits of 1000 gave no fewer bad points and ran slower.
+SOLVER = "klu"
+
+
+def sweep_values(sweep):
+    """Return the values of a DC sweep (start, stop, step), rounded as ngspice steps them."""
+    start, stop, step = sweep
+    count = int(round((stop - start) / step)) + 1
+    return [round(start + k * step, 6) for k in range(count)]
+
+
+def wp_points():
+    """Return {sweep: [(label, value)]} of the working-point bench, in the order it prints them."""
+    points = {}
+    for code in SWEEP_CODES:
+        bits = format(code, "04b")
+        points[f"vdd {bits}"] = [(f"vdd {bits} {value:g}", value) for value in sweep_values(VDD_SWEEP)]
+    points["code"] = [(f"code {code:04b}", code) for code in range(16)]
+    for code in SWEEP_CODES:
+        bits = format(code, "04b")
+        points[f"temp {bits}"] = [(f"temp {bits} {value:g}", value) for value in sweep_values(TEMP_SWEEP)]
+    return points
+
+
+# Release bench: the supply of the sweep, the current pulled into the mirror gate (from zero, in
+# steps), and the pull-down's share of the sensed current that counts as released
+RELEASE = {"release_vdd": 2.8, "inject_to": "2.5u", "inject_step": "0.05u", "inject_points": 51,
+           "release_fraction": 0.01, "branch": 0.05}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
-BENCHES = {"supply": "supply.sp.j2", "wp": "wp.sp.j2"}
+BENCHES = {"supply": "supply.sp.j2", "wp": "wp.sp.j2", "release": "release.sp.j2"}
 PORTS = {"vdd", "vss", "vref", "trim3", "trim2", "trim1", "trim0"}
 
 
@@ -48,6 +88,7 @@ def _context(design):
         "load": PREFIX + design.load.device,
         "driver": PREFIX + design.driver.device,
         "switch": PREFIX + design.switch.device,
+        "pulldown": PREFIX + design.pulldown.device,
         "prefix": PREFIX,
         "code": design.power_up_code,
         "code_bits": format(design.power_up_code, "04b"),
@@ -57,13 +98,30 @@ def _context(design):
         "sweep_codes": [format(code, "04b") for code in SWEEP_CODES],
         "all_codes": [format(code, "04b") for code in range(16)],
         "ln_n": f"{math.log(design.n):.9g}",
-        "temp_step": TEMP_STEP,
-        "vdd_step": VDD_STEP,
+        "vdd_sweep": " ".join(f"{value:g}" for value in VDD_SWEEP),
+        "temp_sweep": " ".join(f"{value:g}" for value in TEMP_SWEEP),
+        "vdd_points": lambda bits: wp_points()[f"vdd {bits}"],
+        "temp_points": lambda bits: wp_points()[f"temp {bits}"],
+        "code_points": wp_points()["code"],
+        "half_drop": f"{HALF * WORKING_DROP:g}",
+        "working_drop": f"{WORKING_DROP:g}",
+        "solver": SOLVER,
+        **RELEASE,
     }
 
 
+# Inner nodes of the kit's res_xhigh_po subcircuit: its body lies between t1 and t2, inside x0.
+# Under a node set that ngspice takes from a failed Newton step, that body can hold tens of volts
+# while the cell's own nodes look sane, so the rails check looks at these nodes too.
+RES_INNER = ("x0.t1", "x0.t2")
+
+# Nodes in one line of the rails check, few enough for ngspice's line buffer
+NODES_A_LINE = 100
+
+
 def inner_nodes(cells):
-    """Return the probe names of every node inside the bandgap cell and its res_array, ports left out."""
+    """Return the probe names of every node inside the bandgap cell and its res_array, ports left out,
+    and of the body ends inside each kit resistor."""
     names = []
     for cell, prefix in (("bandgap", "xdut."), ("res_array", "xdut.xr.")):
         text = cells[f"cells/{cell}.spice"]
@@ -79,9 +137,16 @@ def inner_nodes(cells):
                 if word.lower() not in PORTS and word.lower() not in {"re_p", "re_n", "rb_in", "rb_t0", "rb_t1",
                                                                      "rb_t2", "rb_t3", "rb_out"}:
                     found.append(word)
+            if any(word.startswith(PREFIX + "res_") for word in words):
+                found += [f"{words[0]}.{inner}" for inner in RES_INNER]
         for word in dict.fromkeys(found):
             names.append(prefix + word)
     return names
+
+
+def node_lines(names):
+    """Return the node names in lists of NODES_A_LINE, one for each line of the rails check."""
+    return [names[k:k + NODES_A_LINE] for k in range(0, len(names), NODES_A_LINE)]
 
 
 def render(design, netlist=True, benches=True):
@@ -90,7 +155,7 @@ def render(design, netlist=True, benches=True):
     context = _context(design)
     cells = {f"cells/{cell}.spice": environment.get_template(template).render(context)
              for cell, template in CELLS.items()}
-    context["nodes"] = " ".join(inner_nodes(cells))
+    context["nodes"] = node_lines(inner_nodes(cells))
     views = dict(cells) if netlist else {}
     if benches:
         for bench, template in BENCHES.items():

@@ -1,8 +1,9 @@
 """Bandgap working-point verdict
 
-Reads the "wp:" lines that the working-point bench (benches/bandgap/wp.sp) prints and prints wp_ok:
-1 only when every point of the bench sits on the working point. Run by signoff after each run of the
-bench, as python -m gravel.bandgap.workpoint, reading run.log in $SIGNOFF_DIR.
+Reads the "wp:" lines that the working-point bench (benches/bandgap/wp.sp) prints, one for each
+point, and prints wp_ok: 1 only when every point of the bench sits on the working point. Run by
+signoff after each run of the bench, as python -m gravel.bandgap.workpoint, reading run.log in
+$SIGNOFF_DIR.
 """
 
 import math
@@ -11,24 +12,21 @@ import re
 import sys
 from pathlib import Path
 
-from .emit import GMIN_TRIES, SETTLE, SWEEP_CODES
+from .emit import GMIN_TRIES, HALF, SETTLE, WORKING_DROP, wp_points
 
 # Collectors within 10 mV of each other, as the supply bench asks
 COLLECTORS = SETTLE["collectors"]
 
-# Core current above half of its working value. The bench prints the Re drop in units of VT ln(N);
-# the working drop is at most WORKING_DROP at every corner, code and temperature (the beta terms of
-# the core raise it above 1), so a drop below HALF x WORKING_DROP is below half of the working current.
-WORKING_DROP = 1.25
-HALF = 0.5
-
-LABELS = ([f"vdd {code:04b}" for code in SWEEP_CODES] + [f"code {code:04b}" for code in range(16)]
-          + [f"temp {code:04b}" for code in SWEEP_CODES])
-LINE = re.compile(r"^wp: (vdd|code|temp) ([01]{4}) apart (\S+) ratio (\S+) ratiomax (\S+) wild (\S+) tries (\S+)\s*$")
+LABELS = [label for points in wp_points().values() for label, _ in points]
+FIELDS = ("apart", "ratio", "wild", "tries")
+LINE = re.compile(r"^wp: ((?:vdd|temp) [01]{4} \S+|code [01]{4}) " + " ".join(rf"{name} (\S+)" for name in FIELDS)
+                  + r"\s*$")
+# ngspice's own complaints, each of which voids the run
+ERROR = re.compile(r"^\s*(error\b|doanalyses:|.*simulation\(s\) aborted)", re.I)
 
 
 class WorkpointError(ValueError):
-    """A bench log that cannot be judged: a point missing, twice or garbled."""
+    """A bench log that cannot be judged: a point missing, twice or garbled, or an ngspice error."""
 
 
 def _number(text, what, label):
@@ -45,17 +43,22 @@ def read_points(text):
     """Return {label: point} from a bench log, refusing a missing, repeated or garbled point."""
     points = {}
     for line in text.splitlines():
+        if ERROR.match(line):
+            raise WorkpointError(f"ngspice reported: {line.strip()}")
         if not line.startswith("wp:"):
             continue
         match = LINE.match(line.strip())
         if not match:
             raise WorkpointError(f"unreadable bench line: {line.strip()!r}")
-        label = f"{match.group(1)} {match.group(2)}"
+        label = match.group(1)
         if label in points:
             raise WorkpointError(f"{label}: printed twice")
-        apart, ratio, ratiomax, wild, tries = (_number(match.group(k), name, label) for k, name in
-                                               zip(range(3, 8), ("apart", "ratio", "ratiomax", "wild", "tries")))
-        points[label] = {"apart": apart, "ratio": ratio, "ratiomax": ratiomax, "wild": int(wild), "tries": int(tries)}
+        point = {name: _number(match.group(k), name, label) for k, name in enumerate(FIELDS, 2)}
+        for name in ("wild", "tries"):
+            if point[name] != int(point[name]) or point[name] < 0:
+                raise WorkpointError(f"{label}: {name} {point[name]:g} is not a count")
+            point[name] = int(point[name])
+        points[label] = point
     missing = [label for label in LABELS if label not in points]
     if missing:
         raise WorkpointError(f"no result for {', '.join(missing)}; the bench did not finish")
@@ -68,24 +71,27 @@ def read_points(text):
 def judge(point):
     """Return the reason a point is off its working point, or None when it sits on it."""
     if point["wild"]:
-        return f"a node outside the rails after {point['tries']} of {len(GMIN_TRIES)} tries"
+        return f"{point['wild']} nodes outside the rails after {point['tries']} of {len(GMIN_TRIES)} tries"
     if not point["apart"] < COLLECTORS:
-        return f"collectors {point['apart'] * 1e3:.2f} mV apart, limit {COLLECTORS * 1e3:g} mV"
+        return (f"collectors {point['apart'] * 1e3:.2f} mV apart after {point['tries']} tries, "
+                f"limit {COLLECTORS * 1e3:g} mV")
     if not point["ratio"] > HALF * WORKING_DROP:
-        return (f"Re drop {point['ratio']:.3f} VT ln(N), below {HALF:g} x {WORKING_DROP:g}: "
-                f"the core current is under half its working value")
+        return (f"Re drop {point['ratio']:.3f} VT ln(N) after {point['tries']} tries, below {HALF:g} x "
+                f"{WORKING_DROP:g}: the core current is under half its working value")
+    if not point["ratio"] < WORKING_DROP:
+        return (f"Re drop {point['ratio']:.3f} VT ln(N) after {point['tries']} tries, above {WORKING_DROP:g}: "
+                f"the core sits in a state of higher current")
     return None
 
 
 def verdict(points):
-    """Return (wp_ok, failures, greatest drop) of the points; failures are (label, reason)."""
+    """Return (wp_ok, failures, greatest drop, retried) of the points; failures are (label, reason)."""
     failures = [(label, reason) for label in LABELS if (reason := judge(points[label]))]
-    passed = [points[label]["ratiomax"] for label in LABELS if label not in dict(failures)]
-    greatest = max(passed) if passed else math.nan
-    if passed and greatest > WORKING_DROP:
-        failures.append(("reference", f"the working Re drop reaches {greatest:.3f} VT ln(N), above the "
-                                      f"reference {WORKING_DROP:g}, so the half-current test is too loose"))
-    return (0 if failures else 1), failures, greatest
+    failed = {label for label, _ in failures}
+    passed = [points[label]["ratio"] for label in LABELS if label not in failed]
+    greatest = max(passed) if passed else None
+    retried = sum(points[label]["tries"] > 1 for label in LABELS)
+    return (0 if failures else 1), failures, greatest, retried
 
 
 def main(argv=None):
@@ -105,12 +111,14 @@ def main(argv=None):
     except WorkpointError as error:
         print(f"workpoint: {error}", file=sys.stderr)
         return 2
-    ok, failures, greatest = verdict(points)
+    ok, failures, greatest, retried = verdict(points)
     for label, reason in failures:
         print(f"workpoint: off the working point at {label}: {reason}")
     print(f"wp_points = {len(LABELS)}")
     print(f"wp_failed = {len(failures)}")
-    print(f"wp_drop_max = {greatest:.4f}")
+    print(f"wp_retried = {retried}")
+    if greatest is not None:
+        print(f"wp_drop_max = {greatest:.4f}")
     print(f"wp_ok = {ok}")
     return 0
 

@@ -1,0 +1,96 @@
+"""Bandgap stand-in for the bench checks"""
+
+import math
+import re
+from pathlib import Path
+
+from gravel.bandgap.design import load_design
+from gravel.bandgap.emit import render
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
+STANDIN = ROOT / "tests" / "cases" / "bandgap" / "standin.spice"
+
+# Stand-in node voltages near the working point of the cell at VDD = 3.3 V
+VDD = 3.3
+NODES = {"pg": 1.57, "c1": 1.33, "c2": 1.33, "ratio": 1.05, "vref": DESIGN.vref_v, "load": 1e6}
+
+# Temperature above which the stand-in takes its _hot values, in °C
+HOT = 100.0
+
+# Nodes that the stand-in holds itself
+HELD = {"pg", "c1", "c2", "e2"}
+
+
+def rails_nodes(bench):
+    """Return the nodes of the rails check in a rendered bench, in their order, refusing a bench without one.
+
+    The supply and release benches list them on foreach lines, the working-point bench in list
+    variables that its foreach lines name."""
+    lines = re.findall(r"^\s*foreach node ([^$\s].*)$", bench, re.M)
+    lines += re.findall(r"^\s*set rails\d+ = \( (.+) \)$", bench, re.M)
+    if not lines:
+        raise ValueError("the bench holds no rails check")
+    return list(dict.fromkeys(name for line in lines for name in line.split()))
+
+
+def other_nodes(nodes, wild_node):
+    """Return (lines inside the cell, extra subcircuits) that give every node of the list a path to
+    VSS, and wild_node a source at standin_wild. A node below an instance (xdut.xr.rb_1, or
+    xdut.xrs_1.x0.t1 inside a kit resistor) gets a stand-in subcircuit for each instance on its path."""
+    tree = {}
+    for name in nodes:
+        parts = name.split(".")
+        if parts[0] != "xdut" or len(parts) < 2 or any(not part for part in parts):
+            raise ValueError(f"rails node {name!r} is not inside the cell")
+        branch = tree
+        for instance in parts[1:-1]:
+            if not instance.startswith("x"):
+                raise ValueError(f"rails node {name!r} passes through {instance!r}, which is not an instance")
+            branch = branch.setdefault(instance, {})
+        branch.setdefault("", []).append(parts[-1])
+
+    extra = []
+
+    def body(branch, path):
+        lines = []
+        for local in branch.get("", []):
+            if not path and local in HELD:
+                continue
+            if wild_node == ".".join(["xdut", *path, local]):
+                lines.append(f"v_{local} {local} VSS {{standin_wild}}")
+            else:
+                lines.append(f"r_{local} {local} VSS 1e9")
+        for instance, child in branch.items():
+            if instance:
+                name = "standin_" + "_".join([*path, instance])
+                extra.append(f".subckt {name} VSS")
+                extra.extend(body(child, [*path, instance]))
+                extra.append(f".ends {name}")
+                lines.append(f"{instance} VSS {name}")
+        return lines
+
+    return body(tree, []), extra
+
+
+def standin_views(bench, wild_node=None, **values):
+    """Return the rendered views with the bandgap cell replaced by the stand-in.
+
+    values override NODES; c1_hot and ratio_hot, the values above HOT, default to c1 and ratio;
+    wild_node, a node of the rails list, is held at values["wild"].
+    """
+    views = render(DESIGN)
+    nodes = rails_nodes(views[f"benches/bandgap/{bench}.sp"])
+    if wild_node and wild_node not in nodes:
+        raise ValueError(f"{wild_node} is not on the rails list of the {bench} bench")
+    settings = {**NODES, "wild": 0.0, "ln_n": math.log(DESIGN.n), "hot": HOT, **values}
+    settings.setdefault("c1_hot", settings["c1"])
+    settings.setdefault("ratio_hot", settings["ratio"])
+    params = [f".param standin_{name}={value:.9g}" for name, value in settings.items()]
+    lines, extra = other_nodes(nodes, wild_node)
+    text = STANDIN.read_text()
+    if text.count("* OTHER NODES\n") != 1:
+        raise ValueError(f"{STANDIN} lacks its OTHER NODES line")
+    text = text.replace("* OTHER NODES\n", "\n".join(lines) + "\n")
+    views["cells/bandgap.spice"] = "\n".join(params + [text] + extra) + "\n"
+    return views

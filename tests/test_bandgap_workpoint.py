@@ -1,0 +1,232 @@
+"""Bandgap working-point check tests"""
+
+import re
+
+import pytest
+
+from gravel.bandgap import workpoint
+from gravel.bandgap.emit import GMIN_TRIES, SWEEP_CODES
+from gravel.bandgap.characterise import bench_deck
+from gravel.spice import Job, SimulationError, run_jobs, run_one
+from standin import VDD, rails_nodes, standin_views
+
+GOOD = {"apart": 0.0004, "ratio": 1.05, "wild": 0, "tries": 1}
+
+
+def line(label, **values):
+    point = {**GOOD, **values}
+    return f"wp: {label} apart {point['apart']:g} ratio {point['ratio']:g} wild {point['wild']} tries {point['tries']}"
+
+
+def log(changes=None, drop=()):
+    """Return a bench log with every point on its working point but the changed ones."""
+    changes = changes or {}
+    return "\n".join(["Doing analysis at TEMP = 27.000000"]
+                     + [line(label, **changes.get(label, {})) for label in workpoint.LABELS if label not in drop]) + "\n"
+
+
+def run(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return workpoint.main([str(path)])
+
+
+def figures(out):
+    return dict(re.findall(r"^(wp_\w+) = (\S+)$", out, re.M))
+
+
+# Judging
+
+def test_every_point_on_its_working_point_passes(tmp_path, capsys):
+    assert run(tmp_path, log()) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["wp_ok"] == "1" and found["wp_failed"] == "0" and found["wp_points"] == str(len(workpoint.LABELS))
+
+
+@pytest.mark.parametrize("apart, ok", [(0.009, 1), (0.011, 0)])
+def test_collectors_apart_one_step_inside_and_past(tmp_path, capsys, apart, ok):
+    run(tmp_path, log({"code 0110": {"apart": apart, "tries": 3}}))
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["wp_ok"] == str(ok)
+    assert ("code 0110: collectors 11.00 mV apart after 3 tries" in out) == (not ok)
+
+
+@pytest.mark.parametrize("ratio, ok", [(0.66, 1), (0.64, 0)])
+def test_core_current_just_above_and_below_half(tmp_path, capsys, ratio, ok):
+    run(tmp_path, log({"temp 1111 92": {"ratio": ratio}}))
+    out = capsys.readouterr().out
+    print(out)
+    assert workpoint.HALF * workpoint.WORKING_DROP == pytest.approx(0.65)
+    assert figures(out)["wp_ok"] == str(ok)
+    assert ("under half its working value" in out) == (not ok)
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.29, 1), (1.31, 0)])
+def test_core_current_just_below_and_above_the_working_drop(tmp_path, capsys, ratio, ok):
+    run(tmp_path, log({"vdd 0000 3.4": {"ratio": ratio}}))
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["wp_ok"] == str(ok)
+    assert ("state of higher current" in out) == (not ok)
+
+
+def test_node_outside_the_rails_fails(tmp_path, capsys):
+    run(tmp_path, log({"code 0000": {"wild": 2, "tries": 3}}))
+    out = capsys.readouterr().out
+    assert figures(out)["wp_ok"] == "0"
+    assert "2 nodes outside the rails after 3 of 3 tries" in out
+
+
+@pytest.mark.parametrize("order", [(1.10, 1.20), (1.20, 1.10)])
+def test_greatest_drop_in_either_order(tmp_path, capsys, order):
+    first, second = order
+    run(tmp_path, log({"vdd 0000 3.6": {"ratio": first}, "temp 1111 -40": {"ratio": second}}))
+    assert figures(capsys.readouterr().out)["wp_drop_max"] == "1.2000"
+
+
+def test_retried_points_are_counted(tmp_path, capsys):
+    run(tmp_path, log({"vdd 1000 3.2": {"tries": 2}, "code 0101": {"tries": 3}}))
+    found = figures(capsys.readouterr().out)
+    assert found["wp_retried"] == "2" and found["wp_ok"] == "1"
+
+
+def test_every_point_off_prints_no_greatest_drop(tmp_path, capsys):
+    run(tmp_path, log({label: {"apart": 0.2} for label in workpoint.LABELS}))
+    found = figures(capsys.readouterr().out)
+    assert found["wp_ok"] == "0" and "wp_drop_max" not in found
+
+
+# Logs that cannot be judged
+
+def test_unfinished_run_fails(tmp_path, capsys):
+    assert run(tmp_path, log(drop={"temp 1000 125", "temp 1111 125"})) == 2
+    assert "no result for temp 1000 125, temp 1111 125" in capsys.readouterr().err
+
+
+def test_point_printed_twice_fails(tmp_path, capsys):
+    assert run(tmp_path, log() + line("code 0011") + "\n") == 2
+    assert "printed twice" in capsys.readouterr().err
+
+
+def test_count_that_is_not_whole_fails(tmp_path, capsys):
+    assert run(tmp_path, log({"temp 0000 26": {"wild": 0.5}})) == 2
+    assert "is not a count" in capsys.readouterr().err
+
+
+def test_ngspice_error_fails(tmp_path, capsys):
+    assert run(tmp_path, "Error: no such vector v(xdut.c1)\n" + log()) == 2
+    assert "ngspice reported" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bad", ["wp: code 0011 apart nan ratio 1 wild 0 tries 1",
+                                 "wp: code 0011 apart 0.001 ratio 1.0 wild 0",
+                                 "wp: code 0011 apart 1e-3 ratio one wild 0 tries 1",
+                                 "wp: code 0011 apart  ratio 1 wild 0 tries 1"])
+def test_garbled_line_fails(tmp_path, capsys, bad):
+    text = log(drop={"code 0011"}) + bad + "\n"
+    assert run(tmp_path, text) == 2
+    print(capsys.readouterr().err)
+
+
+def test_missing_log_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert workpoint.main([str(tmp_path / "absent.log")]) == 2
+    assert workpoint.main([]) == 2
+
+
+def test_log_read_from_the_signoff_folder(tmp_path, capsys, monkeypatch):
+    (tmp_path / "run.log").write_text(log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert workpoint.main([]) == 0
+    assert figures(capsys.readouterr().out)["wp_ok"] == "1"
+
+
+# The emitted bench on the stand-in
+
+# Case: stand-in values and whether every point passes. A case past a limit is past it only above
+# 100 °C, so that only the three 125 °C points of the temperature sweeps fail and are solved again.
+STANDIN_CASES = {
+    "collectors_9mv": ({"c1": 1.339}, 1),
+    "collectors_11mv_c2_high": ({"c1_hot": 1.319}, 0),
+    "ratio_above_half": ({"ratio": 0.66}, 1),
+    "ratio_below_half": ({"ratio_hot": 0.64}, 0),
+    "ratio_below_working": ({"ratio": 1.29}, 1),
+    "ratio_above_working": ({"ratio_hot": 1.31}, 0),
+}
+HOT_LABELS = [f"temp {code:04b} 125" for code in SWEEP_CODES]
+
+
+def cut_short(bench):
+    """Return the bench with its control block ended before the temperature sweeps, as a run stopped there."""
+    head, marker, _ = bench.partition("* temperature sweep at code 1000")
+    if not marker:
+        raise ValueError("the bench holds no temperature sweep")
+    return head + ".endc\n.end\n"
+
+
+@pytest.fixture(scope="module")
+def standin_runs(tmp_path_factory):
+    """Run the emitted working-point bench on the stand-in for every case; return {case: log text}."""
+    root = tmp_path_factory.mktemp("wp_standin")
+    jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
+            for case, (values, _) in STANDIN_CASES.items()]
+    views = standin_views("wp")
+    views["benches/bandgap/wp.sp"] = cut_short(views["benches/bandgap/wp.sp"])
+    jobs.append(Job("unfinished", bench_deck(views, "wp", "tt", 27.0, VDD)))
+    folders = run_jobs(jobs, root, label="wp stand-in", count=2)
+    logs = {name: (folder / "ngspice.out").read_text() for name, folder in folders.items()}
+    # a temperature sweep that ngspice refuses
+    views = standin_views("wp")
+    views["benches/bandgap/wp.sp"] = views["benches/bandgap/wp.sp"].replace("dc temp ", "dc tmep ")
+    with pytest.raises(SimulationError):
+        run_one(Job("refused", bench_deck(views, "wp", "tt", 27.0, VDD)), root / "refused")
+    logs["refused"] = (root / "refused" / "ngspice.out").read_text()
+    return logs
+
+
+@pytest.mark.parametrize("case", list(STANDIN_CASES))
+def test_bench_on_the_standin(standin_runs, tmp_path, capsys, case):
+    _, ok = STANDIN_CASES[case]
+    assert run(tmp_path, standin_runs[case]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["wp_ok"] == str(ok)
+    failed = re.findall(r"^workpoint: off the working point at (.+?):", out, re.M)
+    assert failed == ([] if ok else HOT_LABELS)
+
+
+def test_bench_prints_the_standin_figures(standin_runs):
+    points = workpoint.read_points(standin_runs["collectors_9mv"])
+    for label, point in points.items():
+        assert point["apart"] == pytest.approx(0.009, rel=1e-6), label
+        assert point["ratio"] == pytest.approx(1.05, rel=1e-3), label
+        assert point["tries"] == 1, label
+    # the points past a limit are solved again at every gmin, and still fail; the others once
+    points = workpoint.read_points(standin_runs["ratio_below_half"])
+    assert {label for label, point in points.items() if point["tries"] == len(GMIN_TRIES)} == set(HOT_LABELS)
+    assert {point["tries"] for label, point in points.items() if label not in HOT_LABELS} == {1}
+
+
+def test_points_are_solved_again_at_their_own_temperature(standin_runs):
+    log = standin_runs["ratio_below_half"]
+    found = log.count("Doing analysis at TEMP = 125.000000 ")
+    print(f"125 °C: {found} analyses", flush=True)
+    # one op for each code and each later gmin
+    assert found >= len(SWEEP_CODES) * (len(GMIN_TRIES) - 1)
+
+
+def test_run_that_stops_early_fails(standin_runs, tmp_path, capsys):
+    assert run(tmp_path, standin_runs["unfinished"]) == 2
+    assert "did not finish" in capsys.readouterr().err
+
+
+def test_run_with_an_ngspice_error_fails(standin_runs, tmp_path, capsys):
+    assert run(tmp_path, standin_runs["refused"]) == 2
+    print(capsys.readouterr().err)
+
+
+def test_rails_list_holds_the_cell_nodes():
+    nodes = rails_nodes(standin_views("wp")["benches/bandgap/wp.sp"])
+    for node in ("xdut.pg", "xdut.sn", "xdut.su", "xdut.xr.rb_1", "xdut.tail"):
+        assert node in nodes
