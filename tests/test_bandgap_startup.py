@@ -24,8 +24,8 @@ RELEASE_TOLERANCE = 0.20
 # factor of 2 falls outside.
 LEAK_TOLERANCE = 0.05
 
-FIGURES = ["work_ua", "leak_frac", "pg_work_v", "su_work_v", "release_ua", "start_ua", "tail_vds_v",
-           "tail_vdsat_v", "tail_margin_v"]
+FIGURES = ["work_ua", "leak_frac", "pg_work_v", "su_work_v", "release_ua", "held", "tail_vds_v", "tail_vdsat_v",
+           "tail_margin_v"]
 # Process section, temperature and VDD of the runs: tt for the release, ff and 125 °C for the leakage
 POINTS = {"release": ("tt", 27.0, 3.3), "leak": ("ff", 125.0, 3.6)}
 
@@ -116,9 +116,9 @@ def test_leakage_against_the_pull_down_alone(runs, tmp_path):
     print(f"leakage at {section}, {temp:g} °C: in the cell {simulated:.4g} A, the pull-down alone {alone:.4g} A "
           f"(gate {figures['su_work_v']:.3g} V, drain {figures['pg_work_v']:.4g} V), share {figures['leak_frac']:.3g}",
           flush=True)
-    assert simulated == pytest.approx(alone, rel=LEAK_TOLERANCE)
-    assert simulated != pytest.approx(2 * alone, rel=LEAK_TOLERANCE)
-    assert simulated != pytest.approx(alone / 2, rel=LEAK_TOLERANCE)
+    assert simulated == pytest.approx(alone, rel=LEAK_TOLERANCE, abs=0)
+    assert simulated != pytest.approx(2 * alone, rel=LEAK_TOLERANCE, abs=0)
+    assert simulated != pytest.approx(alone / 2, rel=LEAK_TOLERANCE, abs=0)
 
 
 def test_leakage_row_holds_the_share_of_the_specification():

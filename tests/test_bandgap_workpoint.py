@@ -5,7 +5,7 @@ import re
 import pytest
 
 from gravel.bandgap import workpoint
-from gravel.bandgap.emit import GMIN_TRIES, SWEEP_CODES
+from gravel.bandgap.emit import SWEEP_CODES, WP_RETRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
 from standin import VDD, rails_nodes, standin_views
@@ -75,7 +75,7 @@ def test_node_outside_the_rails_fails(tmp_path, capsys):
     run(tmp_path, log({"code 0000": {"wild": 2, "tries": 3}}))
     out = capsys.readouterr().out
     assert figures(out)["wp_ok"] == "0"
-    assert "2 nodes outside the rails after 3 of 3 tries" in out
+    assert "2 nodes outside the rails after 3 of 5 tries" in out
 
 
 @pytest.mark.parametrize("order", [(1.10, 1.20), (1.20, 1.10)])
@@ -204,7 +204,7 @@ def test_bench_prints_the_standin_figures(standin_runs):
         assert point["tries"] == 1, label
     # the points past a limit are solved again at every gmin, and still fail; the others once
     points = workpoint.read_points(standin_runs["ratio_below_half"])
-    assert {label for label, point in points.items() if point["tries"] == len(GMIN_TRIES)} == set(HOT_LABELS)
+    assert {label for label, point in points.items() if point["tries"] == len(WP_RETRIES) + 1} == set(HOT_LABELS)
     assert {point["tries"] for label, point in points.items() if label not in HOT_LABELS} == {1}
 
 
@@ -213,7 +213,7 @@ def test_points_are_solved_again_at_their_own_temperature(standin_runs):
     found = log.count("Doing analysis at TEMP = 125.000000 ")
     print(f"125 °C: {found} analyses", flush=True)
     # one op for each code and each later gmin
-    assert found >= len(SWEEP_CODES) * (len(GMIN_TRIES) - 1)
+    assert found >= len(SWEEP_CODES) * sum(kind == "op" for kind, _ in WP_RETRIES)
 
 
 def test_run_that_stops_early_fails(standin_runs, tmp_path, capsys):

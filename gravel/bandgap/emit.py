@@ -21,6 +21,10 @@ RAIL_MARGIN = 0.3
 # gmin of each operating-point try: ngspice's own value first, then two others
 GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
 
+# Later tries of a working-point sweep's point: op at the other two gmin values, then two-point DC
+# sweeps to the point from the point before it and from the point after it, at ngspice's own gmin
+WP_RETRIES = (("op", GMIN_TRIES[1]), ("op", GMIN_TRIES[2]), ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]))
+
 # Codes, and (start, stop, step), of the working-point bench's supply and temperature sweeps
 SWEEP_CODES = (0, 8, 15)
 VDD_SWEEP = (3.6, 2.8, -0.2)
@@ -61,10 +65,10 @@ def wp_points():
     return points
 
 
-# Release bench: the supply of the sweep, the current pulled into the mirror gate (from zero, in
-# steps), and the pull-down's share of the sensed current that counts as released
-RELEASE = {"release_vdd": 2.8, "inject_to": "2.5u", "inject_step": "0.05u", "inject_points": 51,
-           "release_fraction": 0.01, "branch": 0.05}
+# Release bench: the supply of the held point, the current pulled into the mirror gate there (well
+# past what the start-up needs to take over at every corner), and the pull-down's least share of
+# the sensed current that shows the start-up holding the core
+RELEASE = {"release_vdd": 2.8, "inject": "2.5u", "release_fraction": 0.01}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
 BENCHES = {"supply": "supply.sp.j2", "wp": "wp.sp.j2", "release": "release.sp.j2"}
@@ -95,6 +99,7 @@ def _context(design):
         "settle": SETTLE,
         "rail": RAIL_MARGIN,
         "gmin_tries": GMIN_TRIES,
+        "wp_retries": WP_RETRIES,
         "sweep_codes": [format(code, "04b") for code in SWEEP_CODES],
         "all_codes": [format(code, "04b") for code in range(16)],
         "ln_n": f"{math.log(design.n):.9g}",

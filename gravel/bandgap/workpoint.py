@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from .emit import GMIN_TRIES, HALF, SETTLE, WORKING_DROP, wp_points
+from .emit import HALF, SETTLE, WORKING_DROP, WP_RETRIES, wp_points
 
 # Collectors within 10 mV of each other, as the supply bench asks
 COLLECTORS = SETTLE["collectors"]
@@ -71,7 +71,7 @@ def read_points(text):
 def judge(point):
     """Return the reason a point is off its working point, or None when it sits on it."""
     if point["wild"]:
-        return f"{point['wild']} nodes outside the rails after {point['tries']} of {len(GMIN_TRIES)} tries"
+        return f"{point['wild']} nodes outside the rails after {point['tries']} of {len(WP_RETRIES) + 1} tries"
     if not point["apart"] < COLLECTORS:
         return (f"collectors {point['apart'] * 1e3:.2f} mV apart after {point['tries']} tries, "
                 f"limit {COLLECTORS * 1e3:g} mV")
