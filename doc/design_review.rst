@@ -107,12 +107,12 @@ Findings
      - The ``.nodeset`` of the supply bench lost the working point at 6 of the 16 codes at tt, and VDD sweeps fell into the zero-current state between 2.7 and 3.1 V, so temperature benches over all codes could not run before a start-up existed.
      - high
      - The start-up circuit comes before the temperature benches, and every ``.nodeset`` of the cell's benches goes. The working-point bench shows the working point without it.
-     - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). TR2_RESULT
+     - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). In ``signoff sim signoff/bandgap.toml wp`` at each corner on commit 3239f6a the row passes at tt, ff_hot and sf_hot. At ss_cold one point of 49 (code 1000 at 27 °C) and at fs_cold one point (code 1111 at 92 °C) land on solutions with nodes outside the rails in all five tries, and the fs_cold run is voided by an overflow error that ngspice prints during gmin stepping, so the finding stays open in ``signoff/pending`` (``bandgap:spec:wp_ok``) with those figures. No bench of the cell holds a ``.nodeset``.
    * - TR5
      - Released at 20 % of the working current, the start-up leaves the collectors above the PMOS pair's input range at ss_cold and 2.8 V (about 0.15 V of margin, and the degeneration drop shrinks with the current), so the opamp cannot finish the start.
      - high
      - The release current is set from the headroom: about half the working current at ss_cold and below the working current of every corner. The ``release`` bench prints the pair's tail VSD and VDSAT at release.
-     - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. TR5_RESULT
+     - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. In ``signoff sim signoff/bandgap.toml release`` on commit 3239f6a the release is 0.365 uA at ss_cold (0.51 of the working current, tail VSD 0.237 V above VDSAT) and 0.383 uA at ff_hot (0.23), 46 % below the least working current of any corner, and the bench lies within 4.1 % below the hand figure at tt, ss and ff. The rows wait for the layout in ``signoff/pending``.
 
 Rows TR2 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR3, TR4, TR6 and TR7) are taken up with the temperature benches, the compensation and the mismatch work, and enter this table with those parts.
 

@@ -16,6 +16,7 @@ from gravel.spice import Job, SimulationError, printed_values, run_jobs, run_one
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
 DOUBLED = replace(DESIGN, sense_legs=2 * DESIGN.sense_legs)
+HALVED_RS = replace(DESIGN, sense_segments=DESIGN.sense_segments // 2)
 
 # The hand figure leaves out the pull-down's drain voltage and reads three tables; a factor of 2
 # in the mirror ratio, in Rs or in the release fraction falls outside this.
@@ -46,14 +47,25 @@ def runs(tmp_path_factory):
     return found
 
 
+def run_variant(design, name, factory):
+    """Run the release bench of a variant of the design at tt; return its figures."""
+    folder = run_one(Job(name, bench_deck(render(design), "release", *POINTS["release"])),
+                     factory.mktemp(f"release_{name}") / name)
+    figures = figures_of(folder)
+    print(f"{name}: " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
+    return figures
+
+
 @pytest.fixture(scope="module")
 def doubled(tmp_path_factory):
     """Run the release bench of the design with twice the sense legs at tt; return its figures."""
-    folder = run_one(Job("doubled", bench_deck(render(DOUBLED), "release", *POINTS["release"])),
-                     tmp_path_factory.mktemp("release_doubled") / "doubled")
-    figures = figures_of(folder)
-    print("doubled: " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
-    return figures
+    return run_variant(DOUBLED, "doubled", tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def halved_rs(tmp_path_factory):
+    """Run the release bench of the design with half the Rs segments at tt; return its figures."""
+    return run_variant(HALVED_RS, "halved_rs", tmp_path_factory)
 
 
 def hand(design, tables):
@@ -72,17 +84,25 @@ def test_release_current_against_the_hand_figure(tables, runs):
     assert simulated != pytest.approx(by_hand / 2, rel=RELEASE_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss gravel:test:release_two_sense_legs: the release bench on the "
-                   "design with two sense legs does not reach the release with the loop closed", raises=(AssertionError,
-                                                                                                      SimulationError))
-def test_twice_the_sense_legs_halves_the_release(tables, runs, doubled):
-    by_hand = hand(DOUBLED, tables) * 1e6
-    simulated = doubled["release_ua"]
-    print(f"{DOUBLED.sense_legs} sense legs: simulated {simulated:.4f} uA, hand {by_hand:.4f} uA", flush=True)
+def check_variant(variant, figures, runs, tables, what):
+    """Hold a variant's release to its own hand figure, and refuse each hand figure against the other design."""
+    by_hand = hand(variant, tables) * 1e6
+    simulated = figures["release_ua"]
+    print(f"{what}: simulated {simulated:.4f} uA, hand {by_hand:.4f} uA", flush=True)
     assert simulated == pytest.approx(by_hand, rel=RELEASE_TOLERANCE)
-    # each hand figure refused against the other design's simulation
     assert simulated != pytest.approx(hand(DESIGN, tables) * 1e6, rel=RELEASE_TOLERANCE)
     assert runs["design"]["release_ua"] != pytest.approx(by_hand, rel=RELEASE_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss gravel:test:release_two_sense_legs: with two sense legs the "
+                   "release falls to about 0.2 uA at tt, where the collectors part at the held point, so the bench "
+                   "prints no release", raises=(AssertionError, SimulationError))
+def test_twice_the_sense_legs_halves_the_release(tables, runs, doubled):
+    check_variant(DOUBLED, doubled, runs, tables, f"{DOUBLED.sense_legs} sense legs")
+
+
+def test_half_the_rs_doubles_the_release(tables, runs, halved_rs):
+    check_variant(HALVED_RS, halved_rs, runs, tables, f"{HALVED_RS.sense_segments} Rs segments")
 
 
 def test_release_below_the_working_current_with_the_tail_in_saturation(runs):
