@@ -20,9 +20,8 @@ SWEEP = (-40.0, 125.0, 5.0)
 OP_RAW = "op.raw"
 SWEEP_RAW = "sweep.raw"
 
-# Loop gain of the VCVS opamp, and the start of each base node
+# Loop gain of the VCVS opamp
 GAIN = 1e5
-VB_START = 0.72
 
 
 @dataclass
@@ -80,7 +79,7 @@ def render(title, cores, section, n=24, vc=1.6, seed=None, sweep=SWEEP, kit="sky
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template("core_bench.sp.j2").render(
         title=title, generator=GENERATOR, lib_line=kits.lib_line(section, kit), cores=cores, n=n, vc=vc,
-        seed=seed, npn=NPN, res=RES, width=WIDTH, length=LENGTH, gain=f"{GAIN:g}", vb_start=VB_START,
+        seed=seed, npn=NPN, res=RES, width=WIDTH, length=LENGTH, gain=f"{GAIN:g}",
         sweep=sweep and tuple(f"{v:g}" for v in sweep), op_raw=OP_RAW, sweep_raw=SWEEP_RAW,
         saves=" ".join(saves))
 

@@ -47,7 +47,7 @@ You run the study with ``make study``, or with ``gravel study bandgap-model --do
 Study core
 ----------
 
-The study bench holds the kit's NPNs ({{ core.n }} repeated Q2 instances) and ``res_xhigh_po`` unit segments of 1.41 x 3.01 um, around a VCVS opamp (gain 1e5) and CCCS mirrors. It is a study bench for the model and never part of a signed-off block. A ``.nodeset`` on VB starts each core. The model sized the core at the nom view: the divider that gives VREF = {{ spec.vref }} V at 27 °C with no linear term at the box centre, and the Rb that then cancels the quadratic term, with R2 and R3 rounded to whole units.
+The study bench holds the kit's NPNs ({{ core.n }} repeated Q2 instances) and ``res_xhigh_po`` unit segments of 1.41 x 3.01 um, around a VCVS opamp (gain 1e5) and CCCS mirrors. It is a study bench for the model and never part of a signed-off block. It holds no ``.nodeset``: ngspice's operating-point search finds each core's working point, and the study refuses a core whose IC or VB lies off it. The model sized the core at the nom view: the divider that gives VREF = {{ spec.vref }} V at 27 °C with no linear term at the box centre, and the Rb that then cancels the quadratic term, with R2 and R3 rounded to whole units.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,8 @@
 {{ title }}
 * {{ generator }}
 * Study bench of the bandgap core. The opamp is a VCVS and the mirror is made of CCCS, so this
-* bench is never part of a signed-off block. Each core starts from a .nodeset on its base node
-* because nothing here pulls it out of the zero-current state.
+* bench is never part of a signed-off block. It holds no .nodeset: ngspice's own operating-point
+* search finds each core's working point, and gravel.bandgap.bench refuses a core that sits elsewhere.
 {{ lib_line }}
 .temp 27
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15{% if seed is not none %} seed={{ seed }}{% endif %}
@@ -45,7 +45,6 @@ xr2{{ p }}{{ j }} {{ p ~ "vb" if j == 0 else p ~ "r2_" ~ j }} {{ p ~ "tap" if lo
 xr3{{ p }}{{ j }} {{ p ~ "tap" if j == 0 else p ~ "r3_" ~ j }} {{ "0" if loop.last else p ~ "r3_" ~ (j + 1) }} 0 {{ res }} w={{ width }} l={{ length }}
 {% endfor %}
 {% endif %}
-.nodeset v({{ p }}vb)={{ vb_start }}
 
 {% endfor %}
 .control
