@@ -75,7 +75,7 @@ def test_node_outside_the_rails_fails(tmp_path, capsys):
     run(tmp_path, log({"code 0000": {"wild": 2, "tries": 3}}))
     out = capsys.readouterr().out
     assert figures(out)["wp_ok"] == "0"
-    assert "2 nodes outside the rails after 3 of 5 tries" in out
+    assert f"2 nodes outside the rails after 3 of {len(WP_RETRIES) + 1} tries" in out
 
 
 @pytest.mark.parametrize("order", [(1.10, 1.20), (1.20, 1.10)])

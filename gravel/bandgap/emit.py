@@ -21,9 +21,15 @@ RAIL_MARGIN = 0.3
 # gmin of each operating-point try: ngspice's own value first, then two others
 GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
 
-# Later tries of a working-point sweep's point: op at the other two gmin values, then two-point DC
-# sweeps to the point from the point before it and from the point after it, at ngspice's own gmin
-WP_RETRIES = (("op", GMIN_TRIES[1]), ("op", GMIN_TRIES[2]), ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]))
+# Later tries of a working-point sweep's point: op at five other gmin values, then two-point DC sweeps
+# to the point from the point before it and from the point after it, at ngspice's own gmin. Each gmin
+# takes gmin stepping down another path, and the cell's hard points land on the working point at
+# some values and not at others: in scratch runs of 2026-12-25, fs_cold at code 1111 and 92 °C lands
+# on it at 1e-9 only of 1e-14 to 1e-9, and tt at code 0000 and -40 °C at 3e-12, 1e-13 and 3e-11, not
+# at 1e-12, 1e-11, 1e-10 or 1e-9. 1e-9 comes last, as the largest gmin that leaves the point within
+# the judge's bounds (3e-9 raised the Re drop by a fifth at tt and -40 °C).
+WP_RETRIES = (("op", GMIN_TRIES[1]), ("op", GMIN_TRIES[2]), ("op", "3e-12"), ("op", "1e-13"), ("op", "1e-9"),
+              ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]))
 
 # Codes, and (start, stop, step), of the working-point bench's supply and temperature sweeps
 SWEEP_CODES = (0, 8, 15)
@@ -38,11 +44,21 @@ WORKING_DROP = 1.3
 HALF = 0.5
 
 # Solver options of the benches: KLU, because the default sparse solver loses its pivots on the kit's
-# resistor model ("Pivot for step not found"). Under ngspice's HSPICE mode, which signoff sets for the
-# kit, that model's Newton steps converge only linearly (nine iterations a point on a two-segment
-# chain, where two do without the mode), so in this cell most DC points fall back to gmin stepping
-# whatever the Newton limits; limits of 1000 gave no fewer bad points and ran slower.
+# resistor model ("Pivot for step not found"). In this cell most DC points fall back to gmin
+# stepping, even 1 mV steps of VDD from a solved point, with or without ngspice's HSPICE mode (which
+# signoff sets for the kit), and whatever the Newton limits: limits of 1000 gave no fewer bad points
+# and ran slower. Gmin stepping can land where kit resistors hold tens of volts, past which the
+# model's voltage term turns their resistance negative; the rails check refuses those.
 SOLVER = "klu"
+
+# Solver options of the working-point bench: rshunt adds 1 pS from every node to ground. In that
+# bench at ss_cold, fs_cold and sf_hot (runs of 2026-12-25), KLU reported a singular matrix at a
+# resistor node 42 to 63 times a run without it and 0 to 2 times with it; the fs_cold run, voided
+# without it by an overflow error from the kit resistor during gmin stepping, finished with it; and
+# the points retried went from 7, 4 and 34 to 9, 8 and 7. The supply and release benches, whose
+# figures are read, keep SOLVER: with rshunt the supply bench's first op at tt, outside signoff,
+# left the rails, and its try at gmin 1e-10 read VREF 2.3 mV and idd 70 nA high.
+WP_SOLVER = SOLVER + " rshunt=1e12"
 
 
 def sweep_values(sweep):
@@ -111,6 +127,7 @@ def _context(design):
         "half_drop": f"{HALF * WORKING_DROP:g}",
         "working_drop": f"{WORKING_DROP:g}",
         "solver": SOLVER,
+        "wp_solver": WP_SOLVER,
         **RELEASE,
     }
 
