@@ -107,7 +107,7 @@ Findings
      - The ``.nodeset`` of the supply bench lost the working point at 6 of the 16 codes at tt, and VDD sweeps fell into the zero-current state between 2.7 and 3.1 V, so temperature benches over all codes could not run before a start-up existed.
      - high
      - The start-up circuit comes before the temperature benches, and every ``.nodeset`` of the cell's benches goes. The working-point bench shows the working point without it.
-     - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). In ``signoff sim signoff/bandgap.toml wp`` at each corner on commit 3239f6a the row passes at tt, ff_hot and sf_hot. At ss_cold one point of 49 (code 1000 at 27 °C) and at fs_cold one point (code 1111 at 92 °C) land on solutions with nodes outside the rails in all five tries, and the fs_cold run is voided by an overflow error that ngspice prints during gmin stepping, so the finding stays open in ``signoff/pending`` (``bandgap:spec:wp_ok``) with those figures. No bench of the cell holds a ``.nodeset``, and since commit 89e3e06 the model study's core bench holds none either (``doc/bandgap_model.rst``, Study core).
+     - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). In ``signoff sim signoff/bandgap.toml wp --schematic`` at all five corners on 2026-12-25, with the bench of commit 313ee79, the row holds at every corner: every point lands on the working point by the sixth of eight tries. On commit 3239f6a, before the bench's 1 pS shunts and its three further gmin tries, one point missed at ss_cold and at fs_cold. The row stays in ``signoff/pending`` (``bandgap:spec:wp_ok``) only because the cell has no layout yet. No bench of the cell holds a ``.nodeset``, and since commit 89e3e06 the model study's core bench holds none either (``doc/bandgap_model.rst``, Study core).
    * - TR5
      - Released at 20 % of the working current, the start-up leaves the collectors above the PMOS pair's input range at ss_cold and 2.8 V (about 0.15 V of margin, and the degeneration drop shrinks with the current), so the opamp cannot finish the start.
      - high
