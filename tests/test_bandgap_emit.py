@@ -161,3 +161,36 @@ def test_netlist_counts_follow_the_design_point():
     cells = render(design)["cells/res_array.spice"]
     units = sum(line.startswith(("xre_", "xrb_", "xrt")) for line in cells.splitlines())
     assert units == design.re_units + design.rb_fixed_units + sum(design.trim_units)
+
+
+# initial conditions and solver options of the benches
+SEEDED = re.compile(r"^\s*\.(nodeset|ic)\b", re.I | re.M)
+
+
+@pytest.mark.parametrize("text, seeded", [(".nodeset v(xdut.pg)=1.2\n", True), (".NODESET V(vb)=0.7\n", True),
+                                          ("  .ic v(c1)=1\n", True), ("* no .nodeset here\n", False),
+                                          (".include cells.spice\n", False)], ids=str)
+def test_seed_pattern(text, seeded):
+    assert bool(SEEDED.search(text)) == seeded
+
+
+def test_no_bench_or_template_seeds_the_solution():
+    texts = {name: text for name, text in render(load_design(DESIGN)).items() if name.startswith("benches/")}
+    for folder in ("gravel/templates", "benches"):
+        texts.update({str(path.relative_to(ROOT)): path.read_text() for path in sorted((ROOT / folder).rglob("*"))
+                      if path.is_file()})
+    print(f"{len(texts)} benches and templates read", flush=True)
+    assert len([name for name in texts if name.endswith((".sp", ".j2"))]) >= 8
+    seeded = sorted(name for name, text in texts.items() if SEEDED.search(text))
+    assert seeded == []
+
+
+def test_only_the_working_point_bench_has_shunts():
+    views = render(load_design(DESIGN))
+    options = {name: [line for line in text.splitlines() if line.lower().startswith(".option")]
+               for name, text in views.items() if name.startswith("benches/")}
+    print(options, flush=True)
+    assert set(options) == {"benches/bandgap/supply.sp", "benches/bandgap/wp.sp", "benches/bandgap/release.sp"}
+    for name, lines in options.items():
+        assert len(lines) == 1, name
+        assert ("rshunt=" in lines[0]) == name.endswith("/wp.sp"), name
