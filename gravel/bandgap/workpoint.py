@@ -68,10 +68,11 @@ def read_points(text):
     return points
 
 
-def judge(point):
-    """Return the reason a point is off its working point, or None when it sits on it."""
+def judge(point, tries=len(WP_RETRIES) + 1):
+    """Return the reason a point is off its working point, or None when it sits on it; tries is the
+    number of tries that the bench gives a point."""
     if point["wild"]:
-        return f"{point['wild']} nodes outside the rails after {point['tries']} of {len(WP_RETRIES) + 1} tries"
+        return f"{point['wild']} nodes outside the rails after {point['tries']} of {tries} tries"
     if not point["apart"] < COLLECTORS:
         return (f"collectors {point['apart'] * 1e3:.2f} mV apart after {point['tries']} tries, "
                 f"limit {COLLECTORS * 1e3:g} mV")
