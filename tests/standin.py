@@ -13,7 +13,8 @@ STANDIN = ROOT / "tests" / "cases" / "bandgap" / "standin.spice"
 
 # Stand-in node voltages near the working point of the cell at VDD = 3.3 V
 VDD = 3.3
-NODES = {"pg": 1.57, "c1": 1.33, "c2": 1.33, "ratio": 1.05, "vref": DESIGN.vref_v, "load": 1e6}
+NODES = {"pg": 1.57, "c1": 1.33, "c2": 1.33, "ratio": 1.05, "vref": DESIGN.vref_v, "load": 1e6,
+         "step": 0.0, "slope": 0.0, "kink": 0.0, "kink_code": -1}
 
 # Temperature above which the stand-in takes its _hot values, in °C
 HOT = 100.0

@@ -185,12 +185,27 @@ def test_no_bench_or_template_seeds_the_solution():
     assert seeded == []
 
 
-def test_only_the_working_point_bench_has_shunts():
+def test_shunts_stay_out_of_every_figure_but_the_27_degree_points():
     views = render(load_design(DESIGN))
     options = {name: [line for line in text.splitlines() if line.lower().startswith(".option")]
                for name, text in views.items() if name.startswith("benches/")}
     print(options, flush=True)
-    assert set(options) == {"benches/bandgap/supply.sp", "benches/bandgap/wp.sp", "benches/bandgap/release.sp"}
+    assert set(options) == {f"benches/bandgap/{bench}.sp" for bench in
+                            ("supply", "wp", "release", "tc", "tc_card", "tc_codes", "tc_card_codes")}
     for name, lines in options.items():
         assert len(lines) == 1, name
         assert ("rshunt=" in lines[0]) == name.endswith("/wp.sp"), name
+
+    # follow the shunts through each temperature bench: on for the 27 °C points, off and reset before a sweep
+    for name in (n for n in views if "/tc" in n):
+        shunted = False
+        sweeps = 0
+        for line in (line.strip() for line in views[name].splitlines()):
+            if line.startswith("option rshunt="):
+                shunted = line != "option rshunt=0"
+            elif line == "reset":
+                assert not shunted, f"{name}: reset with the shunts still set"
+            elif line.startswith("dc temp"):
+                assert not shunted, f"{name}: temperature sweep with shunts"
+                sweeps += 1
+        assert sweeps, name

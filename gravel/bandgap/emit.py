@@ -7,6 +7,8 @@ from pathlib import Path
 
 import jinja2
 
+from .. import kit as kits
+from ..card import Card
 from .design import load_design
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
@@ -60,6 +62,40 @@ SOLVER = "klu"
 # left the rails, and its try at gmin 1e-10 read VREF 2.3 mV and idd 70 nA high.
 WP_SOLVER = SOLVER + " rshunt=1e12"
 
+# Solver options of the temperature benches: reltol 1e-5. At the default 1e-3, VREF at tt and code
+# 1000 stepped by 0.11 mV between -20 and -15 °C in a scratch sweep of 2026-12-25 (the second
+# difference of VREF over the sweep reached 37 uV at 1e-4 and 18 uV at 1e-5), which is about 2 ppm/°C
+# of box figure; the sweep took 24 s at 1e-4 and 26 s at 1e-5. rshunt stays out: with it the same
+# sweep left the working point at most temperatures.
+TC_SOLVER = SOLVER + " reltol=1e-5"
+
+# Later tries of a trim-search point at 27 °C: op at two other gmin values, then a sweep of VDD up
+# from zero, the path of a slow power-up. Each gmin moves the figure itself: at tt and code 1000,
+# VREF read 0.599189, 0.599210 and 0.599256 V at gmin 1e-13, 1e-12 and 3e-12, and 0.601473 V at
+# 1e-10 (scratch run of 2026-12-25), so the tries stay near ngspice's own value and each point
+# prints the try it came from.
+TC_OP_RETRIES = (("op", "1e-13"), ("op", "3e-12"), ("ramp", GMIN_TRIES[0]))
+
+# VDD step of that sweep in V
+TC_RAMP_STEP = "0.1"
+
+# Shunts of the temperature benches' 27 °C operating points, from every node to ground. Without them
+# an op from scratch took 2 to 10 s at tt and went through node voltages that overflowed the kit
+# resistor's expression ("out of range for ^", an error that voids a run); with them it took about
+# 1 s, and VREF at tt and code 1000 read 9 uV higher (0.599219 against 0.599210 V at reltol 1e-5,
+# scratch runs of 2026-12-25). A temperature sweep with them left the working point at most
+# temperatures, so the benches drop them, which takes a reset, before each sweep. The 27 °C point
+# enters the box figure only where it is the greatest or least VREF of the sweep.
+TC_RSHUNT = "1e12"
+
+# Later tries of a point of the temperature sweep: two-point sweeps from each neighbour at ngspice's
+# own gmin, then op at gmin 1e-13
+TC_RETRIES = (("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]), ("op", "1e-13"))
+
+# Temperature sweep of the temperature benches, (start, stop, step) in °C; 27 °C comes from the
+# trim search's own operating point
+TC_SWEEP = (-40, 125, 5)
+
 
 def sweep_values(sweep):
     """Return the values of a DC sweep (start, stop, step), rounded as ngspice steps them."""
@@ -81,13 +117,29 @@ def wp_points():
     return points
 
 
+def tc_points(code):
+    """Return [(label, temperature)] of the temperature sweep at one code, a number or an ngspice variable."""
+    return [(f"sweep {code} {value:g}", value) for value in sweep_values(TC_SWEEP)]
+
+
 # Release bench: the supply of the held point, the current pulled into the mirror gate there (well
 # past what the start-up needs to take over at every corner), and the pull-down's least share of
 # the sensed current that shows the start-up holding the core
 RELEASE = {"release_vdd": 2.8, "inject": "2.5u", "release_fraction": 0.01}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
-BENCHES = {"supply": "supply.sp.j2", "wp": "wp.sp.j2", "release": "release.sp.j2"}
+
+# Benches: template and its switches. tc_codes and tc_card_codes are the study of every code, run by
+# studies/bandgap_codes.toml and never signed off.
+BENCHES = {
+    "supply": ("supply.sp.j2", {}),
+    "wp": ("wp.sp.j2", {}),
+    "release": ("release.sp.j2", {}),
+    "tc": ("tc.sp.j2", {"card": False, "every_code": False}),
+    "tc_card": ("tc.sp.j2", {"card": True, "every_code": False}),
+    "tc_codes": ("tc.sp.j2", {"card": False, "every_code": True}),
+    "tc_card_codes": ("tc.sp.j2", {"card": True, "every_code": True}),
+}
 PORTS = {"vdd", "vss", "vref", "trim3", "trim2", "trim1", "trim0"}
 
 
@@ -128,8 +180,30 @@ def _context(design):
         "working_drop": f"{WORKING_DROP:g}",
         "solver": SOLVER,
         "wp_solver": WP_SOLVER,
+        "tc_solver": TC_SOLVER,
+        "tc_op_retries": TC_OP_RETRIES,
+        "tc_rshunt": TC_RSHUNT,
+        "tc_ramp_step": TC_RAMP_STEP,
+        "tc_retries": TC_RETRIES,
+        "tc_sweep": " ".join(f"{value:g}" for value in TC_SWEEP),
+        "tc_temps": [f"{value:g}" for value in sweep_values(TC_SWEEP)],
+        "sweep_points": tc_points,
+        **card_coefficients(),
         **RELEASE,
     }
+
+
+# The kit's resistor and the model of its body
+CARD_DEVICE = PREFIX + "res_xhigh_po"
+CARD_BODY = "resbody"
+
+
+def card_coefficients(kit="sky130A"):
+    """Return the card's tc1, tc2 and tnom of the res_xhigh_po body as the card writes them, braces
+    taken off: tc1 is an expression of the kit's sheet-resistance parameter, which each corner sets."""
+    card = Card("models_resistors.spice", CARD_DEVICE, kits.RES_SECTIONS["nom"], kit)
+    return {f"card_{name}": card.expression(name, model=CARD_BODY).strip().strip("{}").strip()
+            for name in ("tc1", "tc2", "tnom")}
 
 
 # Inner nodes of the kit's res_xhigh_po subcircuit: its body lies between t1 and t2, inside x0.
@@ -166,6 +240,20 @@ def inner_nodes(cells):
     return names
 
 
+def res_bodies(cells):
+    """Return the B source of every res_xhigh_po body in the cell and its res_array, and in the
+    card view's probe segment: ngspice turns each body, a resistor whose value holds v(), into one."""
+    bodies = []
+    for cell, prefix in (("bandgap", "xdut."), ("res_array", "xdut.xr.")):
+        for line in cells[f"cells/{cell}.spice"].splitlines():
+            words = line.split()
+            if words and words[0][0].lower() == "x" and any(word.startswith(CARD_DEVICE) for word in words):
+                bodies.append(f"b.{prefix}{words[0]}.x0.brbody")
+    if not bodies:
+        raise ValueError("the cell holds no res_xhigh_po segment")
+    return bodies + ["b.xprobe.x0.brbody"]
+
+
 def node_lines(names):
     """Return the node names in lists of NODES_A_LINE, one for each line of the rails check."""
     return [names[k:k + NODES_A_LINE] for k in range(0, len(names), NODES_A_LINE)]
@@ -178,10 +266,11 @@ def render(design, netlist=True, benches=True):
     cells = {f"cells/{cell}.spice": environment.get_template(template).render(context)
              for cell, template in CELLS.items()}
     context["nodes"] = node_lines(inner_nodes(cells))
+    context["bodies"] = node_lines(res_bodies(cells))
     views = dict(cells) if netlist else {}
     if benches:
-        for bench, template in BENCHES.items():
-            views[f"benches/bandgap/{bench}.sp"] = environment.get_template(template).render(context)
+        for bench, (template, switches) in BENCHES.items():
+            views[f"benches/bandgap/{bench}.sp"] = environment.get_template(template).render(context, **switches)
     return views
 
 
