@@ -19,7 +19,7 @@ The 25 units sit on a 14.12 um pitch, because the deep n-well of each unit (7.82
 res_array
 ---------
 
-The row holds 51 segments of ``res_xhigh_po`` 1.41 um wide and 3.01 um long on a 1.89 um pitch: one dummy, Re (18 units), the fixed part of Rb (16 units), the trim segments of 1, 2, 4 and 8 units, and one dummy. Each chain is a serpentine of met1 links between the segment heads. The dummies are tied to the guard ring at both heads. The generator takes the unit length and every count as parameters, and ``gravel layout bandgap`` reads them from the design point ``designs/bandgap.toml``.
+The row holds 53 segments of ``res_xhigh_po`` 1.41 um wide and 3.01 um long on a 1.89 um pitch: one dummy, Re (18 units), the fixed part of Rb (18 units), the trim segments of 1, 2, 4 and 8 units, and one dummy. Each chain is a serpentine of met1 links between the segment heads. The dummies are tied to the guard ring at both heads. The generator takes the unit length and every count as parameters, and ``gravel layout bandgap`` reads them from the design point ``designs/bandgap.toml``.
 
 The unit reads 4,495 Ohm at tt and 27 °C in ngspice (``tests/test_res_values.py``), which agrees with the card's 2 kOhm per square and head resistance within 0.01 %. That gives the values below.
 
@@ -33,14 +33,14 @@ The unit reads 4,495 Ohm at tt and 27 °C in ngspice (``tests/test_res_values.py
      - 18
      - 80.9 kOhm
    * - Rb, fixed part
-     - 21
-     - 94.4 kOhm
+     - 18
+     - 80.9 kOhm
    * - Rb, trim LSB
      - 1
      - 4.49 kOhm
    * - Rb, whole trim range
-     - 21 to 36
-     - 94.4 to 161.8 kOhm
+     - 18 to 33
+     - 80.9 to 148.3 kOhm
 
 Area
 ----
@@ -57,7 +57,7 @@ The areas are the bounding boxes that ``signoff run signoff/bandgap.toml`` repor
      - 5,626 um2 (77.5 x 72.6 um)
      - about 4,900 um2 with the guard ring
    * - res_array
-     - 1,264 um2 (101.2 x 12.5 um)
+     - 1,312 um2 (105.0 x 12.5 um)
      - about 2,300 um2 for every resistor, R2 and R3 included
 
 The NPN array is about 15 % over its estimate, because the met3 trunks on both sides and the risers above the ring add 6 um to the width and 1.5 um to the height. The whole bandgap cell must stay within 45,000 um2 (locked row ``area``), against a plan of about 17,000 um2.
