@@ -9,7 +9,7 @@ The bandgap core holds two vertical NPN devices, Q1 (one unit) and Q2 (24 units 
 | Cell | Schematic | Layout | Content |
 |---|---|---|---|
 | `npn_array` | `cells/npn_array.spice` | `build/gds/npn_array.gds` | 25 units of the kit's `sky130_fd_pr__rf_npn_05v5_W1p00L1p00` as a 5x5 common-centroid array, Q1 in the centre, Q2 around it, closed substrate guard ring |
-| `res_array` | `cells/res_array.spice` | `build/gds/res_array.gds` | one row of 51 `res_xhigh_po` segments 1.41 x 3.01 um: a dummy, Re (18 units), the fixed Rb (16 units), trim segments of 1, 2, 4 and 8 units, a dummy |
+| `res_array` | `cells/res_array.spice` | `build/gds/res_array.gds` | one row of 53 `res_xhigh_po` segments 1.41 x 3.01 um: a dummy, Re (18 units), the fixed Rb (18 units), trim segments of 1, 2, 4 and 8 units, a dummy |
 | `bandgap` | `cells/bandgap.spice` | not drawn | the cell: both arrays, the cascoded PTAT mirror, the two-stage opamp, the trim switches, the start-up circuit and the divider |
 
 ### npn_array ports
@@ -37,15 +37,19 @@ The device tables that the sizing reads are built by `gravel lut build` into `bu
 
 The sympy model of the bandgap core lives in `gravel/bandgap/`. `make study` (or `gravel study bandgap-model`) holds it against a study bench of the kit's NPNs and resistors around an ideal opamp and mirror, in the nom, high and low resistor views, and prints each comparison with its tolerance from `specs/bandgap.toml` and the miss list. Each miss must stand in `signoff/pending` under a `gravel:model:NAME` row, NAME being the tolerance. The study exits non-zero on a miss that is not listed, on a listed row that every comparison of its name now meets (remove the row), and on a failed sign check. `doc/bandgap_model.rst` is the study's page, written by `make study-doc`. The study bench is never part of a signed-off block.
 
-The cell has three benches in `benches/bandgap/`, each emitted with it and run by `signoff run`:
+The cell has five benches in `benches/bandgap/`, each emitted with it and run by `signoff run`:
 
 | Bench | What it prints | Rows |
 |---|---|---|
 | `supply.sp` | supply current and VREF at the power-up code, from an operating point without `.nodeset` | `idd`, `vref_pu` |
 | `wp.sp` | one line for each point of the working-point check: every code at 27 °C, and VDD and temperature sweeps at codes 0000, 1000 and 1111; `gravel.bandgap.workpoint` reads them and prints `wp_ok` | `wp_ok` |
 | `release.sp` | the start-up's release current, the opamp tail's VSD and VDSAT there, and the pull-down's leakage at the working point | `startup_release`, `startup_tail`, `startup_leak` |
+| `tc.sp` | the trim search at 27 °C and VREF from -40 to 125 °C at the trimmed code; `gravel.bandgap.tc` reads them and prints the box figure `tc_ppm` and the trimmed code | `tc`, `tc_stretch` |
+| `tc_card.sp` | the same with the card's tc1 and tc2 given to every `res_xhigh_po` body | `tc_card` |
 
-The compensation and the layout of the bandgap cell, the start-up ramp bench, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
+`tc_codes.sp` and `tc_card_codes.sp` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log.
+
+The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
 ## Set-up and use
 
@@ -78,11 +82,12 @@ The planted faults live in `tests/faults/`:
 | `guard_ring_removed` | the guard ring left out of the array generator | the layout check (`make layout`) |
 | `ic_tolerance_tight` | the model study's PTAT current tolerance cut to 1e-5 in `specs/bandgap.toml` | the model study (`make study`) |
 | `supply_guard_sign` | the supply bench guard takes c1 - c2 without its magnitude | `tests/test_bandgap_cell.py -k guard` |
-| `wp_apart_sign` | the working-point bench takes c1 - c2 without its magnitude | `tests/test_bandgap_workpoint.py -k test_bench_on_the_standin` |
+| `wp_apart_sign` | the working-point judge of the benches takes c1 - c2 without its magnitude | `tests/test_bandgap_workpoint.py -k test_bench_on_the_standin` |
 | `switch_deck_count_fixed` | the trim switch deck repeats six devices whatever the count | `tests/test_bandgap_cell.py -k test_halved_switch_against_its_simulation` |
 | `model_re_doubled` | Re counted twice in the core model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
 | `model_nf_dropped` | nF(T) left out of the model's PTAT term | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
 | `model_nf_and_base_dropped` | nF(T) and the Q2 base current left out of the model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
+| `rb_2x` | Rb and its trim segments twice the sized value in the design point | `spec:tc` |
 | `pfet_body_reversed` | the pfet table deck biases the body forward | `tests/test_lut_mos.py -k pfet`, on tables rebuilt at ss and -40 °C |
 
 The design review table is `doc/design_review.rst`, and the time of each CI step is in `doc/ci_time.rst`.
