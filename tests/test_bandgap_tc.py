@@ -415,3 +415,21 @@ def test_rb_at_nominal_without_a_neighbouring_pair_is_none():
     design = load_design(ROOT / "designs" / "bandgap.toml")
     search = {5: {"vref": 0.6004}, 7: {"vref": 0.5994}}
     assert tc.rb_at_nominal(search, 0.6, design) is None
+
+
+# Overflow messages of the kit resistor
+
+OVERFLOW_LINE = "Error: 4.28232e+159, 2 out of range for ^"
+
+
+def test_study_counts_overflow_messages(tmp_path, capsys):
+    text = bench_log(lambda code, temp: 0.6 + 0.0005 * (7.5 - code), every_code=True)
+    code, found, out, _ = outcome(tmp_path, capsys, OVERFLOW_LINE + "\n" + text, "--codes")
+    assert code == 0
+    assert "tc: note 1 overflow messages" in out and "tc_least_code" in found
+
+
+def test_bench_refuses_an_overflow_message(tmp_path, capsys):
+    text = bench_log(lambda code, temp: 0.6 + 0.0005 * (7.5 - code))
+    code, _, _, err = outcome(tmp_path, capsys, OVERFLOW_LINE + "\n" + text)
+    assert code == 2 and "out of range" in err

@@ -88,9 +88,18 @@ TC_RAMP_STEP = "0.1"
 # enters the box figure only where it is the greatest or least VREF of the sweep.
 TC_RSHUNT = "1e12"
 
-# Later tries of a point of the temperature sweep: two-point sweeps from each neighbour at ngspice's
-# own gmin, then op at gmin 1e-13
-TC_RETRIES = (("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]), ("op", "1e-13"))
+# Later tries of a point of the temperature sweep: a sweep of VDD up from zero at that temperature,
+# two-point sweeps from each neighbour, all at ngspice's own gmin, then op at gmin 1e-13. The VDD
+# sweep comes first because it starts from the zero state, where no Newton step runs away: the
+# two-point sweeps start from scratch at the neighbour, as an op does. In CI run J (commit c0a1705)
+# the three later tries of the last two kinds left a point off the working point at ff_hot (code
+# 1100, 0 °C, 3.0 V) and at ss_cold (code 0100, 45 °C, 3.0 V).
+# The sweep solves no point again where more than TC_MOST of its points lie off the working point:
+# then its first point, solved from scratch, landed in another state and the sweep kept to it (tt at
+# 3.6 V in a scratch run of 2026-12-25, all 34 points), and trying each point again only costs time.
+TC_MOST = 8
+
+TC_RETRIES = (("ramp", GMIN_TRIES[0]), ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]), ("op", "1e-13"))
 
 # Temperature sweep of the temperature benches, (start, stop, step) in °C; 27 °C comes from the
 # trim search's own operating point
@@ -184,6 +193,7 @@ def _context(design):
         "tc_op_retries": TC_OP_RETRIES,
         "tc_rshunt": TC_RSHUNT,
         "tc_ramp_step": TC_RAMP_STEP,
+        "tc_most": TC_MOST,
         "tc_retries": TC_RETRIES,
         "tc_sweep": " ".join(f"{value:g}" for value in TC_SWEEP),
         "tc_temps": [f"{value:g}" for value in sweep_values(TC_SWEEP)],

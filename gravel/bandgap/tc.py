@@ -32,6 +32,10 @@ PROBE = re.compile(r"^tc: probe (\S+) ohm (\S+)\s*$")
 CARD = re.compile(r"^tc: card tc1 (\S+) tc2 (\S+) tnom (\S+)\s*$")
 NOTE = re.compile(r"^tc: note (.+)$")
 
+# Overflow of the kit resistor's expression in a Newton step that ngspice throws away; the every-code
+# study counts these, while a signed-off bench log holding one is refused, as signoff refuses it
+OVERFLOW = re.compile(r"^Error: \S+, \d+ out of range for \^\s*$")
+
 
 class TcError(ValueError):
     """A bench log that cannot be judged: a point missing, twice or garbled, or an ngspice error."""
@@ -63,11 +67,15 @@ def _point(match, first, label):
     return point
 
 
-def read_log(text):
-    """Return the search points, sweep points, trimmed code, probe, card and notes of a bench log."""
-    log = {"search": {}, "sweep": {}, "trim": None, "probe": {}, "card": None, "notes": []}
+def read_log(text, overflows=False):
+    """Return the search points, sweep points, trimmed code, probe, card and notes of a bench log;
+    with overflows, count the kit resistor's overflow messages instead of refusing them."""
+    log = {"search": {}, "sweep": {}, "trim": None, "probe": {}, "card": None, "notes": [], "overflows": 0}
     for raw in text.splitlines():
         line = raw.strip()
+        if overflows and OVERFLOW.match(line):
+            log["overflows"] += 1
+            continue
         if workpoint.ERROR.match(raw):
             raise TcError(f"ngspice reported: {line}")
         if not line.startswith("tc:"):
@@ -253,7 +261,7 @@ def main(argv=None):
     try:
         design = load_design(args.design)
         nominal = design.vref_v
-        log = read_log(path.read_text())
+        log = read_log(path.read_text(), overflows=args.codes)
         if args.codes:
             rows, near, least = codes_result(log, nominal)
             rb = rb_at_nominal(log["search"], nominal, design)
@@ -267,6 +275,8 @@ def main(argv=None):
         return 2
     _print_probe(log)
     if args.codes:
+        if log["overflows"]:
+            print(f"tc: note {log['overflows']} overflow messages of the kit resistor's expression in the log")
         for code, row in rows.items():
             if isinstance(row, dict):
                 print(f"tc_code_{code:04b}_ppm = {row['ppm']:.3f}")

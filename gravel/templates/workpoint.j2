@@ -16,7 +16,7 @@ let level = v(vref)
 let good = (wild eq 0) * (apart lt {{ settle.collectors }}) * (ratio gt {{ half_drop }}) * (ratio lt {{ working_drop }})
 {%- endmacro %}
 {#- one sweep: the DC analysis, each point off the working point solved again, each point printed -#}
-{% macro sweep(source, analysis, points, setter, tag="wp", retries=None, level=False) -%}
+{% macro sweep(source, analysis, points, setter, tag="wp", retries=None, level=False, most=None) -%}
 option gmin={{ gmin_tries[0] }}
 destroy all
 {{ analysis }}
@@ -31,8 +31,14 @@ let {{ name }}[{{ loop.index0 }}] = {{ points[k][1] }}
 {{ judge(level) }}
 let tries = 1 + 0 * v(xdut.c1)
 * solve each point off the working point again, and keep its figures in the sweep's plot: with op at
-* the next gmin, then by a two-point sweep from the point before it in the sweep and from the point
-* after it (at an end, from its one neighbour)
+* another gmin, by a sweep of VDD from zero (ramp), or by a two-point sweep from the point before it
+* in the sweep or from the point after it (at an end, from its one neighbour)
+{% if most -%}
+* solve no point again where more than {{ most }} points lie off the working point: the sweep then
+* started in another state and kept to it, and the run prints its points as they are
+let held = mean(good) * {{ points | length }}
+if held > {{ points | length - most - 0.5 }}
+{% endif -%}
 {% for kind, gmin in retries or wp_retries -%}
 foreach k {{ range(points | length) | join(" ") }}
   let pick = good[$k]
@@ -42,6 +48,9 @@ foreach k {{ range(points | length) | join(" ") }}
 {%- if kind == "op" %}
     {{ setter }} $&pick
     op
+{%- elif kind == "ramp" %}
+    {{ setter }} $&pick
+    dc vdd 0 $vdd0 {{ tc_ramp_step }}
 {%- else %}
     let fromv = {{ kind }}[$k]
     let stepv = pick - fromv
@@ -80,6 +89,9 @@ foreach k {{ range(points | length) | join(" ") }}
   end
 end
 {% endfor -%}
+{% if most -%}
+end
+{% endif -%}
 option gmin={{ gmin_tries[0] }}
 {% for label, value in points -%}
 let pick = apart[{{ loop.index0 }}]
