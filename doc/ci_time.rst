@@ -7,7 +7,7 @@ CI must end within 60 minutes on a 2-core machine. You measure each step on a cl
 
 ``.ci/run`` prints the time of each step at its end. Record the figures here whenever a step is added.
 
-Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core session machine pinned to cores 0 and 1. Run A is on commit "Add gravel lut build: gm/ID tables with named-axis lookups, NPN and resistor sweeps, mismatch coefficients, their tests and user guide"; run B is on commit "Share the table error and number parsing of the NPN, resistor and MOS tables", on a later machine of the same kind; run C is on commit "Write the model study page from a run on the committed tree", on a machine like that of run B; run D is on commit "Run the supply bench at the crossings, and test the limits of the design point one step past each", on a machine like that of run B; run E is on commit 1fb5158 ("Give the design study's figures on the model with the NPN knee beside the earlier run"), on a machine like that of run B; run F is on commit 9794684 ("Hold a design with half the Rs to its own release figure, list the two-sense-leg case as a miss, and write up the start-up and working-point runs"), on a machine like that of run B; run G is on commit c6b6a78 ("Test that no bench or template seeds the solution and that only the working-point bench has shunts"), on a machine like that of run B. The machines of A and B differ by a factor of about 2.5 in ngspice speed, so you read the budget against the slower one:
+Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core session machine pinned to cores 0 and 1. Run A is on commit "Add gravel lut build: gm/ID tables with named-axis lookups, NPN and resistor sweeps, mismatch coefficients, their tests and user guide"; run B is on commit "Share the table error and number parsing of the NPN, resistor and MOS tables", on a later machine of the same kind; run C is on commit "Write the model study page from a run on the committed tree", on a machine like that of run B; run D is on commit "Run the supply bench at the crossings, and test the limits of the design point one step past each", on a machine like that of run B; run E is on commit 1fb5158 ("Give the design study's figures on the model with the NPN knee beside the earlier run"), on a machine like that of run B; run F is on commit 9794684 ("Hold a design with half the Rs to its own release figure, list the two-sense-leg case as a miss, and write up the start-up and working-point runs"), on a machine like that of run B; run G is on commit c6b6a78 ("Test that no bench or template seeds the solution and that only the working-point bench has shunts"), on a machine like that of run B; run K is on commit f6d68bf ("Run signoff's simulations without the HSPICE mode, retry temperature points from a VDD ramp, and record the trim range"), on a machine like that of run B. The machines of A and B differ by a factor of about 2.5 in ngspice speed, so you read the budget against the slower one:
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,7 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - Run E
      - Run F
      - Run G
+     - Run K
      - Budget on 2 cores
    * - install (system tools checked, ``.venv`` from PyPI with an empty pip cache)
      - 75 s
@@ -29,6 +30,7 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 38 s
      - 36 s
      - 27 s
+     - 26 s
      - 3 min
    * - ``make lut`` (40 ngspice runs on 2 workers)
      - 3 min 21 s
@@ -38,6 +40,7 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 1 min 54 s
      - 2 min 13 s
      - 1 min 54 s
+     - 1 min 32 s
      - 8 min
    * - ``make study`` (10 ngspice runs on 2 workers, model study in all three resistor views; 14 runs in E, with 200 mismatch samples)
      - not built
@@ -47,6 +50,7 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 2 min 49 s
      - 3 min 42 s
      - 2 min 59 s
+     - 2 min 34 s
      - no budget of its own in the plan; counted against the 5 min of size, emit and layout
    * - ``make emit`` (netlist and supply bench from the design point, no ngspice run)
      - not built
@@ -56,8 +60,9 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 1 s
      - 1 s
      - 0 s
+     - 0 s
      - counted against the 5 min of size, emit and layout
-   * - ``make test`` (both layouts, layout check, pytest: 112 cases in A, 115 in B, 201 in C, 220 in D, 278 in E, 328 in F and 335 in G, of which pytest itself took 5 min 21 s in F and 4 min 48 s in G)
+   * - ``make test`` (both layouts, layout check, pytest: 112 cases in A, 115 in B, 201 in C, 220 in D, 278 in E, 328 in F, 335 in G and 419 in K, of which pytest itself took 5 min 21 s in F, 4 min 48 s in G and 5 min 16 s in K)
      - 1 min 50 s
      - 54 s
      - 51 s
@@ -65,8 +70,9 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 2 min 8 s
      - 5 min 26 s
      - 4 min 52 s
+     - 5 min 20 s
      - 5 min for size, emit and layout, 6 min for pytest
-   * - ``signoff run signoff/bandgap.toml`` (drc, lvs, pex of both cells, two planted faults; in D also the supply bench, 25 runs on the schematic; in E nine planted faults, of which ``ic_tolerance_tight`` runs the model study again and ``pfet_body_reversed`` builds one corner of the tables; in F also the ``wp`` and ``release`` benches at their corners, 24 min 48 s for the spec check, and ten planted faults, 11 min 46 s; in G 17 min 23 s and 7 min 25 s)
+   * - ``signoff run signoff/bandgap.toml`` (drc, lvs, pex of both cells, two planted faults; in D also the supply bench, 25 runs on the schematic; in E nine planted faults, of which ``ic_tolerance_tight`` runs the model study again and ``pfet_body_reversed`` builds one corner of the tables; in F also the ``wp`` and ``release`` benches at their corners, 24 min 48 s for the spec check, and ten planted faults, 11 min 46 s; in G 17 min 23 s and 7 min 25 s; in K also the ``tc`` and ``tc_card`` benches, 21 min 39 s for the spec check and eleven planted faults, 9 min 0 s)
      - 39 s
      - 13 s
      - 15 s
@@ -74,6 +80,7 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - 5 min 50 s
      - 36 min 35 s
      - 24 min 49 s
+     - 30 min 40 s
      - 28 min
    * - whole run
      - 7 min 5 s
@@ -83,6 +90,9 @@ Runs A and B are of 2026-12-24, runs C to F of 2026-12-25, each on an 8-core ses
      - about 13 min (sum of the steps, 13 min 20 s)
      - about 49 min (sum of the steps, 48 min 33 s)
      - about 35 min (sum of the steps, 35 min 1 s)
+     - about 41 min (sum of the steps, 40 min 32 s)
      - 60 min
 
 Runs A to D build the tables with 40 mismatch pairs and runs E to G with 200. At the speed of run A's machine, run D would take about 13 min and run E about 33 min, of which the planted faults take 15 min. Run F stayed within the 60 min on this machine, but its sign-off step was over its 28 min budget: each corner of the ``wp`` bench took 6.5 to 9.5 min on one core, because most DC points of the cell fall back to gmin stepping (``doc/bandgap.rst``, Working point), and the planted fault ``wp_apart_sign`` runs that bench once more. With the shunts of commit 313ee79 a corner takes 4 to 6.5 min, and run G's sign-off step fits its budget with 3 min to spare. At run A's speed run G would take about 1 h 30 min, so the solver time of the ``wp`` bench stays the first thing to win back before the temperature benches of the next issue, which sweep the cell too, land. The sizing, the bandgap benches other than ``supply``, ``wp`` and ``release``, and the comparator's sign-off (8 min) are not built yet, so their budgets are still unspent.
+
+Run K is the first with the temperature benches. Its ``tc`` runs took 557 s and its ``tc_card`` runs 620 s, summed over the ten runs of each on the two workers, so the two benches took about 9 min 49 s of the run, over their 8 min budget. Its sign-off step took 30 min 40 s against 28 min. The ``wp`` bench took 1216 s over its five runs, the ``supply`` bench 126 s over 25 and ``release`` 30 s over 3. Run K also ran every simulation of signoff without ngspice's HSPICE mode for the first time (``doc/bandgap.rst``, Temperature coefficient); run J before it, on commit c0a1705 in that mode, was stopped during its ``tc`` runs after about 3 min a run. The whole run fits the 60 min with 19 min to spare.

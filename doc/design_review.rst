@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2 and TR5 come from the third round, held on the first netlist of the bandgap cell.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell.
 
 Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
@@ -108,13 +108,18 @@ Findings
      - high
      - The start-up circuit comes before the temperature benches, and every ``.nodeset`` of the cell's benches goes. The working-point bench shows the working point without it.
      - Own row ``wp_ok``: the ``wp`` bench at every corner, over every code at 27 °C, over VDD from 3.6 to 2.8 V and over -40 to 125 °C at codes 0000, 1000 and 1111 (``doc/bandgap.rst``, Working point). In ``signoff sim signoff/bandgap.toml wp --schematic`` at all five corners on 2026-12-25, with the bench of commit 313ee79, the row holds at every corner: every point lands on the working point by the sixth of eight tries. On commit 3239f6a, before the bench's 1 pS shunts and its three further gmin tries, one point missed at ss_cold and at fs_cold. The row stays in ``signoff/pending`` (``bandgap:spec:wp_ok``) only because the cell has no layout yet. No bench of the cell holds a ``.nodeset``, and since commit 89e3e06 the model study's core bench holds none either (``doc/bandgap_model.rst``, Study core).
+   * - TR3
+     - The trim search at 27 °C seemed barred at the four corners whose temperature is not 27 °C, and a card scaling fixed once when ngspice reads the deck would leave ``tc_card`` equal to ``tc`` while a test at one temperature passes.
+     - high
+     - signoff refuses a deck only when every analysis runs at one temperature other than the corner's, so the temperature benches search at 27 °C and then sweep from -40 to 125 °C, with the search's own point as the 27 °C point. The card view gives every ``res_xhigh_po`` body the card's tc1 and tc2, which ngspice applies at each temperature of the sweep, and a probe segment in the same deck shows the scaling at both ends.
+     - ``tests/test_bandgap_tc_bench.py``: the probe segment of one ``tc_card`` run reads the hand figure at -40 and at 125 °C within 0.5 % (5240.65 and 3512.36 Ohm), and the cell at tt and code 1000 reads VREF 1.654 mV lower at -40 °C and 4.419 mV higher at 125 °C in the card view than in ngspice's view. signoff runs both benches at all five corners (``doc/bandgap.rst``, Temperature coefficient).
    * - TR5
      - Released at 20 % of the working current, the start-up leaves the collectors above the PMOS pair's input range at ss_cold and 2.8 V (about 0.15 V of margin, and the degeneration drop shrinks with the current), so the opamp cannot finish the start.
      - high
      - The release current is set from the headroom: about half the working current at ss_cold and below the working current of every corner. The ``release`` bench prints the pair's tail VSD and VDSAT at release.
      - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. In ``signoff sim signoff/bandgap.toml release`` on commit 3239f6a the release is 0.365 uA at ss_cold (0.51 of the working current, tail VSD 0.237 V above VDSAT) and 0.383 uA at ff_hot (0.23), 46 % below the least working current of any corner, and the bench lies within 4.1 % below the hand figure at tt, ss and ff. The rows wait for the layout in ``signoff/pending``.
 
-Rows TR2 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR3, TR4, TR6 and TR7) are taken up with the temperature benches, the compensation and the mismatch work, and enter this table with those parts.
+Rows TR2, TR3 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR4, TR6 and TR7) are taken up with the temperature closure, the compensation and the mismatch work, and enter this table with those parts.
 
 The first round also checked one concern that turned out not to be a fault. The locked ``psrr`` row has a negative maximum (-45 dB), and a trial run of ``signoff`` passed a figure of -60 dB against it without ``as_printed``.
 

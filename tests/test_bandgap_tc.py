@@ -422,9 +422,10 @@ def test_rb_at_nominal_without_a_neighbouring_pair_is_none():
 OVERFLOW_LINE = "Error: 4.28232e+159, 2 out of range for ^"
 
 
-def test_study_counts_overflow_messages(tmp_path, capsys):
+@pytest.mark.parametrize("line", [OVERFLOW_LINE, "Error: 4.15716e+267, -inf out of range for -"])
+def test_study_counts_overflow_messages(tmp_path, capsys, line):
     text = bench_log(lambda code, temp: 0.6 + 0.0005 * (7.5 - code), every_code=True)
-    code, found, out, _ = outcome(tmp_path, capsys, OVERFLOW_LINE + "\n" + text, "--codes")
+    code, found, out, _ = outcome(tmp_path, capsys, line + "\n" + text, "--codes")
     assert code == 0
     assert "tc: note 1 overflow messages" in out and "tc_least_code" in found
 

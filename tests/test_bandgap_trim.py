@@ -1,11 +1,17 @@
 """Bandgap trim range tests"""
 
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from gravel.bandgap import tc
+from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
+from gravel.bandgap.emit import render
+from gravel.spice import Job, run_jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "tests" / "fixtures" / "bandgap_trim.toml"
@@ -72,3 +78,27 @@ def test_doubled_rb_lies_outside_the_range(record):
 @pytest.mark.parametrize("needed, inside", [(32.9, True), (33.1, False), (18.1, True), (17.9, False)])
 def test_range_check_one_step_inside_and_past(needed, inside):
     assert (DESIGN.rb_units(15) < needed < DESIGN.rb_units(0)) == inside
+
+
+# Planted fault rb_2x, run on the cell itself because signoff cannot judge it while spec:tc fails
+# without the fault
+
+def test_doubled_rb_prints_no_box_figure(tmp_path, capsys):
+    copy = tmp_path / "copy"
+    (copy / "designs").mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "bandgap.toml", copy / "designs" / "bandgap.toml")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "rb_2x.patch")], cwd=copy, check=True)
+    doubled = load_design(copy / "designs" / "bandgap.toml")
+    assert doubled.rb_fixed_units == 2 * DESIGN.rb_fixed_units
+    assert doubled.trim_units == tuple(2 * units for units in DESIGN.trim_units)
+
+    # run the tc bench of the doubled design at tt, 27 °C and 3.3 V
+    print("running the tc bench with Rb doubled", flush=True)
+    job = Job("rb_2x", bench_deck(render(doubled), "tc", "tt", 27.0, 3.3))
+    folder = run_jobs([job], tmp_path / "runs", label="rb_2x")["rb_2x"]
+    code = tc.main([str(folder / "ngspice.out"), "--design", str(copy / "designs" / "bandgap.toml")])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert "tc: no figure: the nominal VREF 0.6 V lies outside the trim range" in out
+    assert "tc_ppm" not in out

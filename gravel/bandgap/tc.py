@@ -34,7 +34,7 @@ NOTE = re.compile(r"^tc: note (.+)$")
 
 # Overflow of the kit resistor's expression in a Newton step that ngspice throws away; the every-code
 # study counts these, while a signed-off bench log holding one is refused, as signoff refuses it
-OVERFLOW = re.compile(r"^Error: \S+, \d+ out of range for \^\s*$")
+OVERFLOW = re.compile(r"^Error: \S+, \S+ out of range for \S+\s*$")
 
 
 class TcError(ValueError):

@@ -47,7 +47,7 @@ The cell has five benches in `benches/bandgap/`, each emitted with it and run by
 | `tc.sp` | the trim search at 27 °C and VREF from -40 to 125 °C at the trimmed code; `gravel.bandgap.tc` reads them and prints the box figure `tc_ppm` and the trimmed code | `tc`, `tc_stretch` |
 | `tc_card.sp` | the same with the card's tc1 and tc2 given to every `res_xhigh_po` body | `tc_card` |
 
-`tc_codes.sp` and `tc_card_codes.sp` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log.
+`tc_codes.sp` and `tc_card_codes.sp` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
 
 The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
@@ -70,7 +70,7 @@ make signoff   # virtual environment, both layouts, emitted views, signoff run s
 
 ## Sign-off
 
-`signoff run signoff/bandgap.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and a release is not cut while that list holds a row.
+`signoff run signoff/bandgap.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. Its configuration runs ngspice without the HSPICE mode that signoff sets for sky130, as every other simulation of the project runs; `doc/bandgap.rst` (Temperature coefficient) gives the reason. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and a release is not cut while that list holds a row.
 
 `signoff/bandgap.limits.toml` and `signoff/bor_comp.limits.toml` are copies of the locked specification tables. You refresh them from the shared tree with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them with the lock itself.
 
