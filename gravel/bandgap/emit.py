@@ -66,7 +66,7 @@ WP_SOLVER = SOLVER + " rshunt=1e12"
 # 1000 stepped by 0.11 mV between -20 and -15 °C in a scratch sweep of 2026-12-25 (the second
 # difference of VREF over the sweep reached 37 uV at 1e-4 and 18 uV at 1e-5), which is about 2 ppm/°C
 # of box figure; the sweep took 24 s at 1e-4 and 26 s at 1e-5. rshunt stays out: with it the same
-# sweep left the working point at most temperatures.
+# sweep left the working point at some temperatures.
 TC_SOLVER = SOLVER + " reltol=1e-5"
 
 # Later tries of a trim-search point at 27 °C: op at two other gmin values, then a sweep of VDD up
@@ -83,7 +83,7 @@ TC_RAMP_STEP = "0.1"
 # an op from scratch took 2 to 10 s at tt and went through node voltages that overflowed the kit
 # resistor's expression ("out of range for ^", an error that voids a run); with them it took about
 # 1 s, and VREF at tt and code 1000 read 9 uV higher (0.599219 against 0.599210 V at reltol 1e-5,
-# scratch runs of 2026-12-25). A temperature sweep with them left the working point at most
+# scratch runs of 2026-12-25). A temperature sweep with them left the working point at some
 # temperatures, so the benches drop them, which takes a reset, before each sweep. The 27 °C point
 # enters the box figure only where it is the greatest or least VREF of the sweep.
 TC_RSHUNT = "1e12"
@@ -91,12 +91,12 @@ TC_RSHUNT = "1e12"
 # Later tries of a point of the temperature sweep: a sweep of VDD up from zero at that temperature,
 # two-point sweeps from each neighbour, all at ngspice's own gmin, then op at gmin 1e-13. The VDD
 # sweep comes first because it starts from the zero state, where no Newton step runs away: the
-# two-point sweeps start from scratch at the neighbour, as an op does. In CI run J (commit c0a1705)
-# the three later tries of the last two kinds left a point off the working point at ff_hot (code
+# two-point sweeps start from scratch at the neighbour, as an op does. In CI run J (commit c0a1705,
+# ngspice still in its HSPICE mode) the three later tries of the last two kinds left a point off the working point at ff_hot (code
 # 1100, 0 °C, 3.0 V) and at ss_cold (code 0100, 45 °C, 3.0 V).
 # The sweep solves no point again where more than TC_MOST of its points lie off the working point:
 # then its first point, solved from scratch, landed in another state and the sweep kept to it (tt at
-# 3.6 V in a scratch run of 2026-12-25, all 34 points), and trying each point again only costs time.
+# 3.6 V in signoff sim of 2026-12-25, all 34 points), and trying each point again only costs time.
 TC_MOST = 8
 
 TC_RETRIES = (("ramp", GMIN_TRIES[0]), ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]), ("op", "1e-13"))

@@ -10,8 +10,6 @@ each code, the code nearest the nominal VREF and the code of least box figure.
 
 import argparse
 import json
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -42,13 +40,7 @@ class TcError(ValueError):
 
 
 def _number(text, what, label):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise TcError(f"{label}: {what} {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise TcError(f"{label}: {what} is {text}")
-    return value
+    return workpoint.number(text, what, label, TcError)
 
 
 def _code(text, label):
@@ -60,11 +52,7 @@ def _code(text, label):
 
 def _point(match, first, label):
     point = {name: _number(match.group(k), name, label) for k, name in enumerate(FIELDS, first)}
-    for name in ("wild", "tries"):
-        if point[name] != int(point[name]) or point[name] < 0:
-            raise TcError(f"{label}: {name} {point[name]:g} is not a count")
-        point[name] = int(point[name])
-    return point
+    return workpoint.counted(point, label, TcError)
 
 
 def read_log(text, overflows=False):
@@ -251,12 +239,8 @@ def main(argv=None):
     parser.add_argument("--json", help="write the figures of every code to this file (with --codes)")
     parser.add_argument("--design", default="designs/bandgap.toml", help="design point, for the nominal VREF")
     args = parser.parse_args(argv)
-    if args.log:
-        path = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("tc: give the bench log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    path = workpoint.bench_log(args.log, "tc")
+    if path is None:
         return 2
     try:
         design = load_design(args.design)

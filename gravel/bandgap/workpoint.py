@@ -29,14 +29,24 @@ class WorkpointError(ValueError):
     """A bench log that cannot be judged: a point missing, twice or garbled, or an ngspice error."""
 
 
-def _number(text, what, label):
+def number(text, what, label, error=WorkpointError):
+    """Return a printed figure as a float, refusing text that is not a finite number."""
     try:
         value = float(text)
-    except ValueError as error:
-        raise WorkpointError(f"{label}: {what} {text!r} is not a number") from error
+    except ValueError as reason:
+        raise error(f"{label}: {what} {text!r} is not a number") from reason
     if not math.isfinite(value):
-        raise WorkpointError(f"{label}: {what} is {text}")
+        raise error(f"{label}: {what} is {text}")
     return value
+
+
+def counted(point, label, error=WorkpointError):
+    """Turn the wild and tries figures of a point into whole counts, refusing any other value."""
+    for name in ("wild", "tries"):
+        if point[name] != int(point[name]) or point[name] < 0:
+            raise error(f"{label}: {name} {point[name]:g} is not a count")
+        point[name] = int(point[name])
+    return point
 
 
 def read_points(text):
@@ -53,12 +63,8 @@ def read_points(text):
         label = match.group(1)
         if label in points:
             raise WorkpointError(f"{label}: printed twice")
-        point = {name: _number(match.group(k), name, label) for k, name in enumerate(FIELDS, 2)}
-        for name in ("wild", "tries"):
-            if point[name] != int(point[name]) or point[name] < 0:
-                raise WorkpointError(f"{label}: {name} {point[name]:g} is not a count")
-            point[name] = int(point[name])
-        points[label] = point
+        point = {name: number(match.group(k), name, label) for k, name in enumerate(FIELDS, 2)}
+        points[label] = counted(point, label)
     missing = [label for label in LABELS if label not in points]
     if missing:
         raise WorkpointError(f"no result for {', '.join(missing)}; the bench did not finish")
@@ -95,14 +101,20 @@ def verdict(points):
     return (0 if failures else 1), failures, greatest, retried
 
 
+def bench_log(given, tool):
+    """Return the bench log given, or run.log in $SIGNOFF_DIR under signoff, or None with a complaint."""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    print(f"{tool}: give the bench log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    return None
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        log = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("workpoint: give the bench log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    log = bench_log(argv[0] if argv else None, "workpoint")
+    if log is None:
         return 2
     try:
         points = read_points(log.read_text())
