@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR2, FR5 and FR8 come from the fourth round, held on the start-up and temperature work.
 
 Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
@@ -118,6 +118,21 @@ Findings
      - high
      - The release current is set from the headroom: about half the working current at ss_cold and below the working current of every corner. The ``release`` bench prints the pair's tail VSD and VDSAT at release.
      - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. In ``signoff sim signoff/bandgap.toml release`` on commit 3239f6a the release is 0.365 uA at ss_cold (0.51 of the working current, tail VSD 0.237 V above VDSAT) and 0.383 uA at ff_hot (0.23), 46 % below the least working current of any corner, and the bench lies within 4.1 % below the hand figure at tt, ss and ff. The rows wait for the layout in ``signoff/pending``.
+   * - FR2
+     - The working-point judge accepts a second state: sf process, low resistance, 3.0 V, code 1101, from -30 to 125 °C, VREF 0.76 to 0.87 V with the collectors 0.2 to 0.65 mV apart, the Re drop 0.94 to 1.18 times VT ln(24) and no node outside the rails.
+     - high
+     - The state is identified (``doc/bandgap.rst``, Working point): both NPNs saturate, every mirror leg carries 2.3 times its working current, and the excess leaves through the collector-base junctions into VB. M1 still carries the ``rx`` current and VREF still obeys the divider equation, so the architecture's output-branch tests, now in the judge, pass it. A third current test in the judge refuses it: the core's collector current (``rx`` drop) must stay below 1.05 times Q2's emitter current (Re drop), where the state reads 1.9 to 2.3.
+     - ``tests/test_bandgap_workpoint.py`` (each tolerance one step inside and past on the stand-in, and on the reader), and the project case ``tests/test_bandgap_second_state.py`` (``pytest -m case``, outside CI), which runs the point under ``signoff sim`` and holds that it fails on that test alone. Whether power-up can reach the state is left to the ramp bench of the compensation issue; a DC sweep of VDD from zero at -30 °C ends on the working point.
+   * - FR5
+     - Checks that cannot fail: the shunt test passes with the ``reset`` removed, the start-up test "with the tail in saturation" asserts only the arithmetic of the margin, and the every-code study reads an end of the code range as the least box figure and chooses the nearest code only among codes with a figure.
+     - medium
+     - The benches drop ``option rshunt=0``, which ngspice ignores, and the test clears the shunts only on ``reset``. The start-up test asserts a positive margin. The study flags a least at 0000 or 1111, or beside a code without a figure, as a bound, and takes the nearest code among all codes whose 27 °C point is good.
+     - ``tests/test_bandgap_emit.py`` (fails on a copy of each temperature bench without its resets, inside the test), ``tests/test_bandgap_startup.py`` (a stand-in 10 mV past the limit fails), and ``tests/test_bandgap_tc.py`` (each study case in both orders; six of them failed on the earlier reader).
+   * - FR8
+     - With only ``d1`` and VREF on the M1 leg, its current can only come from the balance at VREF, which makes the divider test true by construction.
+     - medium
+     - The M1 leg's current comes from its degeneration drop (VDD to ``s1``) and the core current from the ``rx`` drop, never from M2 or M3. Tolerances: 5 % on each, against 0.2 % (mirror) and 0.23 % (divider) on the working point at every corner and under 2 % from mismatch at 3 sigma.
+     - Stand-ins of ``tests/test_bandgap_workpoint.py`` with M1 at 1.5 times the core current and with VREF at 0.8 V over a normal core fail; a healthy stand-in passes.
 
 Rows TR2, TR3 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR4, TR6 and TR7) are taken up with the temperature closure, the compensation and the mismatch work, and enter this table with those parts.
 

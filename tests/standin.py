@@ -13,14 +13,47 @@ STANDIN = ROOT / "tests" / "cases" / "bandgap" / "standin.spice"
 
 # Stand-in node voltages near the working point of the cell at VDD = 3.3 V
 VDD = 3.3
-NODES = {"pg": 1.57, "c1": 1.33, "c2": 1.33, "ratio": 1.05, "vref": DESIGN.vref_v, "load": 1e6,
-         "step": 0.0, "slope": 0.0, "kink": 0.0, "kink_code": -1}
+NODES = {"c1": 1.33, "c2": 1.33, "ratio": 1.05, "vref": DESIGN.vref_v, "load": 1e6,
+         "step": 0.0, "slope": 0.0, "kink": 0.0, "kink_code": -1,
+         "alpha": 0.95, "mirror": 1.0, "divider": 1.0, "vb": 0.0}
 
 # Temperature above which the stand-in takes its _hot values, in °C
 HOT = 100.0
 
 # Nodes that the stand-in holds itself
-HELD = {"pg", "c1", "c2", "e2"}
+HELD = {"pg", "c1", "c2", "e2", "s1", "vb"}
+
+# Values that take a _hot value above HOT, by default their own
+HOT_VALUES = ("c1", "ratio", "alpha", "mirror", "divider", "vb", "vref")
+
+# Constants and tolerances of the working-point judge, as a rendered bench writes them
+JUDGE = {
+    "degeneration": r"^let i1 = \(v\(vdd\) - v\(xdut\.s1\)\) / (\S+)$",
+    "bias": r"^let icore = \(v\(xdut\.pg\) - v\(xdut\.c2\)\) / (\S+)$",
+    "divider_vb": r"^let divider = v\(vref\) / \(abs\((\S+) \* v\(xdut\.vb\)",
+    "divider_i1": r"^let divider = .* \+ (\S+) \* i1\)",
+    "alpha_re": r"^let alpha = icore / \(abs\((\S+) \* v\(xdut\.e2\)\)",
+    "mirror_tol": r"\(abs\(mirror - 1\) lt (\S+)\)",
+    "divider_tol": r"\(abs\(divider - 1\) lt (\S+)\)",
+    "alpha_max": r"\(alpha lt (\S+)\)",
+    "rail": r"let wild = wild \+ \(v\(\$node\) - v\(vdd\) gt (\S+)\)",
+}
+
+
+# Judge constants that the stand-in's nodes take
+CELL_CONSTANTS = ("degeneration", "bias", "divider_vb", "divider_i1", "alpha_re")
+
+
+def judge_constants(bench):
+    """Return the judge's constants and tolerances as a rendered bench writes them, refusing a bench
+    that writes any of them twice over with other values, or not at all."""
+    found = {}
+    for name, pattern in JUDGE.items():
+        values = set(re.findall(pattern, bench, re.M))
+        if len(values) != 1:
+            raise ValueError(f"the bench writes the judge's {name} {len(values)} ways: {sorted(values)}")
+        found[name] = float(values.pop())
+    return found
 
 
 def rails_nodes(bench):
@@ -37,7 +70,7 @@ def rails_nodes(bench):
 
 def other_nodes(nodes, wild_node):
     """Return (lines inside the cell, extra subcircuits) that give every node of the list a path to
-    VSS, and wild_node a source at standin_wild. A node below an instance (xdut.xr.rb_1, or
+    VSS, and wild_node a source at its wild values. A node below an instance (xdut.xr.rb_1, or
     xdut.xrs_1.x0.t1 inside a kit resistor) gets a stand-in subcircuit for each instance on its path."""
     tree = {}
     for name in nodes:
@@ -59,16 +92,17 @@ def other_nodes(nodes, wild_node):
             if not path and local in HELD:
                 continue
             if wild_node == ".".join(["xdut", *path, local]):
-                lines.append(f"v_{local} {local} VSS {{standin_wild}}")
+                lines.append(f"b_{local} {local} VSS v = {{standin_wild_vdd}} * v(VDD, VSS) + "
+                             f"(temper > {{standin_hot}} ? {{standin_wild_hot}} : {{standin_wild}})")
             else:
                 lines.append(f"r_{local} {local} VSS 1e9")
         for instance, child in branch.items():
             if instance:
                 name = "standin_" + "_".join([*path, instance])
-                extra.append(f".subckt {name} VSS")
+                extra.append(f".subckt {name} VSS VDD")
                 extra.extend(body(child, [*path, instance]))
                 extra.append(f".ends {name}")
-                lines.append(f"{instance} VSS {name}")
+                lines.append(f"{instance} VSS VDD {name}")
         return lines
 
     return body(tree, []), extra
@@ -77,16 +111,23 @@ def other_nodes(nodes, wild_node):
 def standin_views(bench, wild_node=None, **values):
     """Return the rendered views with the bandgap cell replaced by the stand-in.
 
-    values override NODES; c1_hot and ratio_hot, the values above HOT, default to c1 and ratio;
-    wild_node, a node of the rails list, is held at values["wild"].
+    values override NODES; each value of HOT_VALUES takes its _hot value above HOT, by default its
+    own; wild_node, a node of the rails list, is held at values["wild_vdd"] times VDD plus
+    values["wild"], or values["wild_hot"] above HOT. The constants of the judge come from the
+    rendered bench; the supply bench, which has no such judge, takes neutral ones.
     """
     views = render(DESIGN)
-    nodes = rails_nodes(views[f"benches/bandgap/{bench}.sp"])
+    bench_text = views[f"benches/bandgap/{bench}.sp"]
+    nodes = rails_nodes(bench_text)
     if wild_node and wild_node not in nodes:
         raise ValueError(f"{wild_node} is not on the rails list of the {bench} bench")
-    settings = {**NODES, "wild": 0.0, "ln_n": math.log(DESIGN.n), "hot": HOT, **values}
-    settings.setdefault("c1_hot", settings["c1"])
-    settings.setdefault("ratio_hot", settings["ratio"])
+    if "let divider = " in bench_text:
+        judged = {name: value for name, value in judge_constants(bench_text).items() if name in CELL_CONSTANTS}
+    else:
+        judged = {"degeneration": 1.0, "bias": 1.0, "divider_vb": 1.0, "divider_i1": 0.0, "alpha_re": 1.0}
+    settings = {**NODES, "wild": 0.0, "wild_vdd": 0.0, "ln_n": math.log(DESIGN.n), "hot": HOT, **judged, **values}
+    for name in HOT_VALUES + ("wild",):
+        settings.setdefault(f"{name}_hot", settings[name])
     params = [f".param standin_{name}={value:.9g}" for name, value in settings.items()]
     lines, extra = other_nodes(nodes, wild_node)
     text = STANDIN.read_text()

@@ -191,21 +191,33 @@ def test_shunts_stay_out_of_every_figure_but_the_27_degree_points():
                for name, text in views.items() if name.startswith("benches/")}
     print(options, flush=True)
     assert set(options) == {f"benches/bandgap/{bench}.sp" for bench in
-                            ("supply", "wp", "release", "tc", "tc_card", "tc_codes", "tc_card_codes")}
+                            ("supply", "wp", "release", "tc", "tc_card", "tc_codes", "tc_card_codes",
+                             "tc_second_state")}
     for name, lines in options.items():
         assert len(lines) == 1, name
         assert ("rshunt=" in lines[0]) == name.endswith("/wp.sp"), name
 
-    # follow the shunts through each temperature bench: on for the 27 °C points, off and reset before a sweep
     for name in (n for n in views if "/tc" in n):
-        shunted = False
-        sweeps = 0
-        for line in (line.strip() for line in views[name].splitlines()):
-            if line.startswith("option rshunt="):
-                shunted = line != "option rshunt=0"
-            elif line == "reset":
-                assert not shunted, f"{name}: reset with the shunts still set"
-            elif line.startswith("dc temp"):
-                assert not shunted, f"{name}: temperature sweep with shunts"
-                sweeps += 1
-        assert sweeps, name
+        assert shunted_sweeps(views[name]) > 0, name
+        # the same bench without its resets runs every sweep but the first shunted
+        cut = "\n".join(line for line in views[name].splitlines() if line.strip() != "reset")
+        assert cut != views[name]
+        with pytest.raises(AssertionError, match="temperature sweep with the shunts set"):
+            shunted_sweeps(cut)
+
+
+def shunted_sweeps(bench):
+    """Follow the shunts through a temperature bench: set by any option rshunt, since ngspice ignores
+    rshunt=0 ("Rshunt option too small"), and cleared only by a reset. Return the number of
+    temperature sweep lines, failing where one runs with the shunts set."""
+    shunted = False
+    sweeps = 0
+    for line in (line.strip() for line in bench.splitlines()):
+        if line.startswith("option rshunt="):
+            shunted = True
+        elif line == "reset":
+            shunted = False
+        elif line.startswith("dc temp"):
+            assert not shunted, "temperature sweep with the shunts set"
+            sweeps += 1
+    return sweeps

@@ -10,7 +10,7 @@ from gravel import kit as kits
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
 from gravel.bandgap.emit import RELEASE, render
-from gravel.bandgap.startup import PULLDOWN_VDS, release_hand
+from gravel.bandgap.startup import PULLDOWN_VDS, release_hand, tail_reason
 from gravel.spice import Job, SimulationError, printed_values, run_jobs, run_one
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,6 +109,19 @@ def test_release_below_the_working_current_with_the_tail_in_saturation(runs):
     figures = runs["design"]
     assert 0 < figures["release_ua"] < figures["work_ua"]
     assert figures["tail_margin_v"] == pytest.approx(figures["tail_vds_v"] - figures["tail_vdsat_v"], abs=1e-9)
+    assert figures["tail_margin_v"] > 0
+    assert tail_reason(figures) is None
+
+
+@pytest.mark.parametrize("shift, ok", [(0.010, True), (-0.010, False)], ids=["10mv_inside", "10mv_past"])
+def test_tail_check_10mv_inside_and_past(runs, shift, ok):
+    # stand-in: the design's VDSAT at release, with VSD 10 mV above or below it
+    vdsat = runs["design"]["tail_vdsat_v"]
+    reason = tail_reason({"tail_vds_v": vdsat + shift, "tail_vdsat_v": vdsat})
+    print(reason, flush=True)
+    assert (reason is None) == ok
+    if not ok:
+        assert "10.0 mV below its VDSAT" in reason
 
 
 def pulldown_deck(section, temp, gate, drain, kit="sky130A"):

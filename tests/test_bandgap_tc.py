@@ -20,7 +20,7 @@ SEARCH_TRIES = len(TC_OP_RETRIES) + 1
 # VREF change from one trim code to the next
 STEP = 0.004
 
-GOOD = {"apart": 0.0004, "ratio": 1.05, "wild": 0, "tries": 1}
+GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1}
 PROBE = {-40: 5240.65, 125: 6012.3}
 WALK = "walk"
 ECHO = "| "
@@ -34,8 +34,9 @@ def ladder(position, direction=-1, slope=0.0):
 
 
 def point_line(kind, where, point):
-    return (f"tc: {kind} {where} vref {point['vref']:.9g} apart {point['apart']:g} ratio {point['ratio']:g} "
-            f"wild {point['wild']} tries {point['tries']}")
+    return (f"tc: {kind} {where} at {point['at']:g} vref {point['vref']:.9g} apart {point['apart']:g} "
+            f"ratio {point['ratio']:g} mirror {point['mirror']:g} divider {point['divider']:g} "
+            f"alpha {point['alpha']:g} wild {point['wild']} tries {point['tries']}")
 
 
 def walk(level, good):
@@ -68,11 +69,12 @@ def bench_log(vref, search=None, sweep=None, trim=WALK, every_code=False, probe=
     sweep = sweep or {}
 
     def search_point(code):
-        return {**GOOD, "vref": vref(code, tc.TRIM_TEMP), **search.get(code, {})}
+        return {**GOOD, "at": tc.TRIM_TEMP, "vref": vref(code, tc.TRIM_TEMP), **search.get(code, {})}
 
     def sweep_lines(code):
         return [point_line("sweep", f"{code} {temp:g}",
-                           {**GOOD, "vref": vref(code, temp), **sweep.get((code, temp), {})}) for temp in tc.TEMPS]
+                           {**GOOD, "at": temp, "vref": vref(code, temp), **sweep.get((code, temp), {})})
+                for temp in tc.TEMPS]
 
     probe_lines = [f"tc: probe {temp:g} ohm {ohms:g}" for temp, ohms in probe.items()]
     lines = ["Note: No compatibility mode selected!", "tc: card tc1 -0.00247 tc2 2.7E-06 tnom 25",
@@ -171,7 +173,8 @@ def test_trim_is_the_nearer_code_of_the_bracket(tmp_path, capsys, direction, pos
 def test_tie_trims_to_the_lower_code(tmp_path, capsys, direction):
     vref = ladder(6.5, direction)
     log = bench_log(vref)
-    levels = {int(code): float(value) for code, value in re.findall(r"^tc: search (6|7) vref (\S+)", log, re.M)}
+    found = re.findall(r"^tc: search (6|7) at \S+ vref (\S+)", log, re.M)
+    levels = {int(code): float(value) for code, value in found}
     assert abs(levels[6] - NOMINAL) == abs(levels[7] - NOMINAL)
     code, found, _, _ = outcome(tmp_path, capsys, log)
     assert code == 0 and found["tc_trim_code"] == "6"
@@ -223,6 +226,16 @@ LIMITS = {
     "ratio_1.29": ({"ratio": 1.29}, None),
     "ratio_1.31": ({"ratio": 1.31}, "state of higher current"),
     "wild_1": ({"wild": 1, "tries": 3}, "1 nodes outside the rails after 3 of"),
+    "mirror_1.049": ({"mirror": 1.049}, None),
+    "mirror_1.051": ({"mirror": 1.051}, "M1 leg at 1.0510 times the core current"),
+    "mirror_0.951": ({"mirror": 0.951}, None),
+    "mirror_0.949": ({"mirror": 0.949}, "M1 leg at 0.9490 times the core current"),
+    "divider_1.049": ({"divider": 1.049}, None),
+    "divider_1.051": ({"divider": 1.051}, "VREF at 1.0510 times the divider equation"),
+    "divider_0.951": ({"divider": 0.951}, None),
+    "divider_0.949": ({"divider": 0.949}, "VREF at 0.9490 times the divider equation"),
+    "alpha_1.049": ({"alpha": 1.049}, None),
+    "alpha_1.051": ({"alpha": 1.051}, "core collector current at 1.0510 times Q2's emitter current"),
 }
 
 
@@ -262,8 +275,8 @@ def repeat(pattern):
 SPOILT = {
     "unreadable_line": (spoil(r" tries 1$", ""), "unreadable bench line"),
     "misspelt_kind": (spoil(r"^tc: trim", "tc: trimmed"), "unreadable bench line"),
-    "vref_not_a_number": (spoil(r"^(tc: search 15 vref )\S+", r"\g<1>0.5x8"), "is not a number"),
-    "apart_nan": (spoil(r"^(tc: sweep 6 40 vref \S+ apart )\S+", r"\g<1>nan"), "apart is nan"),
+    "vref_not_a_number": (spoil(r"^(tc: search 15 at \S+ vref )\S+", r"\g<1>0.5x8"), "is not a number"),
+    "apart_nan": (spoil(r"^(tc: sweep 6 40 at \S+ vref \S+ apart )\S+", r"\g<1>nan"), "apart is nan"),
     "code_16": (spoil(r"^tc: search 15 ", "tc: search 16 "), "code 16 is not one of 0 to 15"),
     "code_not_whole": (spoil(r"^tc: search 15 ", "tc: search 14.5 "), "is not one of 0 to 15"),
     "wild_not_whole": (spoil(r"^(tc: sweep 6 0 .* wild )0", r"\g<1>0.5"), "is not a count"),
@@ -273,8 +286,15 @@ SPOILT = {
     "sweep_short_of_85": (spoil(r"^tc: sweep 6 85 .*\n", ""), "no result at 85 °C"),
     "no_sweep": (spoil(r"^tc: sweep .*\n", "", count=0), "the bench did not finish"),
     "no_trim": (spoil(r"^tc: trim .*\n", "", count=0), "printed no trimmed code"),
-    "sweep_at_another_code": (lambda text: text + point_line("sweep", "7 -40", {**GOOD, "vref": 0.597}) + "\n",
-                              "sweeps at codes the bench did not trim to: 0111"),
+    "sweep_at_another_code": (lambda text: text + point_line("sweep", "7 -40", {**GOOD, "at": -40, "vref": 0.597})
+                              + "\n", "sweeps at codes the bench did not trim to: 0111"),
+    "solved_at_another_temperature": (spoil(r"^(tc: sweep 6 40 at )\S+", r"\g<1>45"),
+                                      "code 6 at 40 °C: the bench solved it at 45, not at 40"),
+    "search_at_another_temperature": (spoil(r"^(tc: search 15 at )\S+", r"\g<1>26.9"),
+                                      "search code 15: the bench solved it at 26.9, not at 27"),
+    "apart_negative": (spoil(r"^(tc: sweep 6 40 at \S+ vref \S+ apart )\S+", r"\g<1>-0.0004"),
+                       "a magnitude that cannot be negative"),
+    "index_past_the_end": (lambda text: "Warning: upper limit 34 should be 33\n" + text, "ngspice reported"),
     "ngspice_error": (lambda text: "Error: no such vector v(xdut.c1)\n" + text, "ngspice reported"),
     "ngspice_aborted": (lambda text: text + "doAnalyses: TRAN:  Timestep too small\n", "ngspice reported"),
 }
@@ -292,7 +312,7 @@ def test_spoilt_log_fails(tmp_path, capsys, case):
 
 
 def test_sweep_point_off_the_grid_fails(tmp_path, capsys):
-    text = bench_log(ladder(6.25)) + point_line("sweep", "6 150", {**GOOD, "vref": 0.7}) + "\n"
+    text = bench_log(ladder(6.25)) + point_line("sweep", "6 150", {**GOOD, "at": 150, "vref": 0.7}) + "\n"
     code, found, _, _ = outcome(tmp_path, capsys, text)
     assert code == 2 and "tc_ppm" not in found
 
@@ -367,8 +387,49 @@ def test_study_code_off_the_working_point_is_left_out_of_the_least(tmp_path, cap
     assert "tc: code 0011 off the working point: code 0011 at 80 °C: collectors 11.00 mV apart" in out
     assert "tc_code_0011_ppm" not in found
     assert found["tc_least_code"] == "4" and found["tc_trim_code"] == "9"
+    # the least now lies beside a code without a figure, so it bounds the optimum
+    assert "tc: note the least box figure is a bound, not an optimum: code 0100 lies beside code 0011" in out
     written = json.loads(record.read_text())
     assert written["least_code"] == 4 and "collectors 11.00 mV apart" in written["codes"]["0011"]
+    assert "beside code 0011" in written["least_bound"]
+
+
+@pytest.mark.parametrize("least", [0, 15], ids=["bottom_end", "top_end"])
+def test_study_least_at_an_end_is_a_bound(tmp_path, capsys, least):
+    code, found, out, _ = outcome(tmp_path, capsys, bench_log(study_vref(least, 7), every_code=True), "--codes")
+    assert code == 0 and found["tc_least_code"] == str(least)
+    assert f"is a bound, not an optimum: code {least:04b} is an end of the code range" in out
+
+
+@pytest.mark.parametrize("broken", [4, 6], ids=["gap_below", "gap_above"])
+def test_study_least_beside_a_code_without_figure_is_a_bound(tmp_path, capsys, broken):
+    log = bench_log(study_vref(5, 10), every_code=True, sweep={(broken, 80.0): {"apart": 0.011}})
+    code, found, out, _ = outcome(tmp_path, capsys, log, "--codes")
+    assert code == 0 and found["tc_least_code"] == "5"
+    assert f"code 0101 lies beside code {broken:04b}, which has no figure" in out
+
+
+def test_study_least_inside_with_figures_beside_is_an_optimum(tmp_path, capsys):
+    code, found, out, _ = outcome(tmp_path, capsys, bench_log(study_vref(5, 10), every_code=True), "--codes")
+    assert code == 0 and found["tc_least_code"] == "5" and "bound" not in out
+
+
+@pytest.mark.parametrize("broken, figure", [(9, False), (8, True)], ids=["nearest_without_figure", "other_without"])
+def test_study_nearest_code_among_every_good_27_degree_point(tmp_path, capsys, broken, figure):
+    log = bench_log(study_vref(3, 9), every_code=True, sweep={(broken, 80.0): {"apart": 0.011}})
+    code, found, out, _ = outcome(tmp_path, capsys, log, "--codes")
+    assert code == 0 and found["tc_trim_code"] == "9"
+    assert ("tc_trim_ppm" in found) == figure
+    assert ("the code nearest the nominal VREF, 1001, has no figure" in out) == (not figure)
+
+
+def test_study_nearest_code_skips_a_bad_27_degree_point(tmp_path, capsys):
+    log = bench_log(study_vref(3, 9), every_code=True, search={9: {"apart": 0.011}})
+    code, found, out, _ = outcome(tmp_path, capsys, log, "--codes")
+    vref = study_vref(3, 9)
+    # code 9 sits a quarter step above the nominal VREF, so code 10 is the next nearest
+    assert abs(vref(10, tc.TRIM_TEMP) - NOMINAL) < abs(vref(8, tc.TRIM_TEMP) - NOMINAL)
+    assert code == 0 and found["tc_trim_code"] == "10"
 
 
 def test_study_short_of_a_code_fails(tmp_path, capsys):

@@ -10,10 +10,10 @@ import pytest
 from gravel.bandgap import tc
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, render
+from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, TC_MOST, TC_RETRIES, render
 from gravel.card import Card
 from gravel.spice import Job, SimulationError, run_jobs
-from standin import DESIGN, VDD, standin_views
+from standin import DESIGN, VDD, judge_constants, standin_views
 
 DESIGN_PATH = Path(__file__).resolve().parents[1] / "designs" / "bandgap.toml"
 NOMINAL = DESIGN.vref_v
@@ -41,6 +41,22 @@ REAL_SWEEP = f"dc temp {ENDS[0]:g} {ENDS[1]:g} {ENDS[1] - ENDS[0]:g}"
 # Card view less ngspice's view, in V
 CARD_SHIFT = {-40.0: -1.6e-3, 125.0: 4.2e-3}
 SHIFT_TOLERANCE = 1 / 3
+
+
+# Rails margin of the judge, as the bench writes it
+RAIL = judge_constants(standin_views("tc")["benches/bandgap/tc.sp"])["rail"]
+
+# Node that the rails cases move past a rail above 100 °C (the five sweep points from 105 °C up)
+WILD_NODE = "xdut.xr.rb_1"
+
+# Stand-in temperature above which a given number of sweep points lie off the working point
+OFF_HOT = {count: tc.TEMPS[-count] - 1 for count in (8, 9)}
+
+
+def rails_case(side, margin):
+    """Return stand-in values that hold WILD_NODE margin past a rail above 100 °C: above VDD for side
+    1, below VSS for side -1."""
+    return {"node": WILD_NODE, "wild_vdd": 1.0 if side > 0 else 0.0, "wild_hot": side * margin}
 
 
 def ladder(position, direction=1, **extra):
@@ -72,6 +88,13 @@ STANDIN_CASES = {
     "above": ("tc", {"vref": NOMINAL + 0.02, "step": 0.001}),
     "below": ("tc", {"vref": NOMINAL - 0.05, "step": 0.002}),
     "probe": ("tc_card", ladder(6.3)),
+    "node_inside_above_vdd": ("tc", ladder(6.3, **rails_case(1, RAIL - 0.05))),
+    "node_past_above_vdd": ("tc", ladder(6.3, **rails_case(1, RAIL + 0.05))),
+    "node_inside_below_vss": ("tc", ladder(6.3, **rails_case(-1, RAIL - 0.05))),
+    "node_past_below_vss": ("tc", ladder(6.3, **rails_case(-1, RAIL + 0.05))),
+    "off_8_points": ("tc", ladder(6.3, hot=OFF_HOT[8], c1_hot=1.319)),
+    "off_9_points": ("tc", ladder(6.3, hot=OFF_HOT[9], c1_hot=1.319)),
+    "mirror_past": ("tc", ladder(6.3, mirror_hot=1.06)),
 }
 TRIM_CASES = ["rising_lower", "rising_upper", "falling_lower", "falling_upper"]
 
@@ -92,7 +115,8 @@ def probe_only(bench):
 
 
 def standin_deck(bench, values):
-    views = standin_views(bench, **values)
+    values = dict(values)
+    views = standin_views(bench, values.pop("node", None), **values)
     path = f"benches/bandgap/{bench}.sp"
 
     # Keep only the probe's body in the alter lists: the stand-in holds no kit resistor, and an
@@ -173,6 +197,37 @@ def test_nominal_outside_the_trim_range_gives_no_figure(standin_logs, case):
     assert re.search(r"^tc: no figure: .*outside the trim range", out, re.M)
     assert "tc_ppm" not in found and "tc_trim_code" not in found
     assert "the nominal VREF lies outside the trim range" in tc.read_log(standin_logs[case].read_text())["notes"]
+
+
+# Rails and the gate that stops the retries
+
+@pytest.mark.parametrize("case, ok", [("node_inside_above_vdd", True), ("node_past_above_vdd", False),
+                                      ("node_inside_below_vss", True), ("node_past_below_vss", False)])
+def test_node_near_a_rail(standin_logs, case, ok):
+    code, found, out = read_bench(standin_logs[case])
+    assert code == 0
+    assert ("tc_ppm" in found) == ok
+    if not ok:
+        assert re.search(r"^tc: no figure: code 0110 at 105 °C: 1 nodes outside the rails after 5 of 5 tries", out,
+                         re.M)
+
+
+@pytest.mark.parametrize("count, retried", [(8, True), (9, False)])
+def test_retries_stop_past_the_most_points_off(standin_logs, count, retried):
+    log = tc.read_log(standin_logs[f"off_{count}_points"].read_text())
+    off = [temp for (code, temp), point in log["sweep"].items() if point["apart"] > 0.01]
+    assert len(off) == count and min(off) == OFF_HOT[count] + 1
+    assert count - TC_MOST == (1 if not retried else 0)
+    tries = {point["tries"] for (code, temp), point in log["sweep"].items() if temp in off}
+    assert tries == ({len(TC_RETRIES) + 1} if retried else {1})
+    code, found, out = read_bench(standin_logs[f"off_{count}_points"])
+    assert code == 0 and "tc_ppm" not in found
+
+
+def test_mirror_past_its_tolerance_gives_no_figure(standin_logs):
+    code, found, out = read_bench(standin_logs["mirror_past"])
+    assert code == 0 and "tc_ppm" not in found
+    assert re.search(r"^tc: no figure: code 0110 at 105 °C: M1 leg at 1.0600 times the core current", out, re.M)
 
 
 # Card scaling of the probe segment

@@ -3,6 +3,7 @@
 import shutil
 import subprocess
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,7 @@ import pytest
 from gravel.bandgap import tc
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import render
+from gravel.bandgap.emit import netlist_digest, render
 from gravel.spice import Job, run_jobs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +30,14 @@ def test_record_is_of_this_design(record):
     assert record["rb_fixed_units"] == DESIGN.rb_fixed_units
     assert tuple(record["trim_units"]) == DESIGN.trim_units
     assert record["power_up_code"] == DESIGN.power_up_code
+    assert record["netlist_sha256"] == netlist_digest(render(DESIGN))
+
+
+@pytest.mark.parametrize("change", [{"r2_units": DESIGN.r2_units + 1}, {"re_units": DESIGN.re_units - 1},
+                                    {"mirror": replace(DESIGN.mirror, w=DESIGN.mirror.w + 1)}],
+                         ids=["r2", "re", "mirror_width"])
+def test_record_refuses_another_design(record, change):
+    assert record["netlist_sha256"] != netlist_digest(render(replace(DESIGN, **change)))
 
 
 def test_record_holds_both_views_at_every_corner(record):

@@ -1,5 +1,6 @@
 """Bandgap working-point check tests"""
 
+import math
 import re
 
 import pytest
@@ -8,14 +9,16 @@ from gravel.bandgap import workpoint
 from gravel.bandgap.emit import SWEEP_CODES, WP_RETRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
-from standin import VDD, rails_nodes, standin_views
+from standin import DESIGN, NODES, VDD, judge_constants, rails_nodes, standin_views
 
-GOOD = {"apart": 0.0004, "ratio": 1.05, "wild": 0, "tries": 1}
+GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1}
 
 
 def line(label, **values):
-    point = {**GOOD, **values}
-    return f"wp: {label} apart {point['apart']:g} ratio {point['ratio']:g} wild {point['wild']} tries {point['tries']}"
+    point = {**GOOD, "at": workpoint.POINTS[label], **values}
+    return (f"wp: {label} at {point['at']:g} apart {point['apart']:g} ratio {point['ratio']:g} "
+            f"mirror {point['mirror']:g} divider {point['divider']:g} alpha {point['alpha']:g} "
+            f"wild {point['wild']} tries {point['tries']}")
 
 
 def log(changes=None, drop=()):
@@ -71,6 +74,34 @@ def test_core_current_just_below_and_above_the_working_drop(tmp_path, capsys, ra
     assert ("state of higher current" in out) == (not ok)
 
 
+# Output branch and core: one step inside and one step past each tolerance, on both sides
+BRANCH = {
+    "mirror_1.049": ({"mirror": 1.049}, None),
+    "mirror_1.051": ({"mirror": 1.051}, "M1 leg at 1.0510 times the core current"),
+    "mirror_0.951": ({"mirror": 0.951}, None),
+    "mirror_0.949": ({"mirror": 0.949}, "M1 leg at 0.9490 times the core current"),
+    "divider_1.049": ({"divider": 1.049}, None),
+    "divider_1.051": ({"divider": 1.051}, "VREF at 1.0510 times the divider equation"),
+    "divider_0.951": ({"divider": 0.951}, None),
+    "divider_0.949": ({"divider": 0.949}, "VREF at 0.9490 times the divider equation"),
+    "alpha_1.049": ({"alpha": 1.049}, None),
+    "alpha_1.051": ({"alpha": 1.051}, "core collector current at 1.0510 times Q2's emitter current"),
+}
+
+
+@pytest.mark.parametrize("changes, reason", list(BRANCH.values()), ids=list(BRANCH))
+def test_output_branch_one_step_inside_and_past(tmp_path, capsys, changes, reason):
+    assert (workpoint.MIRROR_TOL, workpoint.DIVIDER_TOL, workpoint.ALPHA_MAX) == (0.05, 0.05, 1.05)
+    run(tmp_path, log({"temp 1000 26": changes}))
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["wp_ok"] == ("0" if reason else "1")
+    if reason:
+        assert f"off the working point at temp 1000 26: {reason}" in out
+    else:
+        assert "off the working point" not in out
+
+
 def test_node_outside_the_rails_fails(tmp_path, capsys):
     run(tmp_path, log({"code 0000": {"wild": 2, "tries": 3}}))
     out = capsys.readouterr().out
@@ -119,14 +150,34 @@ def test_ngspice_error_fails(tmp_path, capsys):
     assert "ngspice reported" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bad", ["wp: code 0011 apart nan ratio 1 wild 0 tries 1",
-                                 "wp: code 0011 apart 0.001 ratio 1.0 wild 0",
-                                 "wp: code 0011 apart 1e-3 ratio one wild 0 tries 1",
-                                 "wp: code 0011 apart  ratio 1 wild 0 tries 1"])
+FIGURES = "mirror 1 divider 1 alpha 0.9"
+
+
+@pytest.mark.parametrize("bad", [f"wp: code 0011 at 3 apart nan ratio 1 {FIGURES} wild 0 tries 1",
+                                 f"wp: code 0011 at 3 apart 0.001 ratio 1.0 {FIGURES} wild 0",
+                                 f"wp: code 0011 at 3 apart 1e-3 ratio one {FIGURES} wild 0 tries 1",
+                                 f"wp: code 0011 at 3 apart  ratio 1 {FIGURES} wild 0 tries 1",
+                                 "wp: code 0011 at 3 apart 0.001 ratio 1 wild 0 tries 1"])
 def test_garbled_line_fails(tmp_path, capsys, bad):
     text = log(drop={"code 0011"}) + bad + "\n"
     assert run(tmp_path, text) == 2
     print(capsys.readouterr().err)
+
+
+def test_negative_collector_difference_fails(tmp_path, capsys):
+    assert run(tmp_path, log({"code 0011": {"apart": -0.0004}})) == 2
+    assert "cannot be negative" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("label, at", [("code 0011", 4), ("vdd 1111 3", 3.2), ("temp 0000 59", 26)])
+def test_point_solved_at_another_value_fails(tmp_path, capsys, label, at):
+    assert run(tmp_path, log({label: {"at": at}})) == 2
+    assert f"{label}: the bench solved it at {at:g}" in capsys.readouterr().err
+
+
+def test_index_past_the_end_of_a_sweep_fails(tmp_path, capsys):
+    assert run(tmp_path, "Warning: upper limit 6 should be 5\n" + log()) == 2
+    assert "ngspice reported" in capsys.readouterr().err
 
 
 def test_missing_log_fails(tmp_path, capsys, monkeypatch):
@@ -144,6 +195,22 @@ def test_log_read_from_the_signoff_folder(tmp_path, capsys, monkeypatch):
 
 # The emitted bench on the stand-in
 
+# Judge of the rendered bench: its constants and tolerances, and one step of each tolerance
+JUDGE = judge_constants(standin_views("wp")["benches/bandgap/wp.sp"])
+STEP = 0.002
+
+# Node that the rails cases move past a rail, and the stand-in's VB at 125 °C on its working point
+WILD_NODE = "xdut.xr.rb_1"
+VB_NORMAL = (NODES["vref"] - JUDGE["divider_i1"] * NODES["mirror"] * NODES["alpha"] * JUDGE["alpha_re"]
+             * NODES["ratio"] * 8.617333e-5 * (125 + 273.15) * math.log(DESIGN.n)) / JUDGE["divider_vb"]
+
+
+def rails_case(side, margin):
+    """Return stand-in values that hold WILD_NODE margin past a rail above 100 °C: above VDD for side
+    1, below VSS for side -1."""
+    return {"node": WILD_NODE, "wild_vdd": 1.0 if side > 0 else 0.0, "wild_hot": side * margin}
+
+
 # Case: stand-in values and whether every point passes. A case past a limit is past it only above
 # 100 °C, so that only the three 125 °C points of the temperature sweeps fail and are solved again.
 STANDIN_CASES = {
@@ -153,6 +220,27 @@ STANDIN_CASES = {
     "ratio_below_half": ({"ratio_hot": 0.64}, 0),
     "ratio_below_working": ({"ratio": 1.29}, 1),
     "ratio_above_working": ({"ratio_hot": 1.31}, 0),
+}
+
+# Cases of the output branch, the core's collector current and the rails, in a fixture of their own,
+# so that the planted fault wp_apart_sign runs only the cases above
+BRANCH_CASES = {
+    "mirror_inside_high": ({"mirror_hot": 1 + JUDGE["mirror_tol"] - STEP}, 1),
+    "mirror_past_high": ({"mirror_hot": 1 + JUDGE["mirror_tol"] + STEP}, 0),
+    "mirror_inside_low": ({"mirror_hot": 1 - JUDGE["mirror_tol"] + STEP}, 1),
+    "mirror_past_low": ({"mirror_hot": 1 - JUDGE["mirror_tol"] - STEP}, 0),
+    "divider_inside_high": ({"divider_hot": 1 + JUDGE["divider_tol"] - STEP}, 1),
+    "divider_past_high": ({"divider_hot": 1 + JUDGE["divider_tol"] + STEP}, 0),
+    "divider_inside_low": ({"divider_hot": 1 - JUDGE["divider_tol"] + STEP}, 1),
+    "divider_past_low": ({"divider_hot": 1 - JUDGE["divider_tol"] - STEP}, 0),
+    "alpha_inside": ({"alpha_hot": JUDGE["alpha_max"] - STEP}, 1),
+    "alpha_past": ({"alpha_hot": JUDGE["alpha_max"] + STEP}, 0),
+    "m1_at_1p5_core": ({"mirror_hot": 1.5}, 0),
+    "vref_0p8_normal_core": ({"vref_hot": 0.8, "vb_hot": VB_NORMAL}, 0),
+    "node_inside_above_vdd": (rails_case(1, JUDGE["rail"] - 0.05), 1),
+    "node_past_above_vdd": (rails_case(1, JUDGE["rail"] + 0.05), 0),
+    "node_inside_below_vss": (rails_case(-1, JUDGE["rail"] - 0.05), 1),
+    "node_past_below_vss": (rails_case(-1, JUDGE["rail"] + 0.05), 0),
 }
 HOT_LABELS = [f"temp {code:04b} 125" for code in SWEEP_CODES]
 
@@ -165,11 +253,17 @@ def cut_short(bench):
     return head + ".endc\n.end\n"
 
 
+def standin_cell(values):
+    """Return the views with the stand-in at values; the key node names the node held past a rail."""
+    values = dict(values)
+    return standin_views("wp", values.pop("node", None), **values)
+
+
 @pytest.fixture(scope="module")
 def standin_runs(tmp_path_factory):
     """Run the emitted working-point bench on the stand-in for every case; return {case: log text}."""
     root = tmp_path_factory.mktemp("wp_standin")
-    jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
+    jobs = [Job(case, bench_deck(standin_cell(values), "wp", "tt", 27.0, VDD))
             for case, (values, _) in STANDIN_CASES.items()]
     views = standin_views("wp")
     views["benches/bandgap/wp.sp"] = cut_short(views["benches/bandgap/wp.sp"])
@@ -185,15 +279,49 @@ def standin_runs(tmp_path_factory):
     return logs
 
 
-@pytest.mark.parametrize("case", list(STANDIN_CASES))
-def test_bench_on_the_standin(standin_runs, tmp_path, capsys, case):
-    _, ok = STANDIN_CASES[case]
-    assert run(tmp_path, standin_runs[case]) == 0
+@pytest.fixture(scope="module")
+def branch_runs(tmp_path_factory):
+    """Run the emitted working-point bench on the stand-in for every branch case; return {case: log text}."""
+    jobs = [Job(case, bench_deck(standin_cell(values), "wp", "tt", 27.0, VDD))
+            for case, (values, _) in BRANCH_CASES.items()]
+    folders = run_jobs(jobs, tmp_path_factory.mktemp("wp_branch"), label="wp branch stand-in", count=2)
+    return {name: (folder / "ngspice.out").read_text() for name, folder in folders.items()}
+
+
+def check_case(tmp_path, capsys, log, ok):
+    assert run(tmp_path, log) == 0
     out = capsys.readouterr().out
     print(out)
     assert figures(out)["wp_ok"] == str(ok)
     failed = re.findall(r"^workpoint: off the working point at (.+?):", out, re.M)
     assert failed == ([] if ok else HOT_LABELS)
+
+
+@pytest.mark.parametrize("case", list(STANDIN_CASES))
+def test_bench_on_the_standin(standin_runs, tmp_path, capsys, case):
+    check_case(tmp_path, capsys, standin_runs[case], STANDIN_CASES[case][1])
+
+
+@pytest.mark.parametrize("case", list(BRANCH_CASES))
+def test_branch_on_the_standin(branch_runs, tmp_path, capsys, case):
+    check_case(tmp_path, capsys, branch_runs[case], BRANCH_CASES[case][1])
+
+
+def test_standin_healthy_point_prints_the_judge_figures(standin_runs):
+    # the stand-in holds each figure at its value; VB follows VREF through the divider equation
+    points = workpoint.read_points(standin_runs["collectors_9mv"])
+    for label, point in points.items():
+        assert point["mirror"] == pytest.approx(NODES["mirror"], rel=1e-4), label
+        assert point["divider"] == pytest.approx(NODES["divider"], rel=1e-4), label
+        assert point["alpha"] == pytest.approx(NODES["alpha"], rel=1e-4), label
+        assert point["at"] == pytest.approx(workpoint.POINTS[label], abs=1e-3), label
+
+
+def test_standin_vref_0p8_reads_the_divider_off_by_a_third(branch_runs):
+    point = workpoint.read_points(branch_runs["vref_0p8_normal_core"])["temp 1000 125"]
+    print(point, flush=True)
+    assert point["divider"] == pytest.approx(0.8 / NODES["vref"], rel=0.01)
+    assert point["mirror"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_bench_prints_the_standin_figures(standin_runs):

@@ -1,5 +1,6 @@
 """Bandgap netlist and testbench emitter"""
 
+import hashlib
 import math
 import os
 import tempfile
@@ -44,6 +45,25 @@ TEMP_SWEEP = (-40, 125, 33)
 # below half of the working current, and a drop above WORKING_DROP is a state of higher current.
 WORKING_DROP = 1.3
 HALF = 0.5
+
+# Output branch and core of the working point (architecture, Sign-off). Each current is a drop over
+# its own resistor: the M1 leg's over its degeneration (VDD to s1), the core's collector current over
+# rx (pg to c2), Q2's emitter current over Re (e2 to VSS). On the working point:
+# - the M1 leg carries the core current within MIRROR_TOL;
+# - VREF equals the divider equation from VB and the M1 leg's current within DIVIDER_TOL;
+# - the core's collector current stays below ALPHA_MAX times Q2's emitter current. In the second
+#   state of the cell (doc/bandgap.rst, Working point) both NPNs saturate: the mirror pushes about
+#   twice the working current into the collectors, which sit near 0.15 V, and the excess leaves
+#   through the forward-biased collector-base junctions into VB. M1 then still carries the rx
+#   current and VREF still obeys the divider equation, so only this third test refuses that state:
+#   there the collector current is 2.3 times the emitter current, against beta / (beta + 1) < 1
+#   on the working point.
+# The healthy spread of each figure is a few per mille at every corner (doc/bandgap.rst gives the
+# runs); 3-sigma mismatch of the mirror pair and of the degeneration, rx, Re and divider segments
+# adds under 2 %, and the segment ratio below under 1 %.
+MIRROR_TOL = 0.05
+DIVIDER_TOL = 0.05
+ALPHA_MAX = 1.05
 
 # Solver options of the benches: KLU, because the default sparse solver loses its pivots on the kit's
 # resistor model ("Pivot for step not found"). In this cell most DC points fall back to gmin
@@ -138,8 +158,14 @@ RELEASE = {"release_vdd": 2.8, "inject": "2.5u", "release_fraction": 0.01}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
 
+# The cell's second state (doc/bandgap.rst, Working point): at sf process with low resistance and
+# 3.0 V, code 1101 leaves its 27 °C point for a state with both NPNs saturated from -35 °C up, and
+# code 1110 beside it stays on the working point
+SECOND_STATE = {"codes": [13, 14], "case": "tests/cases/bandgap/second_state.toml"}
+
 # Benches: template and its switches. tc_codes and tc_card_codes are the study of every code, run by
-# studies/bandgap_codes.toml and never signed off.
+# studies/bandgap_codes.toml, and tc_second_state the project's case of the cell's second state, run
+# by tests/cases/bandgap/second_state.toml; none is signed off.
 BENCHES = {
     "supply": ("supply.sp.j2", {}),
     "wp": ("wp.sp.j2", {}),
@@ -148,6 +174,8 @@ BENCHES = {
     "tc_card": ("tc.sp.j2", {"card": True, "every_code": False}),
     "tc_codes": ("tc.sp.j2", {"card": False, "every_code": True}),
     "tc_card_codes": ("tc.sp.j2", {"card": True, "every_code": True}),
+    "tc_second_state": ("tc.sp.j2", {"card": False, "every_code": True, "codes": SECOND_STATE["codes"],
+                                     "case": SECOND_STATE["case"]}),
 }
 PORTS = {"vdd", "vss", "vref", "trim3", "trim2", "trim1", "trim0"}
 
@@ -157,7 +185,8 @@ def _environment():
                               keep_trailing_newline=True, autoescape=False)
 
 
-def _context(design):
+def _context(design, kit="sky130A"):
+    ratio = segment_ratio(design, kit)
     return {
         "d": design,
         "source": Path(design.path).as_posix(),
@@ -186,6 +215,15 @@ def _context(design):
         "temp_points": lambda bits: wp_points()[f"temp {bits}"],
         "code_points": wp_points()["code"],
         "half_drop": f"{HALF * WORKING_DROP:g}",
+        "degeneration": design.degeneration_segments,
+        "bias": design.bias_segments,
+        "divider_vb": f"{design.r3_units / (design.r2_units + design.r3_units):.9g}",
+        "divider_i1": f"{design.r2_units * design.r3_units / (design.r2_units + design.r3_units) / ratio:.9g}",
+        "alpha_re": f"{ratio / design.re_units:.9g}",
+        "mirror_tol": f"{MIRROR_TOL:g}",
+        "divider_tol": f"{DIVIDER_TOL:g}",
+        "alpha_max": f"{ALPHA_MAX:g}",
+        "temp_swept": f"v(drop) / {8.617333e-5 * math.log(design.n):.9g} - 273.15",
         "working_drop": f"{WORKING_DROP:g}",
         "solver": SOLVER,
         "wp_solver": WP_SOLVER,
@@ -214,6 +252,20 @@ def card_coefficients(kit="sky130A"):
     card = Card("models_resistors.spice", CARD_DEVICE, kits.RES_SECTIONS["nom"], kit)
     return {f"card_{name}": card.expression(name, model=CARD_BODY).strip().strip("{}").strip()
             for name in ("tc1", "tc2", "tnom")}
+
+
+def segment_ratio(design, kit="sky130A"):
+    """Return the resistance of a long segment (long_l) over that of a unit segment (unit_l), body and
+    heads, from the card at nominal resistance. Over the resistor corners it moves between 9.82 and
+    9.90, and over -40 to 125 °C in the card view between 9.79 and 9.91, so a judge that takes one
+    value errs by under 1 %."""
+    width = float(design.res.rsplit("_", 1)[-1].replace("p", "."))
+    card = Card("models_resistors.spice", CARD_DEVICE, kits.RES_SECTIONS["nom"], kit)
+
+    def ohms(length):
+        return card.value("rbody", w=width, l=length) + 2 * card.value("rhead", w=width, l=length)
+
+    return ohms(design.long_l) / ohms(design.unit_l)
 
 
 # Inner nodes of the kit's res_xhigh_po subcircuit: its body lies between t1 and t2, inside x0.
@@ -282,6 +334,14 @@ def render(design, netlist=True, benches=True):
         for bench, (template, switches) in BENCHES.items():
             views[f"benches/bandgap/{bench}.sp"] = environment.get_template(template).render(context, **switches)
     return views
+
+
+def netlist_digest(views):
+    """Return the SHA-256, in hex, of the emitted cell netlists: the bandgap cell and its res_array."""
+    digest = hashlib.sha256()
+    for cell in sorted(CELLS):
+        digest.update(views[f"cells/{cell}.spice"].encode())
+    return digest.hexdigest()
 
 
 def write_views(views, out):

@@ -63,3 +63,13 @@ def release_hand(design, corner, temp, vdd, view, fraction, root=None):
     # sensed current from a tenth of a nanoamp up to the current that puts sn at VDD
     sensed = brentq(held, 1e-10, vdd / rs, xtol=1e-12)
     return sensed / design.sense_legs
+
+
+def tail_reason(figures):
+    """Return why the opamp's tail is out of saturation at release, from the release bench's printed
+    tail VSD and VDSAT, or None where VSD lies above VDSAT."""
+    margin = figures["tail_vds_v"] - figures["tail_vdsat_v"]
+    if not margin > 0:
+        return (f"tail VSD {figures['tail_vds_v']:.3f} V lies {-margin * 1e3:.1f} mV below its VDSAT "
+                f"{figures['tail_vdsat_v']:.3f} V at release")
+    return None

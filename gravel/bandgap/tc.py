@@ -21,7 +21,7 @@ from .emit import TC_OP_RETRIES, TC_RETRIES, TC_SWEEP, sweep_values
 CODES = range(16)
 TEMPS = [float(value) for value in sweep_values(TC_SWEEP)]
 TRIM_TEMP = 27.0
-FIELDS = ("vref", "apart", "ratio", "wild", "tries")
+FIELDS = ("at", "vref", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries")
 NUMBERS = " ".join(rf"{name} (\S+)" for name in FIELDS)
 SEARCH = re.compile(rf"^tc: search (\S+) {NUMBERS}\s*$")
 SWEEP = re.compile(rf"^tc: sweep (\S+) (\S+) {NUMBERS}\s*$")
@@ -50,8 +50,9 @@ def _code(text, label):
     return int(value)
 
 
-def _point(match, first, label):
+def _point(match, first, label, temp):
     point = {name: _number(match.group(k), name, label) for k, name in enumerate(FIELDS, first)}
+    workpoint.swept_at(point, temp, label, TcError)
     return workpoint.counted(point, label, TcError)
 
 
@@ -72,13 +73,13 @@ def read_log(text, overflows=False):
             code = _code(match.group(1), line)
             if code in log["search"]:
                 raise TcError(f"search code {code}: printed twice")
-            log["search"][code] = _point(match, 2, f"search code {code}")
+            log["search"][code] = _point(match, 2, f"search code {code}", TRIM_TEMP)
         elif match := SWEEP.match(line):
             code = _code(match.group(1), line)
             temp = _number(match.group(2), "temperature", line)
             if (code, temp) in log["sweep"]:
                 raise TcError(f"code {code} at {temp:g} °C: printed twice")
-            log["sweep"][code, temp] = _point(match, 3, f"code {code} at {temp:g} °C")
+            log["sweep"][code, temp] = _point(match, 3, f"code {code} at {temp:g} °C", temp)
         elif match := TRIM.match(line):
             if log["trim"] is not None:
                 raise TcError("the trimmed code is printed twice")
@@ -208,23 +209,40 @@ def bench_result(log, nominal, design=None):
     return {**trim, **figures}, []
 
 
+def least_bound(rows, least):
+    """Return why the least box figure at code least bounds the optimum rather than finding it, or
+    None: it lies at an end of the code range, or beside a code without a figure, where the true
+    least may lie past the codes read."""
+    if least in (CODES[0], CODES[-1]):
+        return f"code {least:04b} is an end of the code range"
+    for side in (least - 1, least + 1):
+        if not isinstance(rows[side], dict):
+            return f"code {least:04b} lies beside code {side:04b}, which has no figure"
+    return None
+
+
 def codes_result(log, nominal):
-    """Return ({code: figures or reason}, nearest code, least code) of an every-code log."""
+    """Return ({code: figures or reason}, nearest code, least code, bound) of an every-code log. The
+    nearest code is taken among all codes whose 27 °C point sits on the working point, as the trim
+    search takes it; bound says why the least is a bound rather than an optimum, or is None."""
     missing = [code for code in CODES if code not in log["search"]]
     if missing:
         raise TcError(f"no 27 °C point at codes {', '.join(f'{c:04b}' for c in missing)}; the bench did not finish")
     rows = {}
+    trimmable = {}
     for code in CODES:
         reason = judge(log["search"][code], len(TC_OP_RETRIES) + 1)
         if reason:
             rows[code] = f"27 °C: {reason}"
             continue
+        trimmable[code] = log["search"][code]["vref"]
         figures, reason = sweep_figure(log, code)
         rows[code] = figures if figures else reason
     held = {code: row for code, row in rows.items() if isinstance(row, dict)}
-    near = nearest({code: log["search"][code]["vref"] for code in held}, nominal) if held else None
+    near = nearest(trimmable, nominal) if trimmable else None
     least = min(held, key=lambda code: held[code]["ppm"]) if held else None
-    return rows, near, least
+    bound = least_bound(rows, least) if least is not None else None
+    return rows, near, least, bound
 
 
 def _print_probe(log):
@@ -247,7 +265,7 @@ def main(argv=None):
         nominal = design.vref_v
         log = read_log(path.read_text(), overflows=args.codes)
         if args.codes:
-            rows, near, least = codes_result(log, nominal)
+            rows, near, least, bound = codes_result(log, nominal)
             rb = rb_at_nominal(log["search"], nominal, design)
         else:
             figures, reasons = bench_result(log, nominal, design)
@@ -271,12 +289,19 @@ def main(argv=None):
             print(f"tc_rb_units = {rb:.3f}")
         if near is not None:
             print(f"tc_trim_code = {near}")
-            print(f"tc_trim_ppm = {rows[near]['ppm']:.3f}")
+            if isinstance(rows[near], dict):
+                print(f"tc_trim_ppm = {rows[near]['ppm']:.3f}")
+            else:
+                print(f"tc: note the code nearest the nominal VREF, {near:04b}, has no figure")
+        if least is not None:
             print(f"tc_least_code = {least}")
             print(f"tc_least_ppm = {rows[least]['ppm']:.3f}")
+            if bound:
+                print(f"tc: note the least box figure is a bound, not an optimum: {bound}")
         if args.json:
             record = {f"{code:04b}": row for code, row in rows.items()}
-            record = {"codes": record, "trim_code": near, "least_code": least, "rb_units": rb, "probe": log["probe"]}
+            record = {"codes": record, "trim_code": near, "least_code": least, "least_bound": bound,
+                      "rb_units": rb, "probe": log["probe"]}
             Path(args.json).write_text(json.dumps(record, indent=2) + "\n")
         return 0
     for reason in reasons:

@@ -12,17 +12,24 @@ import re
 import sys
 from pathlib import Path
 
-from .emit import HALF, SETTLE, WORKING_DROP, WP_RETRIES, wp_points
+from .emit import ALPHA_MAX, DIVIDER_TOL, HALF, MIRROR_TOL, SETTLE, WORKING_DROP, WP_RETRIES, wp_points
 
 # Collectors within 10 mV of each other, as the supply bench asks
 COLLECTORS = SETTLE["collectors"]
 
-LABELS = [label for points in wp_points().values() for label, _ in points]
-FIELDS = ("apart", "ratio", "wild", "tries")
+POINTS = {label: value for points in wp_points().values() for label, value in points}
+LABELS = list(POINTS)
+FIELDS = ("at", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries")
 LINE = re.compile(r"^wp: ((?:vdd|temp) [01]{4} \S+|code [01]{4}) " + " ".join(rf"{name} (\S+)" for name in FIELDS)
                   + r"\s*$")
-# ngspice's own complaints, each of which voids the run
-ERROR = re.compile(r"^\s*(error\b|doanalyses:|.*simulation\(s\) aborted)", re.I)
+# ngspice's own complaints, each of which voids the run. An index past the end of a vector is only a
+# warning in ngspice, which then returns the last value, so a sweep shorter than its labels would
+# print its last point twice over: that warning voids the run too.
+ERROR = re.compile(r"^\s*(error\b|doanalyses:|.*simulation\(s\) aborted|warning: (upper|lower) limit)", re.I)
+
+# Largest difference between a point's swept value as the bench prints it and the value of its label,
+# relative to the value and at least 1: the printed figure has six digits
+SWEPT_TOL = 1e-3
 
 
 class WorkpointError(ValueError):
@@ -41,11 +48,21 @@ def number(text, what, label, error=WorkpointError):
 
 
 def counted(point, label, error=WorkpointError):
-    """Turn the wild and tries figures of a point into whole counts, refusing any other value."""
+    """Turn the wild and tries figures of a point into whole counts, refusing any other value, and
+    refuse a negative collector difference, which the bench prints as a magnitude."""
     for name in ("wild", "tries"):
         if point[name] != int(point[name]) or point[name] < 0:
             raise error(f"{label}: {name} {point[name]:g} is not a count")
         point[name] = int(point[name])
+    if point["apart"] < 0:
+        raise error(f"{label}: collectors apart by {point['apart']:g} V, a magnitude that cannot be negative")
+    return point
+
+
+def swept_at(point, value, label, error=WorkpointError):
+    """Refuse a point whose printed swept value is not the value of its label."""
+    if abs(point["at"] - value) > SWEPT_TOL * max(1.0, abs(value)):
+        raise error(f"{label}: the bench solved it at {point['at']:g}, not at {value:g}")
     return point
 
 
@@ -64,6 +81,8 @@ def read_points(text):
         if label in points:
             raise WorkpointError(f"{label}: printed twice")
         point = {name: number(match.group(k), name, label) for k, name in enumerate(FIELDS, 2)}
+        if label in POINTS:
+            swept_at(point, POINTS[label], label)
         points[label] = counted(point, label)
     missing = [label for label in LABELS if label not in points]
     if missing:
@@ -88,6 +107,15 @@ def judge(point, tries=len(WP_RETRIES) + 1):
     if not point["ratio"] < WORKING_DROP:
         return (f"Re drop {point['ratio']:.3f} VT ln(N) after {point['tries']} tries, above {WORKING_DROP:g}: "
                 f"the core sits in a state of higher current")
+    if not abs(point["mirror"] - 1) < MIRROR_TOL:
+        return (f"M1 leg at {point['mirror']:.4f} times the core current after {point['tries']} tries, "
+                f"outside 1 +- {MIRROR_TOL:g}")
+    if not abs(point["divider"] - 1) < DIVIDER_TOL:
+        return (f"VREF at {point['divider']:.4f} times the divider equation from VB and the M1 leg's current "
+                f"after {point['tries']} tries, outside 1 +- {DIVIDER_TOL:g}")
+    if not point["alpha"] < ALPHA_MAX:
+        return (f"core collector current at {point['alpha']:.4f} times Q2's emitter current after "
+                f"{point['tries']} tries, not below {ALPHA_MAX:g}: the NPNs saturate")
     return None
 
 

@@ -1,9 +1,22 @@
 {#- Working-point macros of the bandgap benches: each point judged on the working point, and each
 point of a sweep that lands off it solved again. Import with context. -#}
-{#- judge every point of the current plot: collectors apart, Re drop over VT ln(N) between half the working drop and the working drop, nodes outside the rails -#}
-{% macro judge(level=False) -%}
+{#- figures of a judged point, in the order the benches print them -#}
+{% set judged = ["swept", "apart", "ratio", "mirror", "divider", "alpha", "wild"] -%}
+{#- judge every point of the current plot: collectors apart, Re drop over VT ln(N) between half the
+working drop and the working drop, the output branch and the core's collector current against the
+drops of their resistors, nodes outside the rails; swept is the expression of the swept value -#}
+{% macro judge(swept, level=False) -%}
+let swept = {{ swept }}
 let apart = abs(v(xdut.c1) - v(xdut.c2))
 let ratio = v(xdut.e2) / v(drop)
+* currents as drops per long segment: the M1 leg over its degeneration, the core over rx
+let i1 = (v(vdd) - v(xdut.s1)) / {{ degeneration }}
+let icore = (v(xdut.pg) - v(xdut.c2)) / {{ bias }}
+let mirror = i1 / (abs(icore) + 1e-15)
+* VREF over the divider equation from VB and the M1 leg's current
+let divider = v(vref) / (abs({{ divider_vb }} * v(xdut.vb) + {{ divider_i1 }} * i1) + 1e-15)
+* the core's collector current over Q2's emitter current, the Re drop
+let alpha = icore / (abs({{ alpha_re }} * v(xdut.e2)) + 1e-15)
 let wild = 0 * v(xdut.c1)
 {% for line in nodes -%}
 foreach node $rails{{ loop.index }}
@@ -14,9 +27,11 @@ end
 let level = v(vref)
 {% endif -%}
 let good = (wild eq 0) * (apart lt {{ settle.collectors }}) * (ratio gt {{ half_drop }}) * (ratio lt {{ working_drop }})
+let good = good * (abs(mirror - 1) lt {{ mirror_tol }}) * (abs(divider - 1) lt {{ divider_tol }}) * (alpha lt {{ alpha_max }})
 {%- endmacro %}
 {#- one sweep: the DC analysis, each point off the working point solved again, each point printed -#}
-{% macro sweep(source, analysis, points, setter, tag="wp", retries=None, level=False, most=None) -%}
+{% macro sweep(source, analysis, points, setter, swept, tag="wp", retries=None, level=False, most=None) -%}
+{% set kept = judged + ["good"] + (["level"] if level else []) -%}
 option gmin={{ gmin_tries[0] }}
 destroy all
 {{ analysis }}
@@ -28,11 +43,12 @@ let {{ name }} = unitvec({{ points | length }})
 let {{ name }}[{{ loop.index0 }}] = {{ points[k][1] }}
 {% endfor -%}
 {% endfor -%}
-{{ judge(level) }}
+{{ judge(swept, level) }}
 let tries = 1 + 0 * v(xdut.c1)
 * solve each point off the working point again, and keep its figures in the sweep's plot: with op at
 * another gmin, by a sweep of VDD from zero (ramp), or by a two-point sweep from the point before it
-* in the sweep or from the point after it (at an end, from its one neighbour)
+* in the sweep or from the point after it (at an end, from its one neighbour); each two-point sweep
+* starts from scratch at that neighbour's value, as an op does
 {% if most -%}
 * solve no point again where more than {{ most }} points lie off the working point: the sweep then
 * started in another state and kept to it, and the run prints its points as they are
@@ -56,35 +72,19 @@ foreach k {{ range(points | length) | join(" ") }}
     let stepv = pick - fromv
     dc {{ source }} $&fromv $&pick $&stepv
 {%- endif %}
-    {{ judge(level) | indent(4) }}
-{%- if kind == "op" %}
-    let r1 = apart
-    let r2 = ratio
-    let r3 = wild
-    let r4 = good
-{%- if level %}
-    let r5 = level
-{%- endif %}
-{%- else %}
+    {{ judge(swept, level) | indent(4) }}
+{%- if kind != "op" %}
     let last = length(apart) - 1
-    let r1 = apart[$&last]
-    let r2 = ratio[$&last]
-    let r3 = wild[$&last]
-    let r4 = good[$&last]
-{%- if level %}
-    let r5 = level[$&last]
 {%- endif %}
-{%- endif %}
-    set again = ( "$&r1" "$&r2" "$&r3" "$&r4"{{ ' "$&r5"' if level }} )
+{%- for name in kept %}
+    let r{{ loop.index }} = {{ name }}{{ "[$&last]" if kind != "op" }}
+{%- endfor %}
+    set again = ( {% for name in kept %}"$&r{{ loop.index }}"{{ " " if not loop.last }}{% endfor %} )
     destroy $curplot
     setplot $sweep
-    let apart[$k] = $again[1]
-    let ratio[$k] = $again[2]
-    let wild[$k] = $again[3]
-    let good[$k] = $again[4]
-{%- if level %}
-    let level[$k] = $again[5]
-{%- endif %}
+{%- for name in kept %}
+    let {{ name }}[$k] = $again[{{ loop.index }}]
+{%- endfor %}
     let tries[$k] = {{ loop.index + 1 }}
   end
 end
@@ -94,18 +94,13 @@ end
 {% endif -%}
 option gmin={{ gmin_tries[0] }}
 {% for label, value in points -%}
-let pick = apart[{{ loop.index0 }}]
-set pa = "$&pick"
-let pick = ratio[{{ loop.index0 }}]
-set pr = "$&pick"
-let pick = wild[{{ loop.index0 }}]
-set pw = "$&pick"
-let pick = tries[{{ loop.index0 }}]
-set pt = "$&pick"
-{% if level -%}
-let pick = level[{{ loop.index0 }}]
-set pv = "$&pick"
-{% endif -%}
-echo "{{ tag }}: {{ label }} {{ 'vref $pv ' if level }}apart $pa ratio $pr wild $pw tries $pt"
+{% set index = loop.index0 -%}
+{% for name in kept if name != "good" -%}
+let pick = {{ name }}[{{ index }}]
+set p{{ name }} = "$&pick"
+{% endfor -%}
+let pick = tries[{{ index }}]
+set ptries = "$&pick"
+echo "{{ tag }}: {{ label }} at $pswept {{ 'vref $plevel ' if level }}apart $papart ratio $pratio mirror $pmirror divider $pdivider alpha $palpha wild $pwild tries $ptries"
 {% endfor -%}
 {%- endmacro %}
