@@ -9,6 +9,7 @@ import pytest
 from gravel.bandgap import tc
 from gravel.bandgap.design import load_design
 from gravel.bandgap.emit import TC_OP_RETRIES
+from judge_cases import BRANCH_LIMITS
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -226,16 +227,7 @@ LIMITS = {
     "ratio_1.29": ({"ratio": 1.29}, None),
     "ratio_1.31": ({"ratio": 1.31}, "state of higher current"),
     "wild_1": ({"wild": 1, "tries": 3}, "1 nodes outside the rails after 3 of"),
-    "mirror_1.049": ({"mirror": 1.049}, None),
-    "mirror_1.051": ({"mirror": 1.051}, "M1 leg at 1.0510 times the core current"),
-    "mirror_0.951": ({"mirror": 0.951}, None),
-    "mirror_0.949": ({"mirror": 0.949}, "M1 leg at 0.9490 times the core current"),
-    "divider_1.049": ({"divider": 1.049}, None),
-    "divider_1.051": ({"divider": 1.051}, "VREF at 1.0510 times the divider equation"),
-    "divider_0.951": ({"divider": 0.951}, None),
-    "divider_0.949": ({"divider": 0.949}, "VREF at 0.9490 times the divider equation"),
-    "alpha_1.049": ({"alpha": 1.049}, None),
-    "alpha_1.051": ({"alpha": 1.051}, "core collector current at 1.0510 times Q2's emitter current"),
+    **BRANCH_LIMITS,
 }
 
 

@@ -9,6 +9,7 @@ from gravel.bandgap import workpoint
 from gravel.bandgap.emit import SWEEP_CODES, WP_RETRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
+from judge_cases import BRANCH_LIMITS
 from standin import DESIGN, NODES, VDD, judge_constants, rails_nodes, standin_views
 
 GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1}
@@ -74,22 +75,10 @@ def test_core_current_just_below_and_above_the_working_drop(tmp_path, capsys, ra
     assert ("state of higher current" in out) == (not ok)
 
 
-# Output branch and core: one step inside and one step past each tolerance, on both sides
-BRANCH = {
-    "mirror_1.049": ({"mirror": 1.049}, None),
-    "mirror_1.051": ({"mirror": 1.051}, "M1 leg at 1.0510 times the core current"),
-    "mirror_0.951": ({"mirror": 0.951}, None),
-    "mirror_0.949": ({"mirror": 0.949}, "M1 leg at 0.9490 times the core current"),
-    "divider_1.049": ({"divider": 1.049}, None),
-    "divider_1.051": ({"divider": 1.051}, "VREF at 1.0510 times the divider equation"),
-    "divider_0.951": ({"divider": 0.951}, None),
-    "divider_0.949": ({"divider": 0.949}, "VREF at 0.9490 times the divider equation"),
-    "alpha_1.049": ({"alpha": 1.049}, None),
-    "alpha_1.051": ({"alpha": 1.051}, "core collector current at 1.0510 times Q2's emitter current"),
-}
 
 
-@pytest.mark.parametrize("changes, reason", list(BRANCH.values()), ids=list(BRANCH))
+# Output branch and core
+@pytest.mark.parametrize("changes, reason", list(BRANCH_LIMITS.values()), ids=list(BRANCH_LIMITS))
 def test_output_branch_one_step_inside_and_past(tmp_path, capsys, changes, reason):
     assert (workpoint.MIRROR_TOL, workpoint.DIVIDER_TOL, workpoint.ALPHA_MAX) == (0.05, 0.05, 1.05)
     run(tmp_path, log({"temp 1000 26": changes}))
