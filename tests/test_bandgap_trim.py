@@ -40,6 +40,13 @@ def test_record_refuses_another_design(record, change):
     assert record["netlist_sha256"] != netlist_digest(render(replace(DESIGN, **change)))
 
 
+def test_digest_holds_in_any_checkout():
+    # the design point read by another path renders other first lines, and the same circuit
+    other = replace(DESIGN, path="elsewhere/designs/bandgap.toml")
+    assert render(other)["cells/bandgap.spice"] != render(DESIGN)["cells/bandgap.spice"]
+    assert netlist_digest(render(other)) == netlist_digest(render(DESIGN))
+
+
 def test_record_holds_both_views_at_every_corner(record):
     found = {(run["bench"], run["corner"]) for run in record["run"]}
     assert found == {(bench, corner) for bench in BENCHES for corner in CORNERS}

@@ -337,10 +337,13 @@ def render(design, netlist=True, benches=True):
 
 
 def netlist_digest(views):
-    """Return the SHA-256, in hex, of the emitted cell netlists: the bandgap cell and its res_array."""
+    """Return the SHA-256, in hex, of the emitted cell netlists, the bandgap cell and its res_array,
+    with their comment lines left out: the first line names the design point by the path it was read
+    from, which differs between checkouts."""
     digest = hashlib.sha256()
     for cell in sorted(CELLS):
-        digest.update(views[f"cells/{cell}.spice"].encode())
+        lines = [line for line in views[f"cells/{cell}.spice"].splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\n")
     return digest.hexdigest()
 
 
