@@ -256,9 +256,9 @@ def card_coefficients(kit="sky130A"):
 
 def segment_ratio(design, kit="sky130A"):
     """Return the resistance of a long segment (long_l) over that of a unit segment (unit_l), body and
-    heads, from the card at nominal resistance. Over the resistor corners it moves between 9.82 and
-    9.90, and over -40 to 125 °C in the card view between 9.79 and 9.91, so a judge that takes one
-    value errs by under 1 %."""
+    heads, from the card at nominal resistance: 9.870. Over the resistor corners it moves between 9.862
+    and 9.875, and over -40 to 125 °C in the card view between 9.851 and 9.922 (the card's body and
+    head coefficients, evaluated by gravel.card), so a judge that takes one value errs by under 1 %."""
     width = float(design.res.rsplit("_", 1)[-1].replace("p", "."))
     card = Card("models_resistors.spice", CARD_DEVICE, kits.RES_SECTIONS["nom"], kit)
 
