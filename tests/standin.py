@@ -40,6 +40,16 @@ JUDGE = {
 }
 
 
+# Node that the rails cases of the working-point and temperature benches move past a rail
+RAILS_NODE = "xdut.xr.rb_1"
+
+
+def rails_case(side, margin):
+    """Return stand-in values that hold RAILS_NODE margin past a rail above HOT: above VDD for side 1,
+    below VSS for side -1."""
+    return {"node": RAILS_NODE, "wild_vdd": 1.0 if side > 0 else 0.0, "wild_hot": side * margin}
+
+
 # Judge constants that the stand-in's nodes take
 CELL_CONSTANTS = ("degeneration", "bias", "divider_vb", "divider_i1", "alpha_re")
 
@@ -112,10 +122,12 @@ def standin_views(bench, wild_node=None, **values):
     """Return the rendered views with the bandgap cell replaced by the stand-in.
 
     values override NODES; each value of HOT_VALUES takes its _hot value above HOT, by default its
-    own; wild_node, a node of the rails list, is held at values["wild_vdd"] times VDD plus
+    own; wild_node (or values["node"]), a node of the rails list, is held at values["wild_vdd"] times VDD plus
     values["wild"], or values["wild_hot"] above HOT. The constants of the judge come from the
     rendered bench; the supply bench, which has no such judge, takes neutral ones.
     """
+    values = dict(values)
+    wild_node = values.pop("node", wild_node)
     views = render(DESIGN)
     bench_text = views[f"benches/bandgap/{bench}.sp"]
     nodes = rails_nodes(bench_text)

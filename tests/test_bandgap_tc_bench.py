@@ -13,7 +13,7 @@ from gravel.bandgap.design import load_design
 from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, TC_MOST, TC_RETRIES, render
 from gravel.card import Card
 from gravel.spice import Job, SimulationError, run_jobs
-from standin import DESIGN, VDD, judge_constants, standin_views
+from standin import DESIGN, VDD, judge_constants, rails_case, standin_views
 
 DESIGN_PATH = Path(__file__).resolve().parents[1] / "designs" / "bandgap.toml"
 NOMINAL = DESIGN.vref_v
@@ -46,17 +46,8 @@ SHIFT_TOLERANCE = 1 / 3
 # Rails margin of the judge, as the bench writes it
 RAIL = judge_constants(standin_views("tc")["benches/bandgap/tc.sp"])["rail"]
 
-# Node that the rails cases move past a rail above 100 °C (the five sweep points from 105 °C up)
-WILD_NODE = "xdut.xr.rb_1"
-
 # Stand-in temperature above which a given number of sweep points lie off the working point
 OFF_HOT = {count: tc.TEMPS[-count] - 1 for count in (8, 9)}
-
-
-def rails_case(side, margin):
-    """Return stand-in values that hold WILD_NODE margin past a rail above 100 °C: above VDD for side
-    1, below VSS for side -1."""
-    return {"node": WILD_NODE, "wild_vdd": 1.0 if side > 0 else 0.0, "wild_hot": side * margin}
 
 
 def ladder(position, direction=1, **extra):
@@ -115,8 +106,7 @@ def probe_only(bench):
 
 
 def standin_deck(bench, values):
-    values = dict(values)
-    views = standin_views(bench, values.pop("node", None), **values)
+    views = standin_views(bench, **values)
     path = f"benches/bandgap/{bench}.sp"
 
     # Keep only the probe's body in the alter lists: the stand-in holds no kit resistor, and an

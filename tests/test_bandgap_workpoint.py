@@ -10,7 +10,7 @@ from gravel.bandgap.emit import SWEEP_CODES, WP_RETRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
 from judge_cases import BRANCH_LIMITS
-from standin import DESIGN, NODES, VDD, judge_constants, rails_nodes, standin_views
+from standin import DESIGN, NODES, VDD, judge_constants, rails_case, rails_nodes, standin_views
 
 GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1}
 
@@ -188,16 +188,9 @@ def test_log_read_from_the_signoff_folder(tmp_path, capsys, monkeypatch):
 JUDGE = judge_constants(standin_views("wp")["benches/bandgap/wp.sp"])
 STEP = 0.002
 
-# Node that the rails cases move past a rail, and the stand-in's VB at 125 °C on its working point
-WILD_NODE = "xdut.xr.rb_1"
+# The stand-in's VB at 125 °C on its working point
 VB_NORMAL = (NODES["vref"] - JUDGE["divider_i1"] * NODES["mirror"] * NODES["alpha"] * JUDGE["alpha_re"]
              * NODES["ratio"] * 8.617333e-5 * (125 + 273.15) * math.log(DESIGN.n)) / JUDGE["divider_vb"]
-
-
-def rails_case(side, margin):
-    """Return stand-in values that hold WILD_NODE margin past a rail above 100 °C: above VDD for side
-    1, below VSS for side -1."""
-    return {"node": WILD_NODE, "wild_vdd": 1.0 if side > 0 else 0.0, "wild_hot": side * margin}
 
 
 # Case: stand-in values and whether every point passes. A case past a limit is past it only above
@@ -242,17 +235,11 @@ def cut_short(bench):
     return head + ".endc\n.end\n"
 
 
-def standin_cell(values):
-    """Return the views with the stand-in at values; the key node names the node held past a rail."""
-    values = dict(values)
-    return standin_views("wp", values.pop("node", None), **values)
-
-
 @pytest.fixture(scope="module")
 def standin_runs(tmp_path_factory):
     """Run the emitted working-point bench on the stand-in for every case; return {case: log text}."""
     root = tmp_path_factory.mktemp("wp_standin")
-    jobs = [Job(case, bench_deck(standin_cell(values), "wp", "tt", 27.0, VDD))
+    jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
             for case, (values, _) in STANDIN_CASES.items()]
     views = standin_views("wp")
     views["benches/bandgap/wp.sp"] = cut_short(views["benches/bandgap/wp.sp"])
@@ -271,7 +258,7 @@ def standin_runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def branch_runs(tmp_path_factory):
     """Run the emitted working-point bench on the stand-in for every branch case; return {case: log text}."""
-    jobs = [Job(case, bench_deck(standin_cell(values), "wp", "tt", 27.0, VDD))
+    jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
             for case, (values, _) in BRANCH_CASES.items()]
     folders = run_jobs(jobs, tmp_path_factory.mktemp("wp_branch"), label="wp branch stand-in", count=2)
     return {name: (folder / "ngspice.out").read_text() for name, folder in folders.items()}

@@ -9,9 +9,9 @@
 * The currents are drops over their own segments, with the constants of the bench's judge
 * (standin_degeneration, standin_bias, standin_divider_vb, standin_divider_i1, standin_alpha_re).
 * Above standin_hot (in °C) the Q1 collector, the ratio, alpha, mirror, divider, VB and VREF at
-* 27 °C and code 0000 take their _hot values instead. The test puts a 1 GOhm resistor to VSS on every other node of the benches' rails
-* check in place of the OTHER NODES line, and holds one node at standin_wild_vdd times VDD, plus
-* standin_wild, or standin_wild_hot above standin_hot.
+* 27 °C and code 0000 take their _hot values instead. The test puts a 1 GOhm resistor to VSS on
+* every other node of the benches' rails check in place of the OTHER NODES line, and holds one node
+* at standin_wild_vdd times VDD, plus standin_wild, or standin_wild_hot above standin_hot.
 .subckt bandgap VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
 
 * probed nodes
