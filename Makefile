@@ -10,7 +10,7 @@ STUDY := build/studies/bandgap_model/results.json
 STUDY_SOURCES := $(wildcard gravel/bandgap/*.py) gravel/templates/core_bench.sp.j2 \
 	gravel/templates/bandgap_model.rst.j2 specs/bandgap.toml signoff/pending
 
-.PHONY: all venv lut study study-doc emit views gds layout test signoff clean
+.PHONY: all venv lut study study-doc emit views gds layout test signoff extracted clean
 
 # Delete a target whose recipe fails, so that a failed study leaves no results.json behind.
 .DELETE_ON_ERROR:
@@ -65,6 +65,10 @@ test: layout emit lut study
 signoff: layout emit
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# every bench at tt on the renamed, flattened copy of the cell, against the last sign-off run
+extracted: venv
+	$(PY) -m pytest -q -s -m extracted tests/test_bandgap_extracted.py
 
 clean:
 	rm -rf build

@@ -136,3 +136,5 @@ Run N is the first with the working-point judge of the output branch and the cor
      - no change to the bench but its header
 
 The judge adds three figures and a swept value to every point, and the ``let`` lines that keep and print them; the figures themselves are the same as in run K. Most of the growth of the test step comes from the stand-in runs of the working-point and temperature benches (about 220 s for the 16 cases of the output branch, the core's collector current and the rails, and about 165 s for the temperature bench's stand-ins, in a ``pytest --durations`` run on two cores), each of whose tries runs the rails check over about 1,170 node names in the ngspice control language. The whole run fits the 60 min with 6 min 30 s to spare; the sign-off step is 8 min over its 28 min budget and the test step 6 min over its 6 min for pytest. The rails check moves out of the decks into the post-processors with the issue for benches on the extracted cell, and the solver budget issue after it brings the benches back inside their budgets.
+
+The rails check left the decks with the issue for benches on the extracted cell: the decks check only the 18 labelled nets and VREF, and the post-processors read every node from the raw files. In a scratch ``pytest`` run of 2026-12-26 on cores 0 and 1, with that change in the tree, the test step's pytest took 5 min 57 s against 11 min 10 s in run N. CI gained a step after the sign-off, ``make extracted``, which runs every bench at tt on the renamed, flattened copy of the cell, and ``release`` and ``leak`` at tt on the schematic too, because their rows hold other corners. Its ``signoff sim`` of the copy took 4 min 45 s on three cores in a scratch run of the same day; the ``wp`` run at tt, about 270 s on one core, sets its length.

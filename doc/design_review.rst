@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR2, FR5 and FR8 come from the fourth round, held on the start-up and temperature work.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR1, FR2 and FR5 to FR8 come from the fourth round, held on the start-up and temperature work.
 
 Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
@@ -118,6 +118,11 @@ Findings
      - high
      - The release current is set from the headroom: about half the working current at ss_cold and below the working current of every corner. The ``release`` bench prints the pair's tail VSD and VDSAT at release.
      - Own rows ``startup_release``, ``startup_tail`` and ``startup_leak`` (``doc/bandgap.rst``, Start-up), and the hand figure of the release in ``tests/test_bandgap_startup.py``. In ``signoff sim signoff/bandgap.toml release`` on commit 3239f6a the release is 0.365 uA at ss_cold (0.51 of the working current, tail VSD 0.237 V above VDSAT) and 0.383 uA at ff_hot (0.23), 46 % below the least working current of any corner, and the bench lies within 4.1 % below the hand figure at tt, ss and ff. The rows wait for the layout in ``signoff/pending``.
+   * - FR1
+     - Every bench named about 1,170 internal nodes of the schematic for its rails check, 774 of them inside kit resistors. The extracted netlist keeps the schematic's names only for the nets that LVS matches, and renumbers and flattens the devices, so ngspice would stop on the first missing vector and no row could be met after extraction.
+     - high
+     - A bench names only the cell's pins and the labelled nets of ``doc/layout.rst`` (``LABELLED`` in ``gravel/bandgap/emit.py``), on which the retries inside the deck decide. Each analysis writes its plot to a raw file in the run folder, and each point names its file and row; the post-processors (``gravel.bandgap.rails``) read every node of that row, MOS body nodes and resistor bodies included, and refuse a point with any node more than 0.3 V outside a rail. A raw file that is missing, short or unreadable fails the run. The figures are read from the raw file to every digit.
+     - ``tests/test_bandgap_emit.py`` (no rendered bench, command benches included, names another net), ``tests/test_bandgap_rails.py`` (a node 0.35 V past either rail refused and 0.25 V passed, a file cut short by one point, a missing file, a row past the end), the stand-in cases of ``tests/test_bandgap_workpoint.py``, ``tests/test_bandgap_tc_bench.py`` and ``tests/test_bandgap_cell.py`` (an unlabelled Rb node 0.35 V past either rail passes the deck and fails the raw file), and ``make extracted`` (``tests/test_bandgap_extracted.py``), which runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and both arrays flattened. In scratch runs of 2026-12-26 on the tree committed with this row (``signoff sim`` at tt on the schematic, then ``make extracted``), the supply, release, leak, ``tc`` at 3.0 V and ``tc_card`` at 3.0 V runs on the copy print the same figures as the schematic within 1e-6. Three runs differ because ngspice takes another route to some points on the copy, and a point retried at another gmin moves (FR10): ``wp`` (19 points retried against 14, ``wp_ok`` 1 on both), ``tc`` at 3.6 V (the copy's sweep stays on the working point and prints 36.05 ppm/°C where the schematic's prints none) and the interpolated Rb of ``tc_card`` at 3.6 V. They are the listed miss ``gravel:test:extracted_route``, for the solver settings of the budget issue.
    * - FR2
      - The working-point judge accepts a second state: sf process, low resistance, 3.0 V, code 1101, from -30 to 125 °C, VREF 0.76 to 0.87 V with the collectors 0.2 to 0.65 mV apart, the Re drop 0.94 to 1.18 times VT ln(24) and no node outside the rails.
      - high
@@ -128,6 +133,16 @@ Findings
      - medium
      - The benches drop ``option rshunt=0``, which ngspice ignores, and the test clears the shunts only on ``reset``. The start-up test asserts a positive margin. The study flags a least at 0000 or 1111, or beside a code without a figure, as a bound, and takes the nearest code among all codes whose 27 °C point is good.
      - ``tests/test_bandgap_emit.py`` (fails on a copy of each temperature bench without its resets, inside the test), ``tests/test_bandgap_startup.py`` (a stand-in 10 mV past the limit fails), and ``tests/test_bandgap_tc.py`` (each study case in both orders; six of them failed on the earlier reader).
+   * - FR6
+     - ``tc_card`` altered 387 resistor bodies by their paths (``b.xdut.xr.xre_1.x0.brbody``). On the extracted netlist the devices are renumbered and the ``res_array`` level is flattened away, so the first ``alter`` would fail and signoff would void the run at every corner.
+     - high
+     - ``tc_card`` is a ``command`` bench. ``gravel.bandgap.commands`` reads the netlist that signoff hands it (``$SIGNOFF_NETLIST``), walks its subcircuits down from ``bandgap``, takes the B source of every ``res_xhigh_po`` body under its own device path, renders the bench with that list and runs it. A netlist with no body, or with fewer than the design's 387, is refused.
+     - ``tests/test_bandgap_commands.py`` (the 387 bodies of the hierarchy, bodies under new names in a flat netlist and of the generic resistor, no body and one body fewer refused), and ``make extracted``: on the renamed, flattened copy ``tc_card`` at tt prints the same box figure as on the schematic at 3.0 and 3.6 V (29.732 and 26.085 ppm/°C in the scratch runs of FR1).
+   * - FR7
+     - The ``release`` bench fed three binding rows through device probes (``@m.xdut.xm2``, ``xmsu``, ``xm6_1``, the VDSAT of ``xm4_1``) and the net ``s4_1``, which was not labelled, so after the layout it would void on the first probe.
+     - high
+     - ``s1``, ``s2``, ``s3`` and ``s4_1`` are labelled nets. Each current is read from a replica of its labelled resistor, the cell's own number of segments held between the two nets' voltages: the Q1 leg (VDD to ``s2``), the Q2 leg (VDD to ``s3``), ``rx`` (``pg`` to ``c2``) and ``rs`` (``sn`` to VSS); the pull-down's current is the balance at the mirror gate. The tail's VDSAT comes from the pfet table at the printed VGS, VSD and VSB. The pA leakage moved to the ``leak`` command bench, which finds the pull-down by its nets (gate ``su``, a diffusion on ``pg``) and probes that device.
+     - ``tests/test_bandgap_startup.py``: the replica currents against the schematic's device probes within 0.1 %, the table's VDSAT against the device's within 10 % (114.0 against 106.8 mV at tt, the tables being 5 um devices in another width bin), the leakage against the pull-down alone within 5 %, each refusing a factor of 2. ``make extracted`` runs ``release`` and ``leak`` on the renamed copy with the same figures within 1e-6.
    * - FR8
      - With only ``d1`` and VREF on the M1 leg, its current can only come from the balance at VREF, which makes the divider test true by construction.
      - medium

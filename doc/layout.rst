@@ -62,6 +62,56 @@ The areas are the bounding boxes that ``signoff run signoff/bandgap.toml`` repor
 
 The NPN array is about 15 % over its estimate, because the met3 trunks on both sides and the risers above the ring add 6 um to the width and 1.5 um to the height. The whole bandgap cell must stay within 45,000 um2 (locked row ``area``), against a plan of about 17,000 um2.
 
+Labelled nets of the bandgap cell
+---------------------------------
+
+The benches run unchanged on the extracted netlist, where signoff keeps the schematic's net names only for the ports and for the nets that the layout labels in the top cell. The benches name no other net of the cell, so the top-level layout must carry a label on each net below. ``LABELLED`` in ``gravel/bandgap/emit.py`` holds the same list, and ``tests/test_bandgap_emit.py`` fails on a rendered bench that names any other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Node
+     - Read by
+   * - ``c1``, ``c2``
+     - collectors of Q1 and Q2
+     - every bench: the collectors within 10 mV of each other; the ``rx`` drop ends at ``c2``
+   * - ``e2``
+     - emitter of Q2, top of Re
+     - ``wp``, ``tc``: the Re drop against VT ln(N), and Q2's emitter current
+   * - ``b1``
+     - base of Q1, end of Rb
+     - the in-deck rails check
+   * - ``vb``
+     - common base, opamp output
+     - ``wp``, ``tc``: the divider equation
+   * - ``pg``
+     - mirror gate, top of ``rx``
+     - ``wp``, ``tc``: the core current over ``rx``; ``release``: the current pulled into the gate and the tail's VGS
+   * - ``tail``
+     - opamp tail
+     - ``release``: the tail's VSD
+   * - ``n1``, ``o1``
+     - opamp first stage
+     - the in-deck rails check
+   * - ``d1``, ``d2``, ``d3``
+     - mirror drains under the cascodes
+     - the in-deck rails check
+   * - ``s1``, ``s2``, ``s3``
+     - mirror sources, ends of the degeneration
+     - ``wp``, ``tc``: the M1 leg's current (``s1``); ``release``, ``leak``: the Q1 leg's (``s2``) and the Q2 leg's (``s3``) current
+   * - ``s4_1``
+     - source of the opamp tail device
+     - ``release``: the tail's VGS, VSD and VSB
+   * - ``sn``
+     - start-up sense node, top of Rs
+     - ``release``: the sensed current over Rs
+   * - ``su``
+     - start-up inverter output, pull-down gate
+     - ``leak``: finds the pull-down by its gate; the in-deck rails check
+
+A current is read as the drop across its resistor. The bench holds a replica of that resistor, the same number of the cell's own segments, between the two voltages, and reads the replica's current. The ``leak`` and ``tc_card`` benches also need devices: ``gravel.bandgap.commands`` finds the pull-down (gate ``su``, drain or source ``pg``) and every ``res_xhigh_po`` body in the netlist that signoff hands it, under any device name. No bench needs a net beyond this list.
+
 Layout check
 ------------
 

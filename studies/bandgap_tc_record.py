@@ -41,7 +41,7 @@ def read_runs(spec, design):
                 raise SystemExit(f"record: run folder {folder} is not CORNER_vdd_V")
             # keep a run that cannot be judged, with its reason
             try:
-                log = tc.read_log((folder / "run.log").read_text())
+                log = tc.check_rails(tc.read_log((folder / "run.log").read_text()), folder)
                 figures, reasons = tc.bench_result(log, design.vref_v, design)
             except (OSError, tc.TcError) as error:
                 log, figures, reasons = None, {}, [f"not judged: {error}"]

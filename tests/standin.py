@@ -4,8 +4,10 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import render
+from gravel.bandgap.emit import PROBE_BODY, render, render_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = load_design(ROOT / "designs" / "bandgap.toml")
@@ -40,7 +42,8 @@ JUDGE = {
 }
 
 
-# Node that the rails cases of the working-point and temperature benches move past a rail
+# Node that the rails cases move past a rail: an unlabelled node inside an instance, which no bench
+# names and only the post-processor's check of the raw file sees
 RAILS_NODE = "xdut.xr.rb_1"
 
 
@@ -67,12 +70,9 @@ def judge_constants(bench):
 
 
 def rails_nodes(bench):
-    """Return the nodes of the rails check in a rendered bench, in their order, refusing a bench without one.
-
-    The supply and release benches list them on foreach lines, the working-point bench in list
-    variables that its foreach lines name."""
+    """Return the nets of the in-deck rails check of a rendered bench, in their order, refusing a
+    bench without one."""
     lines = re.findall(r"^\s*foreach node ([^$\s].*)$", bench, re.M)
-    lines += re.findall(r"^\s*set rails\d+ = \( (.+) \)$", bench, re.M)
     if not lines:
         raise ValueError("the bench holds no rails check")
     return list(dict.fromkeys(name for line in lines for name in line.split()))
@@ -122,17 +122,22 @@ def standin_views(bench, wild_node=None, **values):
     """Return the rendered views with the bandgap cell replaced by the stand-in.
 
     values override NODES; each value of HOT_VALUES takes its _hot value above HOT, by default its
-    own; wild_node (or values["node"]), a node of the rails list, is held at values["wild_vdd"] times VDD plus
-    values["wild"], or values["wild_hot"] above HOT. The constants of the judge come from the
+    own; wild_node (or values["node"], by default RAILS_NODE) is held at values["wild_vdd"] times VDD
+    plus values["wild"], or values["wild_hot"] above HOT. Every other net of the bench's rails check
+    gets 1 GOhm to VSS. The constants of the judge come from the
     rendered bench; the supply bench, which has no such judge, takes neutral ones.
     """
     values = dict(values)
-    wild_node = values.pop("node", wild_node)
+    wild_node = values.pop("node", wild_node) or RAILS_NODE
     views = render(DESIGN)
-    bench_text = views[f"benches/bandgap/{bench}.sp"]
-    nodes = rails_nodes(bench_text)
-    if wild_node and wild_node not in nodes:
-        raise ValueError(f"{wild_node} is not on the rails list of the {bench} bench")
+    path = f"benches/bandgap/{bench}.sp"
+    if path not in views:
+        # a command bench, with the card view's probe segment as its one body
+        views[path] = render_bench(DESIGN, bench, bodies=[PROBE_BODY])
+    bench_text = views[path]
+    nodes = [name for name in rails_nodes(bench_text) if name.startswith("xdut.")]
+    if wild_node not in nodes:
+        nodes.append(wild_node)
     if "let divider = " in bench_text:
         judged = {name: value for name, value in judge_constants(bench_text).items() if name in CELL_CONSTANTS}
     else:
@@ -148,3 +153,19 @@ def standin_views(bench, wild_node=None, **values):
     text = text.replace("* OTHER NODES\n", "\n".join(lines) + "\n")
     views["cells/bandgap.spice"] = "\n".join(params + [text] + extra) + "\n"
     return views
+
+
+def write_raw(path, columns):
+    """Write a binary raw file as ngspice 45 writes a DC plot: columns is {vector name: values}, each
+    a list of one value for each row; names v(...) are node voltages, i(...) branch currents."""
+    names = list(columns)
+    rows = len(columns[names[0]])
+    if any(len(values) != rows for values in columns.values()):
+        raise ValueError("every column needs the same number of rows")
+    kinds = ["voltage" if name.startswith("v(") else "current" if name.startswith("i(") else "notype" for name in names]
+    head = ["Title: stand-in", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {rows}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    data = np.array([[float(columns[name][row]) for name in names] for row in range(rows)], dtype="<f8")
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+    return Path(path)

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from gravel.bandgap import characterise
+from gravel.bandgap import characterise, oppoint, rails, supply
 from gravel.bandgap.design import RON_LIMIT, idd_hand, load_design, switch_ron_hand
 from gravel.bandgap.emit import RAIL_MARGIN, SETTLE, render
 from gravel.bandgap.model import Core, CoreModel, Device
-from gravel.spice import Job, SimulationError, printed_values, run_jobs
+from gravel.spice import Job, SimulationError, run_jobs
 from standin import NODES, standin_views
 from standin import VDD as STANDIN_VDD
 
@@ -96,21 +96,21 @@ def test_cell_without_its_pull_down_prints_no_figure(tmp_path):
     cell = views["cells/bandgap.spice"]
     views["cells/bandgap.spice"] = "\n".join(line for line in cell.splitlines() if not line.startswith("xmsu ")) + "\n"
     print("running the supply bench on the cell without its start-up pull-down", flush=True)
-    with pytest.raises(SimulationError, match="no value of idd_ua"):
+    with pytest.raises(SimulationError, match="no value of idd_ua") as caught:
         characterise.supply_point(views, tmp_path)
-    out = (tmp_path / "supply" / "ngspice.out").read_text()
-    print([line for line in out.splitlines() if line.startswith("supply:")], flush=True)
-    assert "off the working point" in out or "outside the rails" in out
+    print(caught.value, flush=True)
+    assert "apart" in str(caught.value) or "outside the rails" in str(caught.value)
 
 
-# Working-point guard of the supply bench
+# Working-point guard of the supply bench: the rails check of the labelled nets in the deck, the
+# rails check of every node, the collectors and VREF in its post-processor
 
 # One step past each guard limit, in volts
 GUARD_STEP = {"collectors": 0.001, "vref": 0.01, "rail": 0.05}
 
 # Case: c1 - c2 as (sign, steps from the collector limit) or None for equal collectors,
-# VREF in steps from its limit or None for the nominal VREF, an inner node as (side, steps from
-# the rail margin) or None, and whether a figure is printed
+# VREF in steps from its limit or None for the nominal VREF, an unlabelled node as (side, steps
+# from the rail margin) or None, and whether a figure is printed
 GUARD_CASES = {
     "collectors_inside_c1_high": ((+1, -1), None, None, True),
     "collectors_inside_c2_high": ((-1, -1), None, None, True),
@@ -123,25 +123,26 @@ GUARD_CASES = {
     "node_inside_below_vss": (None, None, (-1, -1), True),
     "node_past_below_vss": (None, None, (-1, +1), False),
 }
-# Inner node that the rails cases move, one of the Rb segment nodes where ngspice has found
-# solutions outside the rails
+# Unlabelled node that the rails cases move: an Rb segment node, where ngspice has found solutions
+# outside the rails, and which no bench names
 WILD_NODE = "xdut.xr.rb_5"
-MESSAGES = {"collectors": "the collectors are apart", "vref": "VREF collapsed", "node": "outside the rails"}
+MESSAGES = {"collectors": "collectors", "vref": "VREF collapsed", "node": "outside the rails"}
 
 
 def guard_limits(bench):
-    """Return the collector, VREF and rail limits of the guard in a rendered supply bench, refusing a bench without them."""
-    limits = {}
-    for name, pattern in (("collectors", r"^\s*if apart < (\S+)\s*$"), ("vref", r"^\s*if vref_v > (\S+)\s*$"),
-                          ("rail", r"\(vecmax\(v\(\$node\) - v\(vdd\)\) gt ([^)\s]+)\)")):
-        found = re.findall(pattern, bench, re.M)
-        if len(found) < 1 or len(set(found)) != 1:
-            raise ValueError(f"the supply bench holds {len(set(found))} guard limits on {name}, expected 1")
-        try:
-            limits[name] = float(found[0])
-        except ValueError as error:
-            raise ValueError(f"the guard limit on {name} is not a number: {found[0]!r}") from error
-    return limits
+    """Return the collector, VREF and rail limits of the supply bench's guard: the rail of the
+    in-deck check from a rendered bench, refusing a bench without one, and the others from the
+    post-processor, which must take the same rail."""
+    found = re.findall(r"\(v\(\$node\) - v\(vdd\) gt ([^)\s]+)\)", bench, re.M)
+    if len(found) < 1 or len(set(found)) != 1:
+        raise ValueError(f"the supply bench holds {len(set(found))} guard limits on rail, expected 1")
+    try:
+        rail = float(found[0])
+    except ValueError as error:
+        raise ValueError(f"the guard limit on rail is not a number: {found[0]!r}") from error
+    if rail != rails.RAIL:
+        raise ValueError(f"the deck's rail {rail:g} V is not the post-processor's {rails.RAIL:g} V")
+    return {"collectors": oppoint.COLLECTORS, "vref": supply.SETTLE["vref"], "rail": rail}
 
 
 def standin_values(case, limits):
@@ -168,16 +169,16 @@ def standin_expected(case):
 
 @pytest.fixture(scope="module")
 def guard_runs(tmp_path_factory):
-    """Run the emitted supply bench on the stand-in for every case; return {case: (values, output)}."""
+    """Run the emitted supply bench on the stand-in for every case; return {case: (values, log path)}."""
     limits = guard_limits(render(DESIGN)["benches/bandgap/supply.sp"])
-    print(f"guard limits of the rendered bench: {limits}", flush=True)
+    print(f"guard limits: {limits}", flush=True)
     for name in GUARD_STEP:
         assert 0 < GUARD_STEP[name] < limits[name], f"a step of {GUARD_STEP[name]:g} V does not fit the {name} limit"
     values = {case: standin_values(case, limits) for case in GUARD_CASES}
     jobs = [Job(case, characterise.supply_deck(standin_views("supply", WILD_NODE, **values[case]), "tt", 27.0,
                                                STANDIN_VDD)) for case in GUARD_CASES]
     folders = run_jobs(jobs, tmp_path_factory.mktemp("guard"), label="supply guard", count=2)
-    return {case: (values[case], (folders[case] / "ngspice.out").read_text()) for case in GUARD_CASES}
+    return {case: (values[case], folders[case] / "ngspice.out") for case in GUARD_CASES}
 
 
 def test_guard_limits_are_those_of_the_emitter():
@@ -186,38 +187,56 @@ def test_guard_limits_are_those_of_the_emitter():
 
 def test_bench_without_a_guard_fails():
     bench = render(DESIGN)["benches/bandgap/supply.sp"]
-    print("reading the guard limits of a bench without the VREF test must fail", flush=True)
-    with pytest.raises(ValueError, match="0 guard limits on vref"):
-        guard_limits("\n".join(line for line in bench.splitlines() if "if vref_v" not in line))
-    with pytest.raises(ValueError, match="not a number"):
-        guard_limits(bench.replace("if apart < ", "if apart < ten"))
+    print("reading the guard limits of a bench without its rails check must fail", flush=True)
     with pytest.raises(ValueError, match="0 guard limits on rail"):
         guard_limits("\n".join(line for line in bench.splitlines() if "let wild = wild" not in line))
+    with pytest.raises(ValueError, match="not a number"):
+        guard_limits(bench.replace("v(vdd) gt 0.3", "v(vdd) gt ten"))
+    with pytest.raises(ValueError, match="post-processor"):
+        guard_limits(bench.replace("v(vdd) gt 0.3", "v(vdd) gt 0.4"))
 
 
 @pytest.mark.parametrize("case", [case for case, row in GUARD_CASES.items() if row[-1]])
 def test_guard_prints_inside_the_limits(guard_runs, case):
-    values, out = guard_runs[case]
-    messages = [line for line in out.splitlines() if line.startswith("supply:")]
-    print(f"{case}: {values}, messages {messages}", flush=True)
-    found = printed_values(out, ["idd_ua", "vref_v"])
-    print(f"{case}: printed idd_ua {found['idd_ua']:.4f}, vref_v {found['vref_v']:.4f}", flush=True)
-    assert not messages
+    values, log = guard_runs[case]
+    found, reason = supply.figures(log)
+    print(f"{case}: {values}, figures {found}, reason {reason}", flush=True)
+    assert reason is None
     assert found["vref_v"] == pytest.approx(values["vref"], rel=1e-6)
     assert found["idd_ua"] == pytest.approx(STANDIN_VDD / NODES["load"] * 1e6, rel=1e-3)
 
 
 @pytest.mark.parametrize("case", [case for case, row in GUARD_CASES.items() if not row[-1]])
 def test_guard_prints_no_figure_past_the_limits(guard_runs, case):
-    values, out = guard_runs[case]
-    messages = [line for line in out.splitlines() if line.startswith("supply:")]
-    print(f"{case}: {values}, messages {messages}", flush=True)
-    printed = [name for name in ("idd_ua", "vref_v") if re.search(rf"^\s*{name}\s*=", out, re.M | re.I)]
-    assert not printed, f"{case}: the guard printed {' and '.join(printed)} one step past its limit"
-    with pytest.raises(SimulationError, match="no value of idd_ua"):
-        printed_values(out, ["idd_ua", "vref_v"])
+    values, log = guard_runs[case]
+    found, reason = supply.figures(log)
+    print(f"{case}: {values}, figures {found}, reason {reason}", flush=True)
+    assert not found, f"{case}: the guard printed {' and '.join(found)} one step past its limit"
     expected = standin_expected(case)
-    assert len(messages) == 1 and expected in messages[0], f"{case}: the guard gave {messages}, not {expected!r}"
+    assert expected in reason, f"{case}: the guard gave {reason!r}, not {expected!r}"
+
+
+def test_unlabelled_node_past_a_rail_passes_the_deck_and_fails_the_raw_file(guard_runs):
+    # the deck's own check sees only the labelled nets
+    _, log = guard_runs["node_past_above_vdd"]
+    point = oppoint.read_points(log, "supply", supply.FIELDS)["work"]
+    print(point, flush=True)
+    assert point["tries"] == 1 and point["outside"] == [WILD_NODE]
+
+
+def test_supply_figures_against_a_second_reading(guard_runs):
+    # idd from the raw file's source current against VDD over the stand-in's load, both orders
+    _, log = guard_runs["collectors_inside_c1_high"]
+    found, _ = supply.figures(log)
+    assert found["idd_ua"] == pytest.approx(STANDIN_VDD / NODES["load"] * 1e6, rel=1e-6)
+    assert found["idd_ua"] != pytest.approx(2 * STANDIN_VDD / NODES["load"] * 1e6, rel=0.1)
+
+
+def test_supply_log_without_its_raw_file_fails(guard_runs, tmp_path):
+    _, log = guard_runs["vref_above"]
+    (tmp_path / "run.log").write_text(log.read_text())
+    with pytest.raises(oppoint.PointError, match="p1.raw"):
+        supply.figures(tmp_path / "run.log")
 
 
 def test_corner_table_from_the_lock():

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from gravel.bandgap.design import DesignError, load_design
-from gravel.bandgap.emit import emit, render
+from gravel.bandgap import commands
+from gravel.bandgap.emit import COMMAND_BENCHES, LABELLED, emit, render, render_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "bandgap.toml"
@@ -185,13 +186,46 @@ def test_no_bench_or_template_seeds_the_solution():
     assert seeded == []
 
 
+def every_bench():
+    """Return {path: text} of every bench: those written into benches/, and the command benches as
+    gravel.bandgap.commands renders them on the committed cells."""
+    design = load_design(DESIGN)
+    views = {name: text for name, text in render(design).items() if name.startswith("benches/")}
+    netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("npn_array", "res_array", "bandgap"))
+    extra = {"bodies": commands.res_bodies(netlist), "pulldowns": commands.pulldowns(netlist)}
+    for bench in COMMAND_BENCHES:
+        views[f"benches/bandgap/{bench}.sp"] = render_bench(design, bench, **extra)
+    return views
+
+
+# A name of a node inside the cell, as a bench writes it; a device path (b.xdut..., @m.xdut...) is not one
+INNER = re.compile(r"(?<![\w.@])xdut\.([\w.#]+)")
+
+
+def test_benches_name_only_the_labelled_nets():
+    views = every_bench()
+    named = {name: sorted(set(INNER.findall(text))) for name, text in views.items()}
+    for name, nodes in named.items():
+        print(f"{name}: {', '.join(nodes)}", flush=True)
+        assert nodes, f"{name} names no net of the cell"
+        assert set(nodes) <= set(LABELLED), f"{name} names {sorted(set(nodes) - set(LABELLED))}"
+
+
+@pytest.mark.parametrize("text, found", [("let a = v(xdut.xr2_67.x0.t2)", ["xr2_67.x0.t2"]),
+                                         ("alter b.xdut.xr.xre_1.x0.brbody tc1 = 1", []),
+                                         ("let i = @m.xdut.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]", []),
+                                         ("ipg vdd xdut.pg dc 0", ["pg"])], ids=str)
+def test_inner_name_pattern(text, found):
+    assert INNER.findall(text) == found
+
+
 def test_shunts_stay_out_of_every_figure_but_the_27_degree_points():
-    views = render(load_design(DESIGN))
+    views = every_bench()
     options = {name: [line for line in text.splitlines() if line.lower().startswith(".option")]
                for name, text in views.items() if name.startswith("benches/")}
     print(options, flush=True)
     assert set(options) == {f"benches/bandgap/{bench}.sp" for bench in
-                            ("supply", "wp", "release", "tc", "tc_card", "tc_codes", "tc_card_codes",
+                            ("supply", "wp", "release", "leak", "tc", "tc_card", "tc_codes", "tc_card_codes",
                              "tc_second_state")}
     for name, lines in options.items():
         assert len(lines) == 1, name

@@ -9,7 +9,8 @@ import pytest
 from gravel import kit as kits
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import RELEASE, render
+from gravel.bandgap import commands, oppoint, release
+from gravel.bandgap.emit import RELEASE, render, render_bench
 from gravel.bandgap.startup import PULLDOWN_VDS, release_hand, tail_reason
 from gravel.spice import Job, SimulationError, printed_values, run_jobs, run_one
 
@@ -25,25 +26,58 @@ RELEASE_TOLERANCE = 0.20
 # factor of 2 falls outside.
 LEAK_TOLERANCE = 0.05
 
-FIGURES = ["work_ua", "leak_frac", "pg_work_v", "su_work_v", "release_ua", "held", "tail_vds_v", "tail_vdsat_v",
-           "tail_margin_v"]
 # Process section, temperature and VDD of the runs: tt for the release, ff and 125 °C for the leakage
 POINTS = {"release": ("tt", 27.0, 3.3), "leak": ("ff", 125.0, 3.6)}
 
+# Second reading of the release bench's currents: the schematic's own devices, probed by name
+PROBES = {"release_ua": "xm2", "sense_ua": "xm6_1"}
 
-def figures_of(folder):
-    return printed_values((folder / "ngspice.out").read_text(), FIGURES)
+
+def figures_of(folder, section):
+    """Return the release post-processor's figures of a run, raising SimulationError where it gives
+    no release."""
+    found, reasons = release.release_figures(folder / "ngspice.out", DESIGN, section, POINTS["release"][1])
+    if "release_ua" not in found:
+        raise SimulationError(f"{folder.name}: no release figure: {'; '.join(reasons)}")
+    return found
+
+
+def leak_views():
+    """Return the emitted views with the leakage bench as gravel.bandgap.commands renders it on the cell."""
+    views = render(DESIGN)
+    netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("npn_array", "res_array", "bandgap"))
+    views["benches/bandgap/leak.sp"] = render_bench(DESIGN, "leak", pulldowns=commands.pulldowns(netlist))
+    return views
+
+
+def probed_views():
+    """Return the emitted views with the release bench printing, at its held point, the schematic's
+    device currents and the tail device's VDSAT by their instance names."""
+    views = render(DESIGN)
+    pfet = f"msky130_fd_pr__{DESIGN.mirror.device}"
+    lines = [f"let {name}_probe = abs(@m.xdut.{instance}.{pfet}[id]) * 1e6" for name, instance in PROBES.items()]
+    lines += [f"let pulldown_probe = abs(@m.xdut.xmsu.msky130_fd_pr__{DESIGN.pulldown.device}[id]) * 1e6",
+              f"let vdsat_probe = abs(@m.xdut.xm4_1.{pfet}[vdsat])",
+              "print " + " ".join(f"{name}_probe" for name in [*PROBES, "pulldown", "vdsat"])]
+    bench = views["benches/bandgap/release.sp"]
+    views["benches/bandgap/release.sp"] = bench.replace("\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
+    return views
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Run the release bench of the design at tt and at ff, 125 °C; return {name: figures}."""
-    jobs = [Job("design", bench_deck(render(DESIGN), "release", *POINTS["release"])),
-            Job("leak", bench_deck(render(DESIGN), "release", *POINTS["leak"]))]
+    """Run the release bench of the design at tt, with the device probes added, and the leakage bench at
+    ff, 125 °C; return {name: figures}, with the folders under "folders"."""
+    jobs = [Job("design", bench_deck(probed_views(), "release", *POINTS["release"])),
+            Job("leak", bench_deck(leak_views(), "leak", *POINTS["leak"]))]
     folders = run_jobs(jobs, tmp_path_factory.mktemp("release"), label="release", count=2)
-    found = {name: figures_of(folder) for name, folder in folders.items()}
-    for name, figures in found.items():
-        print(name + ": " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
+    found = {"design": figures_of(folders["design"], POINTS["release"][0])}
+    leak, reasons = release.leak_figures(folders["leak"] / "ngspice.out")
+    assert not reasons, reasons
+    found["leak"] = leak
+    found["folders"] = folders
+    for name in ("design", "leak"):
+        print(name + ": " + ", ".join(f"{key} {value:.5g}" for key, value in found[name].items()), flush=True)
     return found
 
 
@@ -51,7 +85,7 @@ def run_variant(design, name, factory):
     """Run the release bench of a variant of the design at tt; return its figures."""
     folder = run_one(Job(name, bench_deck(render(design), "release", *POINTS["release"])),
                      factory.mktemp(f"release_{name}") / name)
-    figures = figures_of(folder)
+    figures = figures_of(folder, POINTS["release"][0])
     print(f"{name}: " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
     return figures
 
@@ -142,20 +176,78 @@ def pulldown_deck(section, temp, gate, drain, kit="sky130A"):
 def test_leakage_against_the_pull_down_alone(runs, tmp_path):
     section, temp, _ = POINTS["leak"]
     figures = runs["leak"]
-    folder = run_one(Job("pulldown", pulldown_deck(section, temp, figures["su_work_v"], figures["pg_work_v"])),
-                     tmp_path / "pulldown")
+    log = runs["folders"]["leak"] / "ngspice.out"
+    point = oppoint.read_points(log, "leak", release.LEAK_FIELDS)["work"]
+    nodes = oppoint.raw_values(log.parent, point, ("v(xdut.su)", "v(xdut.pg)"), "leak")
+    gate, drain = nodes["v(xdut.su)"], nodes["v(xdut.pg)"]
+    folder = run_one(Job("pulldown", pulldown_deck(section, temp, gate, drain)), tmp_path / "pulldown")
     alone = printed_values((folder / "ngspice.out").read_text(), ["leak_a"])["leak_a"]
     simulated = figures["leak_frac"] * figures["work_ua"] * 1e-6
     print(f"leakage at {section}, {temp:g} °C: in the cell {simulated:.4g} A, the pull-down alone {alone:.4g} A "
-          f"(gate {figures['su_work_v']:.3g} V, drain {figures['pg_work_v']:.4g} V), share {figures['leak_frac']:.3g}",
-          flush=True)
+          f"(gate {gate:.3g} V, drain {drain:.4g} V), share {figures['leak_frac']:.3g}", flush=True)
     assert simulated == pytest.approx(alone, rel=LEAK_TOLERANCE, abs=0)
     assert simulated != pytest.approx(2 * alone, rel=LEAK_TOLERANCE, abs=0)
     assert simulated != pytest.approx(alone / 2, rel=LEAK_TOLERANCE, abs=0)
 
 
+# The release bench's currents come from replicas of the labelled resistors, and the tail's VDSAT from
+# the tables; the schematic's own device probes give the second reading. A factor of 2, or the Q1
+# leg read for the Q2 leg, falls outside these. The tables hold devices 5 um wide, and the kit bins
+# the pfet's model by width: at the tail's bias at tt the kit gives VDSAT 112.1 mV at 5 um and
+# 106.8 mV at the tail's 8 um, and the tables' linear steps in VSB add 1.7 % (114.0 mV), so the
+# tables read VDSAT about 7 % high, which leaves the tail margin low by 7 mV.
+CURRENT_TOLERANCE = 1e-3
+VDSAT_TOLERANCE = 0.10
+
+
+def probed(runs):
+    return printed_values((runs["folders"]["design"] / "ngspice.out").read_text(),
+                          [f"{name}_probe" for name in [*PROBES, "pulldown", "vdsat"]])
+
+
+@pytest.mark.parametrize("name", [*PROBES, "pulldown"])
+def test_release_currents_against_the_device_probes(runs, name):
+    figures = runs["design"]
+    found = probed(runs)
+    if name == "pulldown":
+        # the pull-down's share of the sensed current, against the two devices' own currents
+        replica, second = figures["held"], found["pulldown_probe"] / found["sense_ua_probe"]
+    else:
+        log = runs["folders"]["design"] / "ngspice.out"
+        replica = oppoint.read_points(log, "release", release.RELEASE_FIELDS)["held"][name]
+        second = found[f"{name}_probe"]
+    print(f"{name}: replica {replica:.6g}, device probe {second:.6g}", flush=True)
+    assert replica == pytest.approx(second, rel=CURRENT_TOLERANCE)
+    assert replica != pytest.approx(2 * second, rel=CURRENT_TOLERANCE)
+
+
+def test_tail_vdsat_from_the_tables_against_the_device(runs):
+    figures = runs["design"]
+    second = probed(runs)["vdsat_probe"]
+    print(f"tail VDSAT: tables {figures['tail_vdsat_v']:.5f} V, device {second:.5f} V", flush=True)
+    assert figures["tail_vdsat_v"] == pytest.approx(second, rel=VDSAT_TOLERANCE)
+    assert figures["tail_vdsat_v"] != pytest.approx(2 * second, rel=VDSAT_TOLERANCE)
+    assert figures["tail_vdsat_v"] != pytest.approx(second / 2, rel=VDSAT_TOLERANCE)
+
+
+def test_release_post_needs_the_corner(runs, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert release.main([str(runs["folders"]["design"] / "ngspice.out")]) == 2
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err
+
+
+def test_release_log_short_of_its_held_point_fails(runs, tmp_path):
+    text = (runs["folders"]["design"] / "ngspice.out").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("release: held")) + "\n"
+    for raw in runs["folders"]["design"].glob("p*.raw"):
+        (tmp_path / raw.name).write_bytes(raw.read_bytes())
+    (tmp_path / "run.log").write_text(cut)
+    with pytest.raises(oppoint.PointError, match="no release line for held"):
+        release.release_figures(tmp_path / "run.log", DESIGN, "tt", 27.0)
+
+
 def test_leakage_row_holds_the_share_of_the_specification():
     rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "bandgap.toml").read_text())["spec"]}
-    assert rows["startup_leak"]["figure"] == "release.leak_frac"
+    assert rows["startup_leak"]["figure"] == "leak.leak_frac"
     assert rows["startup_leak"]["max"] == pytest.approx(1e-3)
     assert PULLDOWN_VDS > 0

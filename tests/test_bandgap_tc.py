@@ -10,6 +10,7 @@ from gravel.bandgap import tc
 from gravel.bandgap.design import load_design
 from gravel.bandgap.emit import TC_OP_RETRIES
 from judge_cases import BRANCH_LIMITS
+from standin import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -101,15 +102,40 @@ def bench_log(vref, search=None, sweep=None, trim=WALK, every_code=False, probe=
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, text, *options):
+# Point line of a log as the tests write it, before its raw file and row
+POINT = re.compile(r"^tc: (?:search|sweep) .* vref (\S+) .* tries \S+$")
+
+
+def with_raw(tmp_path, text, outside=()):
+    """Return the log with each point line naming a row of p1.raw, and write that file: each row
+    holds the point's VREF, and one unlabelled node that lies 0.35 V above VDD at the rows of the
+    point lines numbered in outside and at 1.0 V elsewhere."""
+    lines, levels = [], []
+    for line in text.splitlines():
+        match = POINT.match(line)
+        if match:
+            try:
+                levels.append(float(match.group(1)))
+            except ValueError:
+                levels.append(0.6)
+            line += f" raw 1 row {len(levels) - 1}"
+        lines.append(line)
+    if levels:
+        count = len(levels)
+        write_raw(tmp_path / "p1.raw", {"v(vdd)": [3.0] * count, "v(vref)": levels, "v(xdut.c1)": [1.3] * count,
+                                        "v(xdut.xr.rb_1)": [3.35 if k in outside else 1.0 for k in range(count)]})
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, text, *options, outside=()):
     path = tmp_path / "run.log"
-    path.write_text(text)
+    path.write_text(with_raw(tmp_path, text, outside))
     return tc.main([str(path), "--design", str(DESIGN), *options])
 
 
-def outcome(tmp_path, capsys, text, *options):
+def outcome(tmp_path, capsys, text, *options, outside=()):
     """Run the script on a log; return its exit code, its figures, its output and its complaints."""
-    code = run(tmp_path, text, *options)
+    code = run(tmp_path, text, *options, outside=outside)
     captured = capsys.readouterr()
 
     # Mark the echo of each run: capsys takes the echo in again, and the next run in the same test drops it.
@@ -326,10 +352,59 @@ def test_missing_log_fails(tmp_path, capsys, monkeypatch):
 
 
 def test_log_read_from_the_signoff_folder(tmp_path, capsys, monkeypatch):
-    (tmp_path / "run.log").write_text(bench_log(ladder(6.25, slope=20e-6)))
+    (tmp_path / "run.log").write_text(with_raw(tmp_path, bench_log(ladder(6.25, slope=20e-6))))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert tc.main(["--design", str(DESIGN)]) == 0
     assert "tc_ppm = " in capsys.readouterr().out
+
+
+# Raw files of the points
+
+def test_unlabelled_node_outside_the_rails_gives_no_figure(tmp_path, capsys):
+    # row 10 is a point of the sweep at the trimmed code
+    code, found, out, _ = outcome(tmp_path, capsys, bench_log(ladder(6.25, slope=20e-6)), outside=(10,))
+    assert code == 0 and "tc_ppm" not in found
+    assert re.search(r"tc: no figure: code \d{4} at .*: 1 nodes outside the rails after 1 of \d tries \(xdut\.xr\.rb_1\)", out)
+
+
+def test_missing_raw_file_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(with_raw(tmp_path, bench_log(ladder(6.25))))
+    (tmp_path / "p1.raw").unlink()
+    assert tc.main([str(path), "--design", str(DESIGN)]) == 2
+    assert "p1.raw" in capsys.readouterr().err
+
+
+def test_raw_file_short_of_a_point_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(with_raw(tmp_path, bench_log(ladder(6.25))))
+    raw = tmp_path / "p1.raw"
+    raw.write_bytes(raw.read_bytes()[:-8 * 4])
+    assert tc.main([str(path), "--design", str(DESIGN)]) == 2
+    assert "cut short" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shift", [2e-5, -2e-5])
+def test_raw_vref_other_than_the_printed_one_fails(tmp_path, capsys, shift):
+    path = tmp_path / "run.log"
+    text = with_raw(tmp_path, bench_log(ladder(6.25)))
+    first = re.search(r"vref (\S+)", text).group(1)
+    path.write_text(text.replace(f"vref {first}", f"vref {float(first) + shift:.9g}", 1))
+    assert tc.main([str(path), "--design", str(DESIGN)]) == 2
+    assert "in the raw file named" in capsys.readouterr().err
+
+
+def test_figure_takes_every_digit_from_the_raw_file(tmp_path, capsys):
+    # the log rounds VREF to six digits; the raw file holds the ladder to full precision
+    vref = ladder(6.25, slope=20e-6)
+    text = with_raw(tmp_path, bench_log(vref))
+    rounded = re.sub(r"vref (\S+)", lambda m: f"vref {float(m.group(1)):.6g}", text)
+    path = tmp_path / "run.log"
+    path.write_text(rounded)
+    assert tc.main([str(path), "--design", str(DESIGN)]) == 0
+    found = dict(re.findall(r"^(tc_\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    exact = 20e-6 / vref(found_code := int(found["tc_trim_code"]), 27.0) * 1e6
+    assert float(found["tc_ppm"]) == pytest.approx(exact, abs=1e-6), found_code
 
 
 # Every-code study
@@ -445,8 +520,8 @@ def test_bench_without_probe_prints_none(tmp_path, capsys):
     assert "tc_ppm" in found and not any(name.startswith("tc_probe") for name in found)
 
 
-def test_card_line_is_read():
-    card = tc.read_log(bench_log(ladder(6.25)))["card"]
+def test_card_line_is_read(tmp_path):
+    card = tc.read_log(with_raw(tmp_path, bench_log(ladder(6.25))))["card"]
     assert card == {"tc1": pytest.approx(-0.00247), "tc2": pytest.approx(2.7e-6), "tnom": 25.0}
 
 

@@ -7,15 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from gravel.bandgap import tc
+from gravel.bandgap import commands, tc
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, TC_MOST, TC_RETRIES, render
+from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, TC_MOST, TC_RETRIES, render, render_bench
 from gravel.card import Card
 from gravel.spice import Job, SimulationError, run_jobs
 from standin import DESIGN, VDD, judge_constants, rails_case, standin_views
 
-DESIGN_PATH = Path(__file__).resolve().parents[1] / "designs" / "bandgap.toml"
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN_PATH = ROOT / "designs" / "bandgap.toml"
 NOMINAL = DESIGN.vref_v
 SECTION = "tt"
 TEMP = 27.0
@@ -198,8 +199,9 @@ def test_node_near_a_rail(standin_logs, case, ok):
     assert code == 0
     assert ("tc_ppm" in found) == ok
     if not ok:
-        assert re.search(r"^tc: no figure: code 0110 at 105 °C: 1 nodes outside the rails after 5 of 5 tries", out,
-                         re.M)
+        # the deck judges the labelled nets alone, so it tries the point once, and the raw file refuses it
+        assert re.search(r"^tc: no figure: code 0110 at 105 °C: 1 nodes outside the rails after 1 of 5 tries "
+                         r"\(xdut\.xr\.rb_1\)", out, re.M)
 
 
 @pytest.mark.parametrize("count, retried", [(8, True), (9, False)])
@@ -273,7 +275,10 @@ def two_point_bench(bench):
 def real_logs(tmp_path_factory):
     """Run both views of the real cell at tt; return {bench: log text}, a failed run's log included."""
     root = tmp_path_factory.mktemp("tc_real")
-    views = render(load_design(DESIGN_PATH))
+    design = load_design(DESIGN_PATH)
+    views = render(design)
+    netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("npn_array", "res_array", "bandgap"))
+    views["benches/bandgap/tc_card.sp"] = render_bench(design, "tc_card", bodies=commands.res_bodies(netlist))
     for bench in ("tc", "tc_card"):
         path = f"benches/bandgap/{bench}.sp"
         views[path] = two_point_bench(views[path])

@@ -6,20 +6,25 @@ import re
 import pytest
 
 from gravel.bandgap import workpoint
-from gravel.bandgap.emit import SWEEP_CODES, WP_RETRIES
+from gravel.bandgap.emit import LABELLED, SWEEP_CODES, WP_RETRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
 from judge_cases import BRANCH_LIMITS
-from standin import DESIGN, NODES, VDD, judge_constants, rails_case, rails_nodes, standin_views
+from standin import DESIGN, NODES, VDD, judge_constants, rails_case, rails_nodes, standin_views, write_raw
 
-GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1}
+GOOD = {"apart": 0.0004, "ratio": 1.05, "mirror": 1.0, "divider": 1.0, "alpha": 0.9, "wild": 0, "tries": 1,
+        "raw": 1, "row": 0}
+
+# Solution of the raw file p1.raw that every point of a written log names: row 0 inside the rails,
+# row 1 with one unlabelled node 0.35 V above VDD
+SOLUTION = {"v(vdd)": [3.3, 3.3], "v(vref)": [0.6, 0.6], "v(xdut.c1)": [1.3, 1.3], "v(xdut.xr.rb_1)": [0.6, 3.65]}
 
 
 def line(label, **values):
     point = {**GOOD, "at": workpoint.POINTS[label], **values}
     return (f"wp: {label} at {point['at']:g} apart {point['apart']:g} ratio {point['ratio']:g} "
             f"mirror {point['mirror']:g} divider {point['divider']:g} alpha {point['alpha']:g} "
-            f"wild {point['wild']} tries {point['tries']}")
+            f"wild {point['wild']} tries {point['tries']} raw {point['raw']} row {point['row']}")
 
 
 def log(changes=None, drop=()):
@@ -29,9 +34,11 @@ def log(changes=None, drop=()):
                      + [line(label, **changes.get(label, {})) for label in workpoint.LABELS if label not in drop]) + "\n"
 
 
-def run(tmp_path, text):
+def run(tmp_path, text, raw=True):
     path = tmp_path / "run.log"
     path.write_text(text)
+    if raw:
+        write_raw(tmp_path / "p1.raw", SOLUTION)
     return workpoint.main([str(path)])
 
 
@@ -98,6 +105,34 @@ def test_node_outside_the_rails_fails(tmp_path, capsys):
     assert f"2 nodes outside the rails after 3 of {len(WP_RETRIES) + 1} tries" in out
 
 
+def test_unlabelled_node_outside_the_rails_in_the_raw_file_fails(tmp_path, capsys):
+    run(tmp_path, log({"code 0101": {"row": 1}}))
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["wp_ok"] == "0"
+    assert "off the working point at code 0101: 1 nodes outside the rails after 1 of" in out
+    assert "xdut.xr.rb_1" in out
+
+
+def test_missing_raw_file_fails(tmp_path, capsys):
+    assert run(tmp_path, log(), raw=False) == 2
+    assert "p1.raw" in capsys.readouterr().err
+
+
+def test_raw_file_short_of_a_point_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log({"code 0101": {"row": 1}}))
+    raw = write_raw(tmp_path / "p1.raw", SOLUTION)
+    raw.write_bytes(raw.read_bytes()[:-8 * len(SOLUTION)])
+    assert workpoint.main([str(path)]) == 2
+    print(capsys.readouterr().err)
+
+
+def test_row_past_the_raw_file_fails(tmp_path, capsys):
+    assert run(tmp_path, log({"code 0101": {"row": 2}})) == 2
+    assert "row 2 is not one of the plot's 2 points" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("order", [(1.10, 1.20), (1.20, 1.10)])
 def test_greatest_drop_in_either_order(tmp_path, capsys, order):
     first, second = order
@@ -142,11 +177,13 @@ def test_ngspice_error_fails(tmp_path, capsys):
 FIGURES = "mirror 1 divider 1 alpha 0.9"
 
 
-@pytest.mark.parametrize("bad", [f"wp: code 0011 at 3 apart nan ratio 1 {FIGURES} wild 0 tries 1",
-                                 f"wp: code 0011 at 3 apart 0.001 ratio 1.0 {FIGURES} wild 0",
-                                 f"wp: code 0011 at 3 apart 1e-3 ratio one {FIGURES} wild 0 tries 1",
-                                 f"wp: code 0011 at 3 apart  ratio 1 {FIGURES} wild 0 tries 1",
-                                 "wp: code 0011 at 3 apart 0.001 ratio 1 wild 0 tries 1"])
+@pytest.mark.parametrize("bad", [f"wp: code 0011 at 3 apart nan ratio 1 {FIGURES} wild 0 tries 1 raw 1 row 0",
+                                 f"wp: code 0011 at 3 apart 0.001 ratio 1.0 {FIGURES} wild 0 raw 1 row 0",
+                                 f"wp: code 0011 at 3 apart 1e-3 ratio one {FIGURES} wild 0 tries 1 raw 1 row 0",
+                                 f"wp: code 0011 at 3 apart  ratio 1 {FIGURES} wild 0 tries 1 raw 1 row 0",
+                                 "wp: code 0011 at 3 apart 0.001 ratio 1 wild 0 tries 1 raw 1 row 0",
+                                 f"wp: code 0011 at 3 apart 0.001 ratio 1 {FIGURES} wild 0 tries 1",
+                                 f"wp: code 0011 at 3 apart 0.001 ratio 1 {FIGURES} wild 0 tries 1 raw 1 row 0.5"])
 def test_garbled_line_fails(tmp_path, capsys, bad):
     text = log(drop={"code 0011"}) + bad + "\n"
     assert run(tmp_path, text) == 2
@@ -177,6 +214,7 @@ def test_missing_log_fails(tmp_path, capsys, monkeypatch):
 
 def test_log_read_from_the_signoff_folder(tmp_path, capsys, monkeypatch):
     (tmp_path / "run.log").write_text(log())
+    write_raw(tmp_path / "p1.raw", SOLUTION)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert workpoint.main([]) == 0
     assert figures(capsys.readouterr().out)["wp_ok"] == "1"
@@ -237,7 +275,7 @@ def cut_short(bench):
 
 @pytest.fixture(scope="module")
 def standin_runs(tmp_path_factory):
-    """Run the emitted working-point bench on the stand-in for every case; return {case: log text}."""
+    """Run the emitted working-point bench on the stand-in for every case; return {case: log path}."""
     root = tmp_path_factory.mktemp("wp_standin")
     jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
             for case, (values, _) in STANDIN_CASES.items()]
@@ -245,27 +283,27 @@ def standin_runs(tmp_path_factory):
     views["benches/bandgap/wp.sp"] = cut_short(views["benches/bandgap/wp.sp"])
     jobs.append(Job("unfinished", bench_deck(views, "wp", "tt", 27.0, VDD)))
     folders = run_jobs(jobs, root, label="wp stand-in", count=2)
-    logs = {name: (folder / "ngspice.out").read_text() for name, folder in folders.items()}
+    logs = {name: folder / "ngspice.out" for name, folder in folders.items()}
     # a temperature sweep that ngspice refuses
     views = standin_views("wp")
     views["benches/bandgap/wp.sp"] = views["benches/bandgap/wp.sp"].replace("dc temp ", "dc tmep ")
     with pytest.raises(SimulationError):
         run_one(Job("refused", bench_deck(views, "wp", "tt", 27.0, VDD)), root / "refused")
-    logs["refused"] = (root / "refused" / "ngspice.out").read_text()
+    logs["refused"] = root / "refused" / "ngspice.out"
     return logs
 
 
 @pytest.fixture(scope="module")
 def branch_runs(tmp_path_factory):
-    """Run the emitted working-point bench on the stand-in for every branch case; return {case: log text}."""
+    """Run the emitted working-point bench on the stand-in for every branch case; return {case: log path}."""
     jobs = [Job(case, bench_deck(standin_views("wp", **values), "wp", "tt", 27.0, VDD))
             for case, (values, _) in BRANCH_CASES.items()]
     folders = run_jobs(jobs, tmp_path_factory.mktemp("wp_branch"), label="wp branch stand-in", count=2)
-    return {name: (folder / "ngspice.out").read_text() for name, folder in folders.items()}
+    return {name: folder / "ngspice.out" for name, folder in folders.items()}
 
 
 def check_case(tmp_path, capsys, log, ok):
-    assert run(tmp_path, log) == 0
+    assert workpoint.main([str(log)]) == 0
     out = capsys.readouterr().out
     print(out)
     assert figures(out)["wp_ok"] == str(ok)
@@ -285,7 +323,7 @@ def test_branch_on_the_standin(branch_runs, tmp_path, capsys, case):
 
 def test_standin_healthy_point_prints_the_judge_figures(standin_runs):
     # the stand-in holds each figure at its value; VB follows VREF through the divider equation
-    points = workpoint.read_points(standin_runs["collectors_9mv"])
+    points = workpoint.read_points(standin_runs["collectors_9mv"].read_text())
     for label, point in points.items():
         assert point["mirror"] == pytest.approx(NODES["mirror"], rel=1e-4), label
         assert point["divider"] == pytest.approx(NODES["divider"], rel=1e-4), label
@@ -294,26 +332,26 @@ def test_standin_healthy_point_prints_the_judge_figures(standin_runs):
 
 
 def test_standin_vref_0p8_reads_the_divider_off_by_a_third(branch_runs):
-    point = workpoint.read_points(branch_runs["vref_0p8_normal_core"])["temp 1000 125"]
+    point = workpoint.read_points(branch_runs["vref_0p8_normal_core"].read_text())["temp 1000 125"]
     print(point, flush=True)
     assert point["divider"] == pytest.approx(0.8 / NODES["vref"], rel=0.01)
     assert point["mirror"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_bench_prints_the_standin_figures(standin_runs):
-    points = workpoint.read_points(standin_runs["collectors_9mv"])
+    points = workpoint.read_points(standin_runs["collectors_9mv"].read_text())
     for label, point in points.items():
         assert point["apart"] == pytest.approx(0.009, rel=1e-6), label
         assert point["ratio"] == pytest.approx(1.05, rel=1e-3), label
         assert point["tries"] == 1, label
     # the points past a limit are solved again at every gmin, and still fail; the others once
-    points = workpoint.read_points(standin_runs["ratio_below_half"])
+    points = workpoint.read_points(standin_runs["ratio_below_half"].read_text())
     assert {label for label, point in points.items() if point["tries"] == len(WP_RETRIES) + 1} == set(HOT_LABELS)
     assert {point["tries"] for label, point in points.items() if label not in HOT_LABELS} == {1}
 
 
 def test_points_are_solved_again_at_their_own_temperature(standin_runs):
-    log = standin_runs["ratio_below_half"]
+    log = standin_runs["ratio_below_half"].read_text()
     found = log.count("Doing analysis at TEMP = 125.000000 ")
     print(f"125 °C: {found} analyses", flush=True)
     # one op for each code and each later gmin
@@ -321,16 +359,21 @@ def test_points_are_solved_again_at_their_own_temperature(standin_runs):
 
 
 def test_run_that_stops_early_fails(standin_runs, tmp_path, capsys):
-    assert run(tmp_path, standin_runs["unfinished"]) == 2
+    assert workpoint.main([str(standin_runs["unfinished"])]) == 2
     assert "did not finish" in capsys.readouterr().err
 
 
 def test_run_with_an_ngspice_error_fails(standin_runs, tmp_path, capsys):
-    assert run(tmp_path, standin_runs["refused"]) == 2
+    assert workpoint.main([str(standin_runs["refused"])]) == 2
     print(capsys.readouterr().err)
 
 
-def test_rails_list_holds_the_cell_nodes():
+def test_rails_list_holds_the_labelled_nets_only():
     nodes = rails_nodes(standin_views("wp")["benches/bandgap/wp.sp"])
-    for node in ("xdut.pg", "xdut.sn", "xdut.su", "xdut.xr.rb_1", "xdut.tail"):
-        assert node in nodes
+    assert nodes == [f"xdut.{net}" for net in LABELLED] + ["vref"]
+
+
+def test_unlabelled_node_past_a_rail_is_caught_by_the_raw_file_alone(branch_runs):
+    # the in-deck check, on the labelled nets, passes the point; the post-processor refuses it
+    points = workpoint.read_points(branch_runs["node_past_above_vdd"].read_text())
+    assert all(points[label]["wild"] == 0 and points[label]["tries"] == 1 for label in HOT_LABELS)

@@ -4,7 +4,8 @@ import tomllib
 from pathlib import Path
 
 from .. import kit as kits
-from ..spice import Job, printed_values, run_jobs
+from ..spice import Job, SimulationError, printed_values, run_jobs
+from . import oppoint, supply
 from .design import SWITCH_VDS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -69,7 +70,14 @@ def supply_deck(views, section, temp, vdd, kit="sky130A"):
 
 
 def supply_point(views, folder, section="tt", temp=27.0, vdd=3.3, kit="sky130A"):
-    """Return {idd_ua, vref_v} of the supply bench at one process section, temperature and VDD."""
+    """Return {idd_ua, vref_v} of the supply bench at one process section, temperature and VDD, as
+    its post-processor prints them; raise SimulationError where it prints none."""
     job = Job("supply", supply_deck(views, section, temp, vdd, kit))
     found = run_jobs([job], folder, label="supply")["supply"]
-    return printed_values((found / "ngspice.out").read_text(), ["idd_ua", "vref_v"])
+    try:
+        figures, reason = supply.figures(found / "ngspice.out")
+    except oppoint.PointError as error:
+        raise SimulationError(f"supply bench log refused: {error}") from error
+    if reason:
+        raise SimulationError(f"no value of idd_ua: {reason}")
+    return figures

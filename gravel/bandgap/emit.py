@@ -21,6 +21,12 @@ SETTLE = {"collectors": 0.01, "vref": 0.3}
 # Rails of a solution: a node above VDD by more than this, or below VSS by more, is not one that the cell can reach
 RAIL_MARGIN = 0.3
 
+# Internal nets of the cell that the layout labels, and so the only ones that keep their names in the
+# extracted netlist besides the ports (doc/layout.rst). A bench names no other net: the retries inside
+# a deck decide on these, and the post-processors check every node of the raw file against the rails.
+LABELLED = ("c1", "c2", "e2", "b1", "vb", "pg", "tail", "n1", "o1", "d1", "d2", "d3",
+            "s1", "s2", "s3", "s4_1", "sn", "su")
+
 # gmin of each operating-point try: ngspice's own value first, then two others
 GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
 
@@ -72,6 +78,14 @@ ALPHA_MAX = 1.05
 # and ran slower. Gmin stepping can land where kit resistors hold tens of volts, past which the
 # model's voltage term turns their resistance negative; the rails check refuses those.
 SOLVER = "klu"
+
+# Solver options of the supply, release and leakage benches, whose figures are single operating
+# points: tolerances tight enough that the route ngspice takes to the point leaves the figures alike
+# to 1e-6. At the defaults (reltol 1e-3, vntol 1 uV) the supply bench at tt, -40 °C and 3.0 V read
+# VREF 5.8e-6 apart on the schematic and on a renamed, flattened copy of the cell, where dynamic gmin
+# stepping failed on one and not on the other; with these both copies read alike at every supply
+# run at tt, and the five runs took about the same time.
+POINT_SOLVER = SOLVER + " reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 # Solver options of the working-point bench: rshunt adds 1 pS from every node to ground. In that
 # bench at ss_cold, fs_cold and sf_hot (runs of 2026-12-25), KLU reported a singular matrix at a
@@ -170,6 +184,7 @@ BENCHES = {
     "supply": ("supply.sp.j2", {}),
     "wp": ("wp.sp.j2", {}),
     "release": ("release.sp.j2", {}),
+    "leak": ("leak.sp.j2", {}),
     "tc": ("tc.sp.j2", {"card": False, "every_code": False}),
     "tc_card": ("tc.sp.j2", {"card": True, "every_code": False}),
     "tc_codes": ("tc.sp.j2", {"card": False, "every_code": True}),
@@ -177,6 +192,11 @@ BENCHES = {
     "tc_second_state": ("tc.sp.j2", {"card": False, "every_code": True, "codes": SECOND_STATE["codes"],
                                      "case": SECOND_STATE["case"]}),
 }
+
+# Benches that gravel.bandgap.commands renders at run time from the netlist that signoff hands it:
+# the card views need the path of every res_xhigh_po body, and the leakage bench the pull-down's
+# device name, which extraction changes. They are not written into benches/.
+COMMAND_BENCHES = ("tc_card", "tc_card_codes", "leak")
 PORTS = {"vdd", "vss", "vref", "trim3", "trim2", "trim1", "trim0"}
 
 
@@ -203,7 +223,9 @@ def _context(design, kit="sky130A"):
         "code": design.power_up_code,
         "code_bits": format(design.power_up_code, "04b"),
         "settle": SETTLE,
+        "collectors": f"{SETTLE['collectors']:g}",
         "rail": RAIL_MARGIN,
+        "labelled": [f"xdut.{net}" for net in LABELLED] + ["vref"],
         "gmin_tries": GMIN_TRIES,
         "wp_retries": WP_RETRIES,
         "sweep_codes": [format(code, "04b") for code in SWEEP_CODES],
@@ -226,6 +248,7 @@ def _context(design, kit="sky130A"):
         "temp_swept": f"v(drop) / {8.617333e-5 * math.log(design.n):.9g} - 273.15",
         "working_drop": f"{WORKING_DROP:g}",
         "solver": SOLVER,
+        "point_solver": POINT_SOLVER,
         "wp_solver": WP_SOLVER,
         "tc_solver": TC_SOLVER,
         "tc_op_retries": TC_OP_RETRIES,
@@ -238,6 +261,7 @@ def _context(design, kit="sky130A"):
         "sweep_points": tc_points,
         **card_coefficients(),
         **RELEASE,
+        "inject_a": f"{float(RELEASE['inject'].rstrip('u')) * 1e-6:g}",
     }
 
 
@@ -268,52 +292,11 @@ def segment_ratio(design, kit="sky130A"):
     return ohms(design.long_l) / ohms(design.unit_l)
 
 
-# Inner nodes of the kit's res_xhigh_po subcircuit: its body lies between t1 and t2, inside x0.
-# Under a node set that ngspice takes from a failed Newton step, that body can hold tens of volts
-# while the cell's own nodes look sane, so the rails check looks at these nodes too.
-RES_INNER = ("x0.t1", "x0.t2")
-
-# Nodes in one line of the rails check, few enough for ngspice's line buffer
+# Names in one line of a foreach list, few enough for ngspice's line buffer
 NODES_A_LINE = 100
 
-
-def inner_nodes(cells):
-    """Return the probe names of every node inside the bandgap cell and its res_array, ports left out,
-    and of the body ends inside each kit resistor."""
-    names = []
-    for cell, prefix in (("bandgap", "xdut."), ("res_array", "xdut.xr.")):
-        text = cells[f"cells/{cell}.spice"]
-        found = []
-        for line in text.splitlines():
-            words = line.split()
-            if not words or not words[0][0].lower() in "xmrcqd" or words[0].startswith("*"):
-                continue
-            # take the nodes: every word after the name up to the subcircuit or model name
-            for word in words[1:]:
-                if "=" in word or word.startswith(("sky130_fd_pr__", "npn_array", "res_array")):
-                    break
-                if word.lower() not in PORTS and word.lower() not in {"re_p", "re_n", "rb_in", "rb_t0", "rb_t1",
-                                                                     "rb_t2", "rb_t3", "rb_out"}:
-                    found.append(word)
-            if any(word.startswith(PREFIX + "res_") for word in words):
-                found += [f"{words[0]}.{inner}" for inner in RES_INNER]
-        for word in dict.fromkeys(found):
-            names.append(prefix + word)
-    return names
-
-
-def res_bodies(cells):
-    """Return the B source of every res_xhigh_po body in the cell and its res_array, and in the
-    card view's probe segment: ngspice turns each body, a resistor whose value holds v(), into one."""
-    bodies = []
-    for cell, prefix in (("bandgap", "xdut."), ("res_array", "xdut.xr.")):
-        for line in cells[f"cells/{cell}.spice"].splitlines():
-            words = line.split()
-            if words and words[0][0].lower() == "x" and any(word.startswith(CARD_DEVICE) for word in words):
-                bodies.append(f"b.{prefix}{words[0]}.x0.brbody")
-    if not bodies:
-        raise ValueError("the cell holds no res_xhigh_po segment")
-    return bodies + ["b.xprobe.x0.brbody"]
+# The card view's probe segment, a bench element beside the cell
+PROBE_BODY = "b.xprobe.x0.brbody"
 
 
 def node_lines(names):
@@ -322,18 +305,37 @@ def node_lines(names):
 
 
 def render(design, netlist=True, benches=True):
-    """Return {relative path: text} of the cells and benches of a design point."""
+    """Return {relative path: text} of the cells and of the benches that are written into benches/."""
     environment = _environment()
     context = _context(design)
-    cells = {f"cells/{cell}.spice": environment.get_template(template).render(context)
-             for cell, template in CELLS.items()}
-    context["nodes"] = node_lines(inner_nodes(cells))
-    context["bodies"] = node_lines(res_bodies(cells))
-    views = dict(cells) if netlist else {}
+    views = {}
+    if netlist:
+        views.update({f"cells/{cell}.spice": environment.get_template(template).render(context)
+                      for cell, template in CELLS.items()})
     if benches:
         for bench, (template, switches) in BENCHES.items():
-            views[f"benches/bandgap/{bench}.sp"] = environment.get_template(template).render(context, **switches)
+            if bench not in COMMAND_BENCHES:
+                views[f"benches/bandgap/{bench}.sp"] = environment.get_template(template).render(context, **switches)
     return views
+
+
+def render_bench(design, bench, bodies=None, pulldowns=None):
+    """Return the text of one bench, its title on the first line and no cells in it. The card views
+    take the B source of every res_xhigh_po body of the cell (bodies), the leakage bench the probe
+    stem of each pull-down device (pulldowns), both as found in the netlist that is simulated."""
+    if bench not in BENCHES:
+        raise ValueError(f"no bench {bench!r}; the bandgap has {', '.join(BENCHES)}")
+    template, switches = BENCHES[bench]
+    context = _context(design)
+    if switches.get("card"):
+        if not bodies:
+            raise ValueError(f"the {bench} bench needs the cell's res_xhigh_po bodies")
+        context["bodies"] = node_lines(list(bodies) + [PROBE_BODY])
+    if bench == "leak":
+        if not pulldowns:
+            raise ValueError("the leak bench needs the pull-down's probe")
+        context["pulldowns"] = list(pulldowns)
+    return _environment().get_template(template).render(context, **switches)
 
 
 def netlist_digest(views):

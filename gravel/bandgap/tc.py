@@ -1,8 +1,10 @@
 """Bandgap temperature coefficient
 
-Reads the "tc:" lines that the temperature benches (benches/bandgap/tc.sp and tc_card.sp) print and
-prints the box figure tc_ppm at the trimmed code: (greatest VREF - least VREF) over VREF at 27 °C
-and the span of the sweep, with the trim search's own point as the 27 °C point. Run by signoff after
+Reads the "tc:" lines that the temperature benches (benches/bandgap/tc.sp, and tc_card, which
+gravel.bandgap.commands renders) print, checks every node of each point's solution in the run's raw
+files against the rails, and prints the box figure tc_ppm at the trimmed code: (greatest VREF - least
+VREF) over VREF at 27 °C and the span of the sweep, with the trim search's own point as the 27 °C
+point. Run by signoff after
 each run of a bench, as python -m gravel.bandgap.tc, reading run.log in $SIGNOFF_DIR. With --codes
 it reads the every-code study benches (tc_codes.sp, tc_card_codes.sp) and prints the box figure of
 each code, the code nearest the nominal VREF and the code of least box figure.
@@ -14,14 +16,14 @@ import re
 import sys
 from pathlib import Path
 
-from . import workpoint
+from . import oppoint, workpoint
 from .design import load_design
 from .emit import TC_OP_RETRIES, TC_RETRIES, TC_SWEEP, sweep_values
 
 CODES = range(16)
 TEMPS = [float(value) for value in sweep_values(TC_SWEEP)]
 TRIM_TEMP = 27.0
-FIELDS = ("at", "vref", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries")
+FIELDS = ("at", "vref", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries", "raw", "row")
 NUMBERS = " ".join(rf"{name} (\S+)" for name in FIELDS)
 SEARCH = re.compile(rf"^tc: search (\S+) {NUMBERS}\s*$")
 SWEEP = re.compile(rf"^tc: sweep (\S+) (\S+) {NUMBERS}\s*$")
@@ -95,6 +97,24 @@ def read_log(text, overflows=False):
             log["notes"].append(match.group(1))
         else:
             raise TcError(f"unreadable bench line: {line!r}")
+    return log
+
+
+def check_rails(log, folder):
+    """Check every node of each point's solution in the run's raw files against the rails, and take
+    each point's VREF from its raw file to every digit."""
+    points = {f"search code {code:04b}": point for code, point in log["search"].items()}
+    points.update({f"code {code:04b} at {temp:g} °C": point for (code, temp), point in log["sweep"].items()})
+    if not points:
+        return log
+    workpoint.check_rails(points, folder, TcError)
+    plots = {}
+    for label, point in points.items():
+        try:
+            exact = oppoint.raw_values(folder, point, ("v(vref)",), label, plots)["v(vref)"]
+            point["vref"] = oppoint.agrees(point["vref"], exact, "VREF", label)
+        except oppoint.PointError as error:
+            raise TcError(str(error)) from error
     return log
 
 
@@ -247,7 +267,7 @@ def codes_result(log, nominal):
 
 def _print_probe(log):
     for temp, ohms in sorted(log["probe"].items()):
-        print(f"tc_probe_{'m' if temp < 0 else ''}{abs(temp):g}_ohm = {ohms:.6g}")
+        print(f"tc_probe_{'m' if temp < 0 else ''}{abs(temp):g}_ohm = {ohms:.9g}")
 
 
 def main(argv=None):
@@ -263,7 +283,7 @@ def main(argv=None):
     try:
         design = load_design(args.design)
         nominal = design.vref_v
-        log = read_log(path.read_text(), overflows=args.codes)
+        log = check_rails(read_log(path.read_text(), overflows=args.codes), path.parent)
         if args.codes:
             rows, near, least, bound = codes_result(log, nominal)
             rb = rb_at_nominal(log["search"], nominal, design)
@@ -309,15 +329,15 @@ def main(argv=None):
     if "trim_code" in figures:
         print(f"tc_trim_code = {figures['trim_code']}")
     if figures.get("rb_units") is not None:
-        print(f"tc_rb_units = {figures['rb_units']:.3f}")
+        print(f"tc_rb_units = {figures['rb_units']:.6f}")
     if "ppm" in figures:
-        print(f"tc_vref_v = {figures['vref_v']:.6f}")
-        print(f"tc_vref_min_v = {figures['vref_min_v']:.6f}")
-        print(f"tc_vref_max_v = {figures['vref_max_v']:.6f}")
+        print(f"tc_vref_v = {figures['vref_v']:.9f}")
+        print(f"tc_vref_min_v = {figures['vref_min_v']:.9f}")
+        print(f"tc_vref_max_v = {figures['vref_max_v']:.9f}")
         print(f"tc_t_min_c = {figures['t_min_c']:g}")
         print(f"tc_t_max_c = {figures['t_max_c']:g}")
         print(f"tc_retried = {figures['retried']}")
-        print(f"tc_ppm = {figures['ppm']:.3f}")
+        print(f"tc_ppm = {figures['ppm']:.6f}")
     return 0
 
 

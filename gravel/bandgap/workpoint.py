@@ -1,7 +1,8 @@
 """Bandgap working-point verdict
 
 Reads the "wp:" lines that the working-point bench (benches/bandgap/wp.sp) prints, one for each
-point, and prints wp_ok: 1 only when every point of the bench sits on the working point. Run by
+point, checks every node of each point's solution in the run's raw files against the rails, and
+prints wp_ok: 1 only when every point of the bench sits on the working point. Run by
 signoff after each run of the bench, as python -m gravel.bandgap.workpoint, reading run.log in
 $SIGNOFF_DIR.
 """
@@ -12,6 +13,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import rails
 from .emit import ALPHA_MAX, DIVIDER_TOL, HALF, MIRROR_TOL, SETTLE, WORKING_DROP, WP_RETRIES, wp_points
 
 # Collectors within 10 mV of each other, as the supply bench asks
@@ -19,7 +21,7 @@ COLLECTORS = SETTLE["collectors"]
 
 POINTS = {label: value for points in wp_points().values() for label, value in points}
 LABELS = list(POINTS)
-FIELDS = ("at", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries")
+FIELDS = ("at", "apart", "ratio", "mirror", "divider", "alpha", "wild", "tries", "raw", "row")
 LINE = re.compile(r"^wp: ((?:vdd|temp) [01]{4} \S+|code [01]{4}) " + " ".join(rf"{name} (\S+)" for name in FIELDS)
                   + r"\s*$")
 # ngspice's own complaints, each of which voids the run. An index past the end of a vector is only a
@@ -48,9 +50,11 @@ def number(text, what, label, error=WorkpointError):
 
 
 def counted(point, label, error=WorkpointError):
-    """Turn the wild and tries figures of a point into whole counts, refusing any other value, and
-    refuse a negative collector difference, which the bench prints as a magnitude."""
-    for name in ("wild", "tries"):
+    """Turn the wild, tries, raw and row figures of a point into whole counts, refusing any other
+    value, and refuse a negative collector difference, which the bench prints as a magnitude."""
+    for name in ("wild", "tries", "raw", "row"):
+        if name not in point:
+            continue
         if point[name] != int(point[name]) or point[name] < 0:
             raise error(f"{label}: {name} {point[name]:g} is not a count")
         point[name] = int(point[name])
@@ -93,11 +97,25 @@ def read_points(text):
     return points
 
 
+def check_rails(points, folder, error=WorkpointError):
+    """Add to each point's wild count the nodes of its raw file in folder that lie outside the rails,
+    and keep their names under "outside"; a raw file missing, short or unreadable is an error."""
+    try:
+        outside = rails.wild(Path(folder), {label: (point["raw"], point["row"]) for label, point in points.items()})
+    except rails.RailsError as reason:
+        raise error(str(reason)) from reason
+    for label, point in points.items():
+        point["outside"] = outside[label]
+        point["wild"] = max(point["wild"], len(outside[label]))
+    return points
+
+
 def judge(point, tries=len(WP_RETRIES) + 1):
     """Return the reason a point is off its working point, or None when it sits on it; tries is the
     number of tries that the bench gives a point."""
     if point["wild"]:
-        return f"{point['wild']} nodes outside the rails after {point['tries']} of {tries} tries"
+        shown = f" ({rails.describe(point['outside'])})" if point.get("outside") else ""
+        return f"{point['wild']} nodes outside the rails after {point['tries']} of {tries} tries{shown}"
     if not point["apart"] < COLLECTORS:
         return (f"collectors {point['apart'] * 1e3:.2f} mV apart after {point['tries']} tries, "
                 f"limit {COLLECTORS * 1e3:g} mV")
@@ -145,7 +163,7 @@ def main(argv=None):
     if log is None:
         return 2
     try:
-        points = read_points(log.read_text())
+        points = check_rails(read_points(log.read_text()), log.parent)
     except OSError as error:
         print(f"workpoint: bench log unreadable: {error}", file=sys.stderr)
         return 2

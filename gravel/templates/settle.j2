@@ -1,28 +1,44 @@
 {#- Operating-point macros of the bandgap benches -#}
-{% macro rails(nodes, rail) -%}
-let wild = 0
-{% for line in nodes -%}
-foreach node {{ line | join(" ") }}
-  let wild = wild + (vecmax(v($node) - v(vdd)) gt {{ rail }}) + (vecmin(v($node)) lt -{{ rail }})
+{#- count the labelled nets more than rail outside the rails, point by point -#}
+{% macro rails(rail) -%}
+let wild = 0 * v(vdd)
+foreach node {{ labelled | join(" ") }}
+  let wild = wild + (v($node) - v(vdd) gt {{ rail }}) + (v($node) lt -{{ rail }})
 end
-{% endfor -%}
 {%- endmacro %}
-{% macro settle(analysis, nodes, rail, tries) -%}
-* try each gmin in turn while the solution leaves the rails; drop the plots first, so that no
-* figure can be read from an earlier analysis when this one fails
+{#- one analysis, its plot written to the next raw file of the run folder, p1.raw, p2.raw, ... -#}
+{% macro analyse(analysis) -%}
+let rawk = $rawn + 1
+set rawn = "$&rawk"
+{{ analysis }}
+write p{$rawn}.raw
+{%- endmacro %}
+{#- the labelled nets outside the rails, and the collectors apart, point by point -#}
+{% macro off(rail) -%}
+{{ rails(rail) }}
+let off = wild + (abs(v(xdut.c1) - v(xdut.c2)) gt {{ collectors }})
+{%- endmacro %}
+{% macro settle(analysis, rail, tries) -%}
+* try each gmin in turn while a labelled net leaves the rails or the collectors part; drop the plots
+* first, so that no figure can be read from an earlier analysis when this one fails
 option gmin={{ tries[0] }}
 destroy all
-{{ analysis }}
-{{ rails(nodes, rail) }}
+{{ analyse(analysis) }}
+{{ off(rail) }}
 set tries = 1
 {% for gmin in tries[1:] -%}
-if wild > 0
+if off > 0
   option gmin={{ gmin }}
   destroy all
-  {{ analysis }}
-  {{ rails(nodes, rail) | indent(2) }}
+  {{ analyse(analysis) | indent(2) }}
+  {{ off(rail) | indent(2) }}
   set tries = {{ loop.index + 1 }}
 end
 {% endfor -%}
 option gmin={{ tries[0] }}
+{%- endmacro %}
+{#- raw files in binary, numbered from 1 -#}
+{% macro raw_files() -%}
+set filetype=binary
+set rawn = 0
 {%- endmacro %}

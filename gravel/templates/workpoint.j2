@@ -1,10 +1,11 @@
 {#- Working-point macros of the bandgap benches: each point judged on the working point, and each
 point of a sweep that lands off it solved again. Import with context. -#}
+{% from "settle.j2" import rails, analyse with context -%}
 {#- figures of a judged point, in the order the benches print them -#}
 {% set judged = ["swept", "apart", "ratio", "mirror", "divider", "alpha", "wild"] -%}
 {#- judge every point of the current plot: collectors apart, Re drop over VT ln(N) between half the
 working drop and the working drop, the output branch and the core's collector current against the
-drops of their resistors, nodes outside the rails; swept is the expression of the swept value -#}
+drops of their resistors, labelled nets outside the rails; swept is the expression of the swept value -#}
 {% macro judge(swept, level=False) -%}
 let swept = {{ swept }}
 let apart = abs(v(xdut.c1) - v(xdut.c2))
@@ -17,12 +18,7 @@ let mirror = i1 / (abs(icore) + 1e-15)
 let divider = v(vref) / (abs({{ divider_vb }} * v(xdut.vb) + {{ divider_i1 }} * i1) + 1e-15)
 * the core's collector current over Q2's emitter current, the Re drop
 let alpha = icore / (abs({{ alpha_re }} * v(xdut.e2)) + 1e-15)
-let wild = 0 * v(xdut.c1)
-{% for line in nodes -%}
-foreach node $rails{{ loop.index }}
-  let wild = wild + (v($node) - v(vdd) gt {{ rail }}) + (v($node) lt -{{ rail }})
-end
-{% endfor -%}
+{{ rails(rail) }}
 {% if level -%}
 let level = v(vref)
 {% endif -%}
@@ -34,8 +30,11 @@ let good = good * (abs(mirror - 1) lt {{ mirror_tol }}) * (abs(divider - 1) lt {
 {% set kept = judged + ["good"] + (["level"] if level else []) -%}
 option gmin={{ gmin_tries[0] }}
 destroy all
-{{ analysis }}
+{{ analyse(analysis) }}
 set sweep = $curplot
+* raw file and row of each point's solution
+let rawid = $rawn + 0 * v(xdut.c1)
+let rawrow = vector(length(v(xdut.c1)))
 {% for name, shift in (("values", 0), ("before", -1), ("after", 1)) -%}
 let {{ name }} = unitvec({{ points | length }})
 {% for label, value in points -%}
@@ -63,18 +62,21 @@ foreach k {{ range(points | length) | join(" ") }}
     option gmin={{ gmin }}
 {%- if kind == "op" %}
     {{ setter }} $&pick
-    op
+    {{ analyse("op") | indent(4) }}
 {%- elif kind == "ramp" %}
     {{ setter }} $&pick
-    dc vdd 0 $vdd0 {{ tc_ramp_step }}
+    {{ analyse("dc vdd 0 $vdd0 " ~ tc_ramp_step) | indent(4) }}
 {%- else %}
     let fromv = {{ kind }}[$k]
     let stepv = pick - fromv
-    dc {{ source }} $&fromv $&pick $&stepv
+    {{ analyse("dc " ~ source ~ " $&fromv $&pick $&stepv") | indent(4) }}
 {%- endif %}
     {{ judge(swept, level) | indent(4) }}
 {%- if kind != "op" %}
     let last = length(apart) - 1
+    set lastrow = "$&last"
+{%- else %}
+    set lastrow = 0
 {%- endif %}
 {%- for name in kept %}
     let r{{ loop.index }} = {{ name }}{{ "[$&last]" if kind != "op" }}
@@ -86,6 +88,8 @@ foreach k {{ range(points | length) | join(" ") }}
     let {{ name }}[$k] = $again[{{ loop.index }}]
 {%- endfor %}
     let tries[$k] = {{ loop.index + 1 }}
+    let rawid[$k] = $rawn
+    let rawrow[$k] = $lastrow
   end
 end
 {% endfor -%}
@@ -99,8 +103,10 @@ option gmin={{ gmin_tries[0] }}
 let pick = {{ name }}[{{ index }}]
 set p{{ name }} = "$&pick"
 {% endfor -%}
-let pick = tries[{{ index }}]
-set ptries = "$&pick"
-echo "{{ tag }}: {{ label }} at $pswept {{ 'vref $plevel ' if level }}apart $papart ratio $pratio mirror $pmirror divider $pdivider alpha $palpha wild $pwild tries $ptries"
+{% for name in ("tries", "rawid", "rawrow") -%}
+let pick = {{ name }}[{{ index }}]
+set p{{ name }} = "$&pick"
+{% endfor -%}
+echo "{{ tag }}: {{ label }} at $pswept {{ 'vref $plevel ' if level }}apart $papart ratio $pratio mirror $pmirror divider $pdivider alpha $palpha wild $pwild tries $ptries raw $prawid row $prawrow"
 {% endfor -%}
 {%- endmacro %}

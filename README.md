@@ -37,17 +37,20 @@ The device tables that the sizing reads are built by `gravel lut build` into `bu
 
 The sympy model of the bandgap core lives in `gravel/bandgap/`. `make study` (or `gravel study bandgap-model`) holds it against a study bench of the kit's NPNs and resistors around an ideal opamp and mirror, in the nom, high and low resistor views, and prints each comparison with its tolerance from `specs/bandgap.toml` and the miss list. Each miss must stand in `signoff/pending` under a `gravel:model:NAME` row, NAME being the tolerance. The study exits non-zero on a miss that is not listed, on a listed row that every comparison of its name now meets (remove the row), and on a failed sign check. `doc/bandgap_model.rst` is the study's page, written by `make study-doc`. The study bench is never part of a signed-off block.
 
-The cell has five benches in `benches/bandgap/`, each emitted with it and run by `signoff run`:
+The cell has six benches, each run by `signoff run`. Four are decks in `benches/bandgap/`, emitted with the cell; two are `command` benches that `gravel.bandgap.commands` renders at run time, because they need device names that extraction changes, which it finds in the netlist that signoff hands it. Each bench prints one line for each operating point or sweep point, with the raw file that holds its solution, and a post-processor prints the figures:
 
-| Bench | What it prints | Rows |
-|---|---|---|
-| `supply.sp` | supply current and VREF at the power-up code, from an operating point without `.nodeset` | `idd`, `vref_pu` |
-| `wp.sp` | one line for each point of the working-point check: every code at 27 °C, and VDD and temperature sweeps at codes 0000, 1000 and 1111; `gravel.bandgap.workpoint` reads them and prints `wp_ok` | `wp_ok` |
-| `release.sp` | the start-up's release current, the opamp tail's VSD and VDSAT there, and the pull-down's leakage at the working point | `startup_release`, `startup_tail`, `startup_leak` |
-| `tc.sp` | the trim search at 27 °C and VREF from -40 to 125 °C at the trimmed code; `gravel.bandgap.tc` reads them and prints the box figure `tc_ppm` and the trimmed code | `tc`, `tc_stretch` |
-| `tc_card.sp` | the same with the card's tc1 and tc2 given to every `res_xhigh_po` body | `tc_card` |
+| Bench | What it prints | Post-processor | Rows |
+|---|---|---|---|
+| `supply.sp` | supply current and VREF at the power-up code, from an operating point without `.nodeset` | `gravel.bandgap.supply` | `idd`, `vref_pu` |
+| `wp.sp` | one line for each point of the working-point check: every code at 27 °C, and VDD and temperature sweeps at codes 0000, 1000 and 1111 | `gravel.bandgap.workpoint`, prints `wp_ok` | `wp_ok` |
+| `release.sp` | the start-up's release current and the opamp tail's VSD at release, with VDSAT from the tables | `gravel.bandgap.release` | `startup_release`, `startup_tail` |
+| `leak` (command) | the start-up pull-down's leakage at the working point, the device found by its nets | `gravel.bandgap.release leak` | `startup_leak` |
+| `tc.sp` | the trim search at 27 °C and VREF from -40 to 125 °C at the trimmed code | `gravel.bandgap.tc`, prints the box figure `tc_ppm` and the trimmed code | `tc`, `tc_stretch` |
+| `tc_card` (command) | the same with the card's tc1 and tc2 given to every `res_xhigh_po` body found in the netlist | `gravel.bandgap.tc` | `tc_card` |
 
-`tc_codes.sp` and `tc_card_codes.sp` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
+A bench names only the cell's pins and the labelled nets of `doc/layout.rst`, the names that survive extraction. The post-processors check every node of each solution against the rails from the run's raw files. After `signoff run`, `make extracted` runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and the arrays flattened, as extraction leaves it (`tests/extracted.py`), and holds its figures and point lines to those of the sign-off run within 1e-6 relative.
+
+`tc_codes.sp` and the command bench `tc_card_codes` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
 
 The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
@@ -62,6 +65,7 @@ make emit      # netlist and benches from the design point into build/emit/
 make views     # the same into cells/ and benches/, for committing
 make test      # tables, both layouts, layout check, emitted views, model study, pytest
 make signoff   # virtual environment, both layouts, emitted views, signoff run signoff/bandgap.toml, open items
+make extracted # after make signoff: every bench at tt on the renamed, flattened copy of the cell
 ```
 
 `make` installs the pinned packages of `pyproject.toml` into `.venv`. laygo2 imports PyYAML and matplotlib without declaring them, so both are pinned too. laygo2's own GDS writer needs gdspy, so the designs that laygo2 holds are written to GDS with `klayout.db` (the `klayout` package from PyPI).
@@ -81,7 +85,7 @@ The planted faults live in `tests/faults/`:
 | `npn_removed` | one Q2 unit left out of the array generator | lvs |
 | `guard_ring_removed` | the guard ring left out of the array generator | the layout check (`make layout`) |
 | `ic_tolerance_tight` | the model study's PTAT current tolerance cut to 1e-5 in `specs/bandgap.toml` | the model study (`make study`) |
-| `supply_guard_sign` | the supply bench guard takes c1 - c2 without its magnitude | `tests/test_bandgap_cell.py -k guard` |
+| `supply_guard_sign` | the supply bench takes c1 - c2 without its magnitude | `tests/test_bandgap_cell.py -k guard` |
 | `wp_apart_sign` | the working-point judge of the benches takes c1 - c2 without its magnitude | `tests/test_bandgap_workpoint.py -k test_bench_on_the_standin` |
 | `switch_deck_count_fixed` | the trim switch deck repeats six devices whatever the count | `tests/test_bandgap_cell.py -k test_halved_switch_against_its_simulation` |
 | `model_re_doubled` | Re counted twice in the core model | `tests/test_bandgap_model.py -k test_ptat_current_matches_hand` |
