@@ -137,4 +137,38 @@ Run N is the first with the working-point judge of the output branch and the cor
 
 The judge adds three figures and a swept value to every point, and the ``let`` lines that keep and print them; the figures themselves are the same as in run K. Most of the growth of the test step comes from the stand-in runs of the working-point and temperature benches (about 220 s for the 16 cases of the output branch, the core's collector current and the rails, and about 165 s for the temperature bench's stand-ins, in a ``pytest --durations`` run on two cores), each of whose tries runs the rails check over about 1,170 node names in the ngspice control language. The whole run fits the 60 min with 6 min 30 s to spare; the sign-off step is 8 min over its 28 min budget and the test step 6 min over its 6 min for pytest. The rails check moves out of the decks into the post-processors with the issue for benches on the extracted cell, and the solver budget issue after it brings the benches back inside their budgets.
 
-The rails check left the decks with the issue for benches on the extracted cell: the decks check only the 18 labelled nets and VREF, and the post-processors read every node from the raw files. In a scratch ``pytest`` run of 2026-12-26 on cores 0 and 1, with that change in the tree, the test step's pytest took 5 min 57 s against 11 min 10 s in run N. CI gained a step after the sign-off, ``make extracted``, which runs every bench at tt on the renamed, flattened copy of the cell, and ``release`` and ``leak`` at tt on the schematic too, because their rows hold other corners. Its ``signoff sim`` of the copy took 4 min 45 s on three cores in a scratch run of the same day; the ``wp`` run at tt, about 270 s on one core, sets its length.
+Run P, of 2026-12-26, is on commit 6db0007 ("Run the bandgap benches on labelled nets only: rails check from raw files, replica currents, and command benches for the card view and the leakage"), on a machine like that of run B. The decks check only the 18 labelled nets and VREF, and the post-processors read every node from the raw files; ``tc_card`` and the new ``leak`` bench are ``command`` benches. Its steps: install 27 s, lut 95 s, study 176 s, emit 1 s, test 350 s (pytest 5 min 45 s against 11 min 10 s in run N, since no try runs the rails check over 1,170 node names any more), ``signoff run`` 31 min 11 s (spec 1429 s, faults 440 s), and the new step ``make extracted`` 6 min 30 s, 48 min 30 s in all. The benches, summed over their runs from the start of each deck to the end of its log, and per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run N (s)
+     - Run P (s)
+     - Run P, per corner (s)
+   * - ``wp``
+     - 1483
+     - 1320
+     - tt 248, ss_cold 344, ff_hot 207, sf_hot 204, fs_cold 317
+   * - ``tc``, 3.0 and 3.6 V
+     - 697
+     - 636
+     - tt 88 and 85, ss_cold 49 and 86, ff_hot 64 and 68, sf_hot 28 and 49, fs_cold 44 and 76
+   * - ``tc_card``, 3.0 and 3.6 V
+     - 686
+     - 626
+     - tt 70 and 50, ss_cold 55 and 68, ff_hot 70 and 44, sf_hot 81 and 59, fs_cold 58 and 72
+   * - ``supply`` (25 runs)
+     - 149
+     - 174
+     - tt 29, ss_cold 32, ff_hot 41, sf_hot 43, fs_cold 29
+   * - ``release`` (2 runs)
+     - 33
+     - 34
+     - ss_cold 17, ff_hot 18
+   * - ``leak`` (2 runs)
+     - new
+     - 5
+     - ff_hot 3, sf_hot 1
+
+The supply bench took 25 s more than in run N over its 25 runs, with its tighter tolerances (``POINT_SOLVER`` in ``gravel/bandgap/emit.py``) and its retry on parted collectors. ``make extracted`` runs every bench at tt on the renamed, flattened copy of the cell, and ``release`` and ``leak`` at tt on the schematic too, because their rows hold other corners; the ``wp`` run at tt, about 250 s on one core, sets its length. The whole run fits the 60 min with 11 min 30 s to spare; the sign-off step is still 3 min over its 28 min budget, which the solver budget issue takes up.

@@ -122,7 +122,7 @@ Findings
      - Every bench named about 1,170 internal nodes of the schematic for its rails check, 774 of them inside kit resistors. The extracted netlist keeps the schematic's names only for the nets that LVS matches, and renumbers and flattens the devices, so ngspice would stop on the first missing vector and no row could be met after extraction.
      - high
      - A bench names only the cell's pins and the labelled nets of ``doc/layout.rst`` (``LABELLED`` in ``gravel/bandgap/emit.py``), on which the retries inside the deck decide. Each analysis writes its plot to a raw file in the run folder, and each point names its file and row; the post-processors (``gravel.bandgap.rails``) read every node of that row, MOS body nodes and resistor bodies included, and refuse a point with any node more than 0.3 V outside a rail. A raw file that is missing, short or unreadable fails the run. The figures are read from the raw file to every digit.
-     - ``tests/test_bandgap_emit.py`` (no rendered bench, command benches included, names another net), ``tests/test_bandgap_rails.py`` (a node 0.35 V past either rail refused and 0.25 V passed, a file cut short by one point, a missing file, a row past the end), the stand-in cases of ``tests/test_bandgap_workpoint.py``, ``tests/test_bandgap_tc_bench.py`` and ``tests/test_bandgap_cell.py`` (an unlabelled Rb node 0.35 V past either rail passes the deck and fails the raw file), and ``make extracted`` (``tests/test_bandgap_extracted.py``), which runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and both arrays flattened. In scratch runs of 2026-12-26 on the tree committed with this row (``signoff sim`` at tt on the schematic, then ``make extracted``), the supply, release, leak, ``tc`` at 3.0 V and ``tc_card`` at 3.0 V runs on the copy print the same figures as the schematic within 1e-6. Three runs differ because ngspice takes another route to some points on the copy, and a point retried at another gmin moves (FR10): ``wp`` (19 points retried against 14, ``wp_ok`` 1 on both), ``tc`` at 3.6 V (the copy's sweep stays on the working point and prints 36.05 ppm/°C where the schematic's prints none) and the interpolated Rb of ``tc_card`` at 3.6 V. They are the listed miss ``gravel:test:extracted_route``, for the solver settings of the budget issue.
+     - ``tests/test_bandgap_emit.py`` (no rendered bench, command benches included, names another net), ``tests/test_bandgap_rails.py`` (a node 0.35 V past either rail refused and 0.25 V passed, a file cut short by one point, a missing file, a row past the end), the stand-in cases of ``tests/test_bandgap_workpoint.py``, ``tests/test_bandgap_tc_bench.py`` and ``tests/test_bandgap_cell.py`` (an unlabelled Rb node 0.35 V past either rail passes the deck and fails the raw file), and ``make extracted`` (``tests/test_bandgap_extracted.py``), which runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and both arrays flattened. In ``make extracted`` of CI run P (``doc/ci_time.rst``, commit 6db0007), the supply, release, leak, ``tc`` at 3.0 V and ``tc_card`` at 3.0 V runs on the copy print the same figures as the schematic within 1e-6. Three runs differ because ngspice takes another route to some points on the copy, and a point retried at another gmin moves (FR10): ``wp`` (19 points retried against 14, ``wp_ok`` 1 on both), ``tc`` at 3.6 V (the copy's sweep stays on the working point and prints 36.05 ppm/°C where the schematic's prints none) and the interpolated Rb of ``tc_card`` at 3.6 V. They are the listed miss ``gravel:test:extracted_route``, for the solver settings of the budget issue.
    * - FR2
      - The working-point judge accepts a second state: sf process, low resistance, 3.0 V, code 1101, from -30 to 125 °C, VREF 0.76 to 0.87 V with the collectors 0.2 to 0.65 mV apart, the Re drop 0.94 to 1.18 times VT ln(24) and no node outside the rails.
      - high
@@ -137,12 +137,12 @@ Findings
      - ``tc_card`` altered 387 resistor bodies by their paths (``b.xdut.xr.xre_1.x0.brbody``). On the extracted netlist the devices are renumbered and the ``res_array`` level is flattened away, so the first ``alter`` would fail and signoff would void the run at every corner.
      - high
      - ``tc_card`` is a ``command`` bench. ``gravel.bandgap.commands`` reads the netlist that signoff hands it (``$SIGNOFF_NETLIST``), walks its subcircuits down from ``bandgap``, takes the B source of every ``res_xhigh_po`` body under its own device path, renders the bench with that list and runs it. A netlist with no body, or with fewer than the design's 387, is refused.
-     - ``tests/test_bandgap_commands.py`` (the 387 bodies of the hierarchy, bodies under new names in a flat netlist and of the generic resistor, no body and one body fewer refused), and ``make extracted``: on the renamed, flattened copy ``tc_card`` at tt prints the same box figure as on the schematic at 3.0 and 3.6 V (29.732 and 26.085 ppm/°C in the scratch runs of FR1).
+     - ``tests/test_bandgap_commands.py`` (the 387 bodies of the hierarchy, bodies under new names in a flat netlist and of the generic resistor, no body and one body fewer refused), and ``make extracted``: on the renamed, flattened copy ``tc_card`` at tt prints the same box figure as on the schematic at 3.0 and 3.6 V (29.732 and 26.085 ppm/°C in CI run P).
    * - FR7
      - The ``release`` bench fed three binding rows through device probes (``@m.xdut.xm2``, ``xmsu``, ``xm6_1``, the VDSAT of ``xm4_1``) and the net ``s4_1``, which was not labelled, so after the layout it would void on the first probe.
      - high
      - ``s1``, ``s2``, ``s3`` and ``s4_1`` are labelled nets. Each current is read from a replica of its labelled resistor, the cell's own number of segments held between the two nets' voltages: the Q1 leg (VDD to ``s2``), the Q2 leg (VDD to ``s3``), ``rx`` (``pg`` to ``c2``) and ``rs`` (``sn`` to VSS); the pull-down's current is the balance at the mirror gate. The tail's VDSAT comes from the pfet table at the printed VGS, VSD and VSB. The pA leakage moved to the ``leak`` command bench, which finds the pull-down by its nets (gate ``su``, a diffusion on ``pg``) and probes that device.
-     - ``tests/test_bandgap_startup.py``: the replica currents against the schematic's device probes within 0.1 %, the table's VDSAT against the device's within 10 % (114.0 against 106.8 mV at tt, the tables being 5 um devices in another width bin), the leakage against the pull-down alone within 5 %, each refusing a factor of 2. ``make extracted`` runs ``release`` and ``leak`` on the renamed copy with the same figures within 1e-6.
+     - ``tests/test_bandgap_startup.py``: the replica currents against the schematic's device probes within 0.1 % (they agree within 1e-5 at tt), the table's VDSAT against the device's within 10 % (114.0 against 106.8 mV at tt, the tables being 5 um devices in another width bin), the leakage against the pull-down alone within 5 %, each refusing a factor of 2. ``make extracted`` runs ``release`` and ``leak`` on the renamed copy with the same figures within 1e-6.
    * - FR8
      - With only ``d1`` and VREF on the M1 leg, its current can only come from the balance at VREF, which makes the divider test true by construction.
      - medium

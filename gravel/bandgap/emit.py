@@ -91,9 +91,9 @@ POINT_SOLVER = SOLVER + " reltol=1e-6 vntol=1e-9 abstol=1e-15"
 # bench at ss_cold, fs_cold and sf_hot (runs of 2026-12-25), KLU reported a singular matrix at a
 # resistor node 42 to 63 times a run without it and 0 to 2 times with it; the fs_cold run, voided
 # without it by an overflow error from the kit resistor during gmin stepping, finished with it; and
-# the points retried went from 7, 4 and 34 to 9, 8 and 7. The supply and release benches, whose
-# figures are read, keep SOLVER: with rshunt the supply bench's first op at tt, outside signoff,
-# left the rails, and its try at gmin 1e-10 read VREF 2.3 mV and idd 70 nA high.
+# the points retried went from 7, 4 and 34 to 9, 8 and 7. The supply, release and leakage benches,
+# whose figures are read, take no shunts: with rshunt the supply bench's first op at tt, outside
+# signoff, left the rails, and its try at gmin 1e-10 read VREF 2.3 mV and idd 70 nA high.
 WP_SOLVER = SOLVER + " rshunt=1e12"
 
 # Solver options of the temperature benches: reltol 1e-5. At the default 1e-3, VREF at tt and code
