@@ -197,7 +197,6 @@ BENCHES = {
 # the card views need the path of every res_xhigh_po body, and the leakage bench the pull-down's
 # device name, which extraction changes. They are not written into benches/.
 COMMAND_BENCHES = ("tc_card", "tc_card_codes", "leak")
-PORTS = {"vdd", "vss", "vref", "trim3", "trim2", "trim1", "trim0"}
 
 
 def _environment():
@@ -300,7 +299,7 @@ PROBE_BODY = "b.xprobe.x0.brbody"
 
 
 def node_lines(names):
-    """Return the node names in lists of NODES_A_LINE, one for each line of the rails check."""
+    """Return the names in lists of NODES_A_LINE, one for each foreach line of a bench."""
     return [names[k:k + NODES_A_LINE] for k in range(0, len(names), NODES_A_LINE)]
 
 

@@ -4,10 +4,10 @@ Reads the "tc:" lines that the temperature benches (benches/bandgap/tc.sp, and t
 gravel.bandgap.commands renders) print, checks every node of each point's solution in the run's raw
 files against the rails, and prints the box figure tc_ppm at the trimmed code: (greatest VREF - least
 VREF) over VREF at 27 °C and the span of the sweep, with the trim search's own point as the 27 °C
-point. Run by signoff after
-each run of a bench, as python -m gravel.bandgap.tc, reading run.log in $SIGNOFF_DIR. With --codes
-it reads the every-code study benches (tc_codes.sp, tc_card_codes.sp) and prints the box figure of
-each code, the code nearest the nominal VREF and the code of least box figure.
+point. Run by signoff after each run of a bench, as python -m gravel.bandgap.tc, reading run.log in
+$SIGNOFF_DIR. With --codes it reads the every-code study benches (tc_codes.sp, and tc_card_codes,
+which gravel.bandgap.commands renders) and prints the box figure of each code, the code nearest the
+nominal VREF and the code of least box figure.
 """
 
 import argparse
