@@ -94,49 +94,96 @@ def run_jobs(jobs, root, label="ngspice", count=None):
     return folders
 
 
-def read_raw(path):
-    """Read the last plot of an ngspice binary raw file into {lower-case trace name: array}."""
+# Start of each plot of a raw file, and of its data
+START = b"Title:"
+BINARY = b"Binary:\n"
+
+
+@dataclass
+class Plot:
+    """One plot of a raw file: its variables' names and types in lower case, and its values, one
+    row for each point."""
+
+    names: list
+    kinds: list
+    values: np.ndarray
+
+
+def _raw_header(text, path):
+    """Return (fields, names, kinds) of a plot's header, refusing a line that is neither a field nor a
+    variable."""
+    fields, names, kinds = {}, [], []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise SimulationError(f"raw file {path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+            kinds.append(parts[2].lower())
+            continue
+        key, sep, value = line.partition(":")
+        if not sep:
+            raise SimulationError(f"raw file {path}: garbled header line {line!r}")
+        fields[key.strip().lower()] = value.strip()
+    return fields, names, kinds
+
+
+def read_plot(path):
+    """Return the last plot of an ngspice binary raw file, refusing a file that is missing, cut short,
+    over-long or garbled. A file holds one plot for each write to it, one after another."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"raw file missing: {path}")
-    data = path.read_bytes()
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SimulationError(f"raw file {path} unreadable: {error.strerror}") from error
+
     plots = []
     position = 0
     while position < len(data):
-        marker = data.find(b"Binary:\n", position)
+        # take the header up to its Binary line
+        if not data.startswith(START, position):
+            what = "does not begin with a plot" if not plots else f"holds {len(data) - position} bytes past its data"
+            raise SimulationError(f"raw file {path} {what}")
+        marker = data.find(BINARY, position)
         if marker < 0:
-            break
-        header = data[position:marker].decode("ascii", errors="replace").splitlines()
-        fields = {}
-        names = []
-        for line in header:
-            if line.startswith("\t"):
-                parts = line.split()
-                if len(parts) < 2:
-                    raise SimulationError(f"{path}: garbled variable line {line!r}")
-                names.append(parts[1].lower())
-            elif ":" in line:
-                key, _, value = line.partition(":")
-                fields[key.strip().lower()] = value.strip()
+            raise SimulationError(f"raw file {path}: plot {len(plots) + 1} has no binary data; "
+                                  "the deck must set filetype=binary")
+        fields, names, kinds = _raw_header(data[position:marker].decode("utf-8", errors="replace"), path)
+
+        # check the counts
         try:
             count = int(fields["no. variables"])
             points = int(fields["no. points"])
         except (KeyError, ValueError) as error:
-            raise SimulationError(f"{path}: raw header lacks the variable or point count") from error
+            raise SimulationError(f"raw file {path}: header lacks the variable or point count") from error
+        if count < 1 or points < 0:
+            raise SimulationError(f"raw file {path}: header counts {count} variables and {points} points")
         if len(names) != count:
-            raise SimulationError(f"{path}: header lists {len(names)} of {count} variables")
-        complex_data = "complex" in fields.get("flags", "")
-        width = 16 if complex_data else 8
-        start = marker + len(b"Binary:\n")
-        end = start + count * points * width
+            raise SimulationError(f"raw file {path}: header lists {len(names)} of {count} variables")
+
+        # take the data
+        complex_data = "complex" in fields.get("flags", "").lower()
+        start = marker + len(BINARY)
+        end = start + count * points * (16 if complex_data else 8)
         if end > len(data):
-            raise SimulationError(f"{path}: raw file is cut short")
+            raise SimulationError(f"raw file {path} cut short: {len(data) - start} of {end - start} bytes of data")
         values = np.frombuffer(data[start:end], dtype="<c16" if complex_data else "<f8").reshape(points, count)
-        plots.append(dict(zip(names, values.T.copy())))
+        plots.append(Plot(names, kinds, values.copy()))
         position = end
-    if not plots or not plots[-1]:
-        raise SimulationError(f"raw file {path} holds no traces")
+
+    if not plots:
+        raise SimulationError(f"raw file {path} holds no plot")
     return plots[-1]
+
+
+def read_raw(path):
+    """Read the last plot of an ngspice binary raw file into {lower-case trace name: array}."""
+    plot = read_plot(path)
+    return dict(zip(plot.names, plot.values.T.copy()))
 
 
 def printed_values(text, names):

@@ -168,7 +168,8 @@ def tc_points(code):
 # Release bench: the supply of the held point, the current pulled into the mirror gate there (well
 # past what the start-up needs to take over at every corner), and the pull-down's least share of
 # the sensed current that shows the start-up holding the core
-RELEASE = {"release_vdd": 2.8, "inject": "2.5u", "release_fraction": 0.01}
+RELEASE_INJECT_A = 2.5e-6
+RELEASE = {"release_vdd": 2.8, "inject": f"{RELEASE_INJECT_A * 1e6:g}u", "release_fraction": 0.01}
 
 CELLS = {"bandgap": "bandgap.spice.j2", "res_array": "res_array.spice.j2"}
 
@@ -260,7 +261,7 @@ def _context(design, kit="sky130A"):
         "sweep_points": tc_points,
         **card_coefficients(),
         **RELEASE,
-        "inject_a": f"{float(RELEASE['inject'].rstrip('u')) * 1e-6:g}",
+        "inject_a": f"{RELEASE_INJECT_A:g}",
     }
 
 

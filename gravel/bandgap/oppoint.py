@@ -23,10 +23,10 @@ class PointError(ValueError):
     short, or an ngspice error."""
 
 
-def read_points(path, tag, kinds):
+def read_points(path, tag, kinds, plots=None):
     """Return {kind: {field: value}} of a bench log; kinds is {kind: fields before the common ones}.
     Each point's wild count takes the nodes of its raw file outside the rails, and its names go
-    under "outside"."""
+    under "outside". plots, a dict by path, keeps the raw files read for the caller."""
     path = Path(path)
     text = path.read_text()
     points = {}
@@ -47,16 +47,11 @@ def read_points(path, tag, kinds):
             raise PointError(f"unreadable bench line: {line.strip()!r}")
         point = {name: workpoint.number(pairs[2 * k + 1], name, f"{tag} {kind}", PointError)
                  for k, name in enumerate(names)}
-        workpoint.counted(point, f"{tag} {kind}", PointError)
-        for name in ("raw", "row"):
-            if point[name] != int(point[name]) or point[name] < 0:
-                raise PointError(f"{tag} {kind}: {name} {point[name]:g} is not a count")
-            point[name] = int(point[name])
-        points[kind] = point
+        points[kind] = workpoint.counted(point, f"{tag} {kind}", PointError)
     missing = [kind for kind in kinds if kind not in points]
     if missing:
         raise PointError(f"no {tag} line for {', '.join(missing)}; the bench did not finish")
-    return workpoint.check_rails(points, path.parent, PointError)
+    return workpoint.check_rails(points, path.parent, PointError, plots)
 
 
 def raw_values(folder, point, names, label, plots=None):

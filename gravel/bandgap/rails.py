@@ -1,11 +1,12 @@
 """Bandgap rails check"""
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .. import spice
+from ..spice import Plot, SimulationError
 from .emit import RAIL_MARGIN
 
 RAIL = RAIL_MARGIN
@@ -18,93 +19,19 @@ BENCH_NODES = frozenset({"code"})
 SWEPT = "v-sweep"
 
 NODE = re.compile(r"^v\((.+)\)$")
-START = b"Title:"
-BINARY = b"Binary:\n"
 
 
 class RailsError(ValueError):
     """A raw file or point that cannot be judged: missing, cut short, garbled or without its nodes."""
 
 
-@dataclass
-class Plot:
-    """One plot of a raw file: its variables' names and types in lower case, and its values, one
-    row for each point."""
-
-    names: list
-    kinds: list
-    values: np.ndarray
-
-
-def header(text, path):
-    """Return (fields, names, kinds) of a plot's header, refusing a line that is neither a field nor a
-    variable."""
-    fields, names, kinds = {}, [], []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        if line.startswith(("\t", " ")):
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(names)):
-                raise RailsError(f"raw file {path}: garbled variable line {line!r}")
-            names.append(parts[1].lower())
-            kinds.append(parts[2].lower())
-            continue
-        key, sep, value = line.partition(":")
-        if not sep:
-            raise RailsError(f"raw file {path}: garbled header line {line!r}")
-        fields[key.strip().lower()] = value.strip()
-    return fields, names, kinds
-
-
 def read_plot(path):
-    """Return the last plot of an ngspice binary raw file. A file holds one plot for each write to it,
-    one after another, and a bench's points name rows of the last."""
-    path = Path(path)
-    if not path.is_file():
-        raise RailsError(f"raw file missing: {path}")
+    """Return the last plot of an ngspice binary raw file (gravel.spice.read_plot), refusing a file
+    that is missing, cut short or garbled."""
     try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise RailsError(f"raw file {path} unreadable: {error.strerror}") from error
-
-    plots = []
-    position = 0
-    while position < len(data):
-        # take the header up to its Binary line
-        if not data.startswith(START, position):
-            what = "does not begin with a plot" if not plots else f"holds {len(data) - position} bytes past its data"
-            raise RailsError(f"raw file {path} {what}")
-        marker = data.find(BINARY, position)
-        if marker < 0:
-            raise RailsError(f"raw file {path}: plot {len(plots) + 1} has no binary data; "
-                             "the deck must set filetype=binary")
-        fields, names, kinds = header(data[position:marker].decode("utf-8", errors="replace"), path)
-
-        # check the counts
-        try:
-            count = int(fields["no. variables"])
-            points = int(fields["no. points"])
-        except (KeyError, ValueError) as error:
-            raise RailsError(f"raw file {path}: header lacks the variable or point count") from error
-        if count < 1 or points < 0:
-            raise RailsError(f"raw file {path}: header counts {count} variables and {points} points")
-        if len(names) != count:
-            raise RailsError(f"raw file {path}: header lists {len(names)} of {count} variables")
-
-        # take the data
-        complex_data = "complex" in fields.get("flags", "").lower()
-        start = marker + len(BINARY)
-        end = start + count * points * (16 if complex_data else 8)
-        if end > len(data):
-            raise RailsError(f"raw file {path} cut short: {len(data) - start} of {end - start} bytes of data")
-        values = np.frombuffer(data[start:end], dtype="<c16" if complex_data else "<f8").reshape(points, count)
-        plots.append(Plot(names, kinds, values.copy()))
-        position = end
-
-    if not plots:
-        raise RailsError(f"raw file {path} holds no plot")
-    return plots[-1]
+        return spice.read_plot(path)
+    except SimulationError as error:
+        raise RailsError(str(error)) from error
 
 
 def outside(plot, row, rail=RAIL):
@@ -134,23 +61,25 @@ def outside(plot, row, rail=RAIL):
     return sorted(node for node, column in checked.items() if not -rail <= values[column] <= vdd + rail)
 
 
-def wild(folder, refs, rail=RAIL):
+def wild(folder, refs, rail=RAIL, plots=None):
     """Return {label: nodes outside the rails} of a bench's points; refs is {label: (raw number, row)},
-    each naming the file p<number>.raw in folder and the row of the point's final solution."""
+    each naming the file p<number>.raw in folder and the row of the point's final solution. plots,
+    a dict by path, keeps the files read for the caller."""
     if not refs:
         raise RailsError("no points to check")
     folder = Path(folder)
-    plots = {}
+    plots = {} if plots is None else plots
     found = {}
     for label, (number, row) in refs.items():
         name = f"p{number}.raw"
-        if name not in plots:
+        path = folder / name
+        if path not in plots:
             try:
-                plots[name] = read_plot(folder / name)
+                plots[path] = read_plot(path)
             except RailsError as error:
                 raise RailsError(f"{label}: {error}") from error
         try:
-            found[label] = outside(plots[name], row, rail)
+            found[label] = outside(plots[path], row, rail)
         except RailsError as error:
             raise RailsError(f"{label}: {name}: {error}") from error
     return found

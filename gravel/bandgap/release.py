@@ -17,7 +17,7 @@ from .. import lut
 from ..spice import printed_values
 from . import oppoint
 from .design import load_design
-from .emit import RELEASE
+from .emit import RELEASE, RELEASE_INJECT_A
 
 RELEASE_FIELDS = {
     "work": ("work_ua",),
@@ -33,10 +33,9 @@ EXACT = ("i(vri2)", "i(vri3)", "i(vrrx)", "i(vrrs)", "v(vdd)", "v(xdut.s4_1)", "
 
 def held_values(exact):
     """Return the held point's printed quantities from its raw-file vectors."""
-    inject = float(RELEASE["inject"].rstrip("u")) * 1e-6
     return {
         "release_ua": exact["i(vri2)"] * 1e6,
-        "pulldown_ua": (exact["i(vri3)"] + inject - exact["i(vrrx)"]) * 1e6,
+        "pulldown_ua": (exact["i(vri3)"] + RELEASE_INJECT_A - exact["i(vrrx)"]) * 1e6,
         "sense_ua": exact["i(vrrs)"] * 1e6,
         "tail_vgs_v": exact["v(xdut.s4_1)"] - exact["v(xdut.pg)"],
         "tail_vds_v": exact["v(xdut.s4_1)"] - exact["v(xdut.tail)"],
@@ -64,12 +63,13 @@ def tail_vdsat(design, process, temp, point):
 
 def release_figures(log, design, process, temp):
     """Return (figures, reasons) of a release log."""
-    points = oppoint.read_points(log, "release", RELEASE_FIELDS)
+    plots = {}
+    points = oppoint.read_points(log, "release", RELEASE_FIELDS, plots)
     figures, reasons = {}, []
     work, held = points["work"], points["held"]
-    exact = oppoint.raw_values(Path(log).parent, work, ("i(vri2)",), "release work")
+    exact = oppoint.raw_values(Path(log).parent, work, ("i(vri2)",), "release work", plots)
     work["work_ua"] = oppoint.agrees(work["work_ua"], exact["i(vri2)"] * 1e6, "work_ua", "release work")
-    exact = oppoint.raw_values(Path(log).parent, held, EXACT, "release held")
+    exact = oppoint.raw_values(Path(log).parent, held, EXACT, "release held", plots)
     for name, value in held_values(exact).items():
         held[name] = oppoint.agrees(held[name], value, name, "release held")
     reason = oppoint.off_reason(work)
@@ -98,8 +98,9 @@ def release_figures(log, design, process, temp):
 
 def leak_figures(log):
     """Return (figures, reasons) of a leakage log."""
-    point = oppoint.read_points(log, "leak", LEAK_FIELDS)["work"]
-    exact = oppoint.raw_values(Path(log).parent, point, ("i(vri2)",), "leak")
+    plots = {}
+    point = oppoint.read_points(log, "leak", LEAK_FIELDS, plots)["work"]
+    exact = oppoint.raw_values(Path(log).parent, point, ("i(vri2)",), "leak", plots)
     point["work_ua"] = oppoint.agrees(point["work_ua"], exact["i(vri2)"] * 1e6, "work_ua", "leak")
     printed = printed_values(Path(log).read_text(), ["leak_a"])["leak_a"]
     point["leak_ua"] = oppoint.agrees(point["leak_ua"], printed * 1e6, "leak_ua", "leak")

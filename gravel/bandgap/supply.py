@@ -16,8 +16,9 @@ FIELDS = {"work": ("idd_ua", "vref_v")}
 
 def figures(log):
     """Return ({idd_ua, vref_v}, None) of a supply log, or ({}, reason) off the working point."""
-    point = oppoint.read_points(log, "supply", FIELDS)["work"]
-    exact = oppoint.raw_values(Path(log).parent, point, ("i(vdd)", "v(vref)"), "supply")
+    plots = {}
+    point = oppoint.read_points(log, "supply", FIELDS, plots)["work"]
+    exact = oppoint.raw_values(Path(log).parent, point, ("i(vdd)", "v(vref)"), "supply", plots)
     point["idd_ua"] = oppoint.agrees(point["idd_ua"], -exact["i(vdd)"] * 1e6, "idd_ua", "supply")
     point["vref_v"] = oppoint.agrees(point["vref_v"], exact["v(vref)"], "vref_v", "supply")
     reason = oppoint.off_reason(point)

@@ -107,8 +107,8 @@ def check_rails(log, folder):
     points.update({f"code {code:04b} at {temp:g} °C": point for (code, temp), point in log["sweep"].items()})
     if not points:
         return log
-    workpoint.check_rails(points, folder, TcError)
     plots = {}
+    workpoint.check_rails(points, folder, TcError, plots)
     for label, point in points.items():
         try:
             exact = oppoint.raw_values(folder, point, ("v(vref)",), label, plots)["v(vref)"]

@@ -97,11 +97,13 @@ def read_points(text):
     return points
 
 
-def check_rails(points, folder, error=WorkpointError):
+def check_rails(points, folder, error=WorkpointError, plots=None):
     """Add to each point's wild count the nodes of its raw file in folder that lie outside the rails,
-    and keep their names under "outside"; a raw file missing, short or unreadable is an error."""
+    and keep their names under "outside"; a raw file missing, short or unreadable is an error. plots,
+    a dict by path, keeps the files read for the caller."""
     try:
-        outside = rails.wild(Path(folder), {label: (point["raw"], point["row"]) for label, point in points.items()})
+        outside = rails.wild(Path(folder), {label: (point["raw"], point["row"]) for label, point in points.items()},
+                             plots=plots)
     except rails.RailsError as reason:
         raise error(str(reason)) from reason
     for label, point in points.items():
