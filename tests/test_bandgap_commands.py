@@ -9,13 +9,11 @@ import pytest
 from gravel import kit
 from gravel.bandgap import commands
 from gravel.bandgap.commands import NetlistError, pulldowns, res_bodies
+from extracted import renamed_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("npn_array", "res_array", "bandgap"))
 STEM = "m.xdut.{}.msky130_fd_pr__nfet_g5v0d10v5"
-
-# Nets of the cell that its layout labels, besides its ports
-LABELS = ("su", "pg")
 
 # Small flat cell as an extractor writes it: renamed devices and nets, both resistor forms, a
 # parasitic capacitor and the pull-down with drain and source swapped
@@ -33,55 +31,30 @@ X19 pg a_30_8# VSS sky130_fd_pr__res_xhigh_po_0p69 l={5}
 SMALL_BODIES = ["b.xdut.x0.x0.brbody", "b.xdut.x1.brbody", "b.xdut.x19.x0.brbody"]
 
 
-def flat_copy(text, swap=True):
-    """Flatten the committed cells into one bandgap cell with every device renamed X<n>, the nets
-    other than ports and LABELS renamed, every third resistor in the generic form, and drain and source of
-    the pull-down swapped; return (text, expected bodies, expected pull-down stem)."""
-    cells = {}
-    name = None
-    for line in text.splitlines():
+def flat_copy(text):
+    """Return (text, expected bodies, expected pull-down stem) of the extraction-like copy of the
+    cells (tests/extracted.py), with every third resistor put in the generic form and drain and
+    source of the pull-down swapped."""
+    copy = renamed_cell([text])
+    head, *lines, tail = copy.splitlines()
+    bodies, stem = [], None
+    for k, line in enumerate(lines):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            name = words[1]
-            cells[name] = (words[2:], [])
-        elif words[0] == ".ends":
-            name = None
-        elif name:
-            cells[name][1].append(words)
-    lines, bodies, stem = [], [], None
-
-    def place(cell, nets, prefix):
-        nonlocal stem
-        ports, body = cells[cell]
-        mapping = dict(zip(ports, nets)) | ({net: net for net in LABELS} if cell == "bandgap" else {})
-        for words in body:
-            at = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__") or word in cells)
-            wired = [mapping.get(net, f"{prefix}{net}") for net in words[1:at]]
-            if words[at] in cells:
-                place(words[at], wired, f"a_{len(lines)}_")
-                continue
-            device = f"X{len(lines)}"
-            params = words[at + 1:]
-            model = words[at]
-            if model.startswith("sky130_fd_pr__res_xhigh_po_"):
-                if len(lines) % 3 == 0:
-                    params = [f"w={model.rsplit('_', 1)[1].replace('p', '.')}", *params]
-                    model = "sky130_fd_pr__res_xhigh_po"
-                    bodies.append(f"b.xdut.{device.lower()}.brbody")
-                else:
-                    bodies.append(f"b.xdut.{device.lower()}.x0.brbody")
-            if words[0] == "xmsu":
-                stem = STEM.format(device.lower())
-                if swap:
-                    wired[0], wired[2] = wired[2], wired[0]
-            lines.append(" ".join([device, *wired, model, *params]))
-
-    ports = cells["bandgap"][0]
-    place("bandgap", ports, "a_0_")
-    flat = "* flat bandgap\n.subckt bandgap " + " ".join(ports) + "\n" + "\n".join(lines) + "\n.ends bandgap\n"
-    return flat, bodies, stem
+        device = words[0]
+        at = next(j for j, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        model = words[at]
+        if model.startswith("sky130_fd_pr__res_xhigh_po_"):
+            if k % 3 == 0:
+                width = model.rsplit("_", 1)[1].replace("p", ".")
+                words[at:at + 1] = ["sky130_fd_pr__res_xhigh_po", f"w={width}"]
+                bodies.append(f"b.xdut.{device}.brbody")
+            else:
+                bodies.append(f"b.xdut.{device}.x0.brbody")
+        if copy.devices[device] == "xmsu":
+            stem = STEM.format(device)
+            words[1], words[3] = words[3], words[1]
+        lines[k] = " ".join(words)
+    return "\n".join([head, *lines, tail]) + "\n", bodies, stem
 
 
 def refused(call, text, words, **extra):
