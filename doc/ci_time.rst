@@ -172,3 +172,181 @@ Run P, of 2026-12-26, is on commit 6db0007 ("Run the bandgap benches on labelled
      - ff_hot 3, sf_hot 1
 
 The supply bench took 25 s more than in run N over its 25 runs, with its tighter tolerances (``POINT_SOLVER`` in ``gravel/bandgap/emit.py``) and its retry on parted collectors. ``make extracted`` runs every bench at tt on the renamed, flattened copy of the cell, and ``release`` and ``leak`` at tt on the schematic too, because their rows hold other corners; the ``wp`` run at tt, about 250 s on one core, sets its length. The whole run fits the 60 min with 11 min 30 s to spare; the sign-off step is still 3 min over its 28 min budget, which the solver budget issue takes up.
+Solver settings
+---------------
+
+The cell's DC solution is the cost of every bench: about 380 kit resistor bodies, each a B source because its value holds v(), take most of each Newton iteration, at 3 to 5 ms an iteration on one core. A point that ngspice reaches directly from its neighbour costs tens of iterations; a point that falls back to gmin stepping costs 400 to 3,000, and most of a run's time goes into those few points. You choose a bench's settings from runs of that bench, at tt and fs_cold, with its figures compared before and after.
+
+The runs below are scratch runs of 2026-12-26 on the benches of commit 6d553f1, each composed by ``signoff sim`` and run again by ngspice alone under each setting, six at a time on cores 2 to 7 of the session machine. The settings are ``itl2=200`` (up to 200 Newton iterations for a DC sweep point and for each gmin step, against ngspice's 50) and ``optran 0 1 1 100n 10u 0`` (no first Newton run, straight into gmin stepping, written ``noopiter`` below). Time is the wall time of the run on one core, iterations are ngspice's own count (``rusage``; the ``tc`` decks of that commit reset the circuit, which clears it), and the route counts dynamic gmin stepping and its failures, after which ngspice runs true gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - ngspice's own
+     - itl2=200
+     - noopiter
+     - both
+   * - ``supply``, tt, -40 °C, 3.0 V
+     - 13.3 s, 2,964 iterations, gmin stepping failed once
+     - 3.8 s, 950, no failure
+     - 9.5 s, 2,863, failed once
+     - 4.1 s, 849, no failure
+   * - ``supply``, tt, 125 °C, 3.6 V
+     - 0.7 s, 29, direct
+     - 0.6 s, 29, direct
+     - 2.0 s, 414
+     - 3.5 s, 756
+   * - ``supply``, fs_cold, -40 °C, 3.0 V
+     - 7.7 s, 1,709, failed once
+     - 12.4 s, 3,044, failed once
+     - 6.8 s, 1,660, failed once
+     - 13.2 s, 2,995, failed once
+   * - ``supply``, fs_cold, 125 °C, 3.6 V
+     - 2.8 s, 659
+     - 9.6 s, 2,271
+     - 2.5 s, 558
+     - 9.4 s, 2,170
+   * - ``leak``, tt
+     - 2.9 s, 452
+     - 3.8 s, 935, failed once
+     - 1.8 s, 351
+     - 4.0 s, 834, failed once
+   * - ``leak``, fs_cold
+     - 9.1 s, 2,461, failed once
+     - 4.1 s, 814
+     - 11.3 s, 2,443, failed once
+     - 4.4 s, 796
+   * - ``release``, tt
+     - 7.3 s, 1,530
+     - 14.3 s, 2,910, failed once
+     - 6.3 s, 1,414
+     - 14.4 s, 2,794, failed once
+   * - ``release``, fs_cold
+     - 21.5 s, 4,384, overflow logged
+     - 19.7 s, 4,641
+     - 24.1 s, 4,301, overflow logged
+     - 25.1 s, 4,457
+   * - ``tc``, tt, 3.0 V
+     - 70.0 s, 35.828430 ppm/°C
+     - 58.4 s, 35.828439
+     - 75.2 s, 35.828430
+     - 68.2 s, 35.828439
+   * - ``tc``, tt, 3.6 V
+     - 64.8 s, no figure (another state from -35 °C)
+     - 99.9 s, 36.052825
+     - 75.8 s, no figure
+     - 104.7 s, 36.052825
+   * - ``tc``, fs_cold, 3.0 V
+     - 42.4 s, 44.561230
+     - 76.2 s, 44.562359
+     - 41.8 s, 44.561230
+     - 85.8 s, 44.562359
+   * - ``tc``, fs_cold, 3.6 V
+     - 63.7 s, 44.579865
+     - 69.2 s, 44.581547
+     - 59.6 s, 44.579865
+     - 72.9 s, 44.581547
+   * - ``tc_card``, tt, 3.0 V
+     - 61.6 s, 29.731993
+     - 77.8 s, 29.731991
+     - 61.9 s, 29.731993
+     - 89.4 s, 29.731991
+   * - ``tc_card``, tt, 3.6 V
+     - 55.7 s, 26.084987
+     - 91.3 s, 26.084986
+     - 48.3 s, 26.084987
+     - 83.7 s, 26.084986
+   * - ``tc_card``, fs_cold, 3.0 V
+     - 51.3 s, 21.632057
+     - 92.6 s, 21.632059
+     - 53.1 s, 21.632057
+     - 91.9 s, 21.632059
+   * - ``tc_card``, fs_cold, 3.6 V
+     - 75.0 s, no figure (another state from -40 °C)
+     - 47.1 s, 21.516860
+     - 80.9 s, no figure
+     - 40.2 s, 21.516860
+   * - ``wp``, tt
+     - 224 s, 58,213 iterations, wp_ok 1, 14 points retried
+     - 306 s, 78,298, wp_ok 1, 20 retried
+     - 234 s, 56,832
+     - 275 s, 72,743, wp_ok 1, 20 retried
+   * - ``wp``, fs_cold
+     - 357 s, 88,609, wp_ok 1, 37 retried
+     - 409 s, 103,579
+     - 321 s, 83,934
+     - 394 s, 100,353, wp_ok 0 (one point lost)
+
+Under every setting the operating-point benches read the same figures: VREF, idd and the leakage agree to under 1e-8 relative. The ``tc`` figures moved by up to 0.0017 ppm/°C only where a 27 °C search point was solved again at another gmin, which that commit's decks still did. No setting is faster at every point, because each changes which points fall back to gmin stepping. ``itl2=200`` held the two temperature sweeps that had started in another state, at tt and 3.6 V and in the card view at fs_cold and 3.6 V, and made every other run slower. Scratch runs of the same cell (tt, code 1000, 3.0 V, and fs_cold, code 1100, 3.6 V) found:
+
+* An operating point at 27 °C took 2.1 and 1.8 s from scratch, 5.7 and 7.4 s with 1 pS from every node, 4.5 and 6.4 s with 1 fS, and 10.7 and 4.0 s with ``itl2=200``.
+* ``dc temp -40 125 5`` after it took 22.8 and 24.0 s, with 1 fS from every node 20.4 and 10.1 s, with 1 pS 25.3 and 35.9 s. Steps of 11 and 15 °C took 14 to 28 s. The same sweep run down from 125 °C in 11 °C steps was faster, but at tt and 3.0 V and at fs_cold and 3.6 V it landed in another state at 125 °C and kept to it, so it serves only as a later try.
+* Source stepping alone (``optran 1 0 1``) took 19,000 to 23,000 iterations (112 to 145 s) for the same point, and the transient operating point alone (``optran 0 0 0``) 114,586 iterations, landing off the working point (VREF 0.78 V, collectors 0.3 V apart) at every try.
+* In the card view at sf_hot and ff_hot, four to six of the trim search's points logged the kit resistor's overflow (``out of range for ^``) without shunts, which voids the run, and none with 1 fS from every node. VREF at sf_hot and 3.0 V read 0.600139833 V with 1 fS, 0.600139899 V with 10 fS and 0.600140569 V with 100 fS.
+
+The benches now take these settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Later tries
+   * - ``supply``, ``release``, ``leak``
+     - KLU, reltol 1e-6, vntol 1 nV, abstol 1 fA, 1 fS from every node (``POINT_SOLVER``)
+     - op by the ``itl2`` route, then by the ``noopiter`` route, all at gmin 1e-12
+   * - ``tc``, ``tc_card``
+     - KLU, reltol 1e-5, 1 fS from every node (``TC_SOLVER``)
+     - search points: op by the ``itl2`` and ``noopiter`` routes, then a sweep of VDD from zero; sweeps with more than 2 points off: the whole sweep by the ``itl2`` route, then down from 125 °C; single points: a sweep of VDD from zero, two-point sweeps from each neighbour, op by the ``itl2`` route
+   * - ``wp``
+     - KLU, 1 pS from every node (``WP_SOLVER``)
+     - op at five other gmin values, then two-point sweeps from each neighbour, as before
+
+Every try of a bench that prints a figure solves the same circuit, so a retry cannot move a figure by more than the solver's tolerance. Each bench's figures before the change (CI run P, and the scratch runs above on its benches) and after it (run S, see Budgets), at one corner:
+
+* ``supply``: the worst ``idd`` 13.2943665 against 13.2943688 uA (fs_cold, 125 °C, 3.6 V), ``vref_pu`` 0.600150168 against 0.60015018 V at tt, which is the 1 fS shunts' own current, under 2e-7 relative.
+* ``release`` and ``leak``: 0.509112307 against 0.509112233 at ss_cold, 2.81770829e-06 against 2.81770794e-06 at sf_hot.
+* ``tc`` at tt and 3.0 V: the sweep's least and greatest VREF 0.597727497 and 0.601275716 V against 0.597727498 and 0.601275730 V. VREF at 27 °C at the trimmed code reads 0.600203669 against 0.600195575 V, 1.35e-5 lower, because the 1 pS shunts of the search points are gone, so the box figure moves from 35.828430 to 35.829042 ppm/°C and ``tc_rb_units`` from 24.559 to 24.576.
+* ``wp``: the deck changed in one comment, so its figures are those of run P.
+
+The working-point bench prints no VREF figure and keeps its gmin values and 1 pS shunts. A signoff sim of that bench with two whole-sweep tries at gmin 1e-10 and 3e-12 took 1465 s over its five corners against 1320 s without them in run P, so it runs no sweep again whole.
+
+Budgets
+-------
+
+The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes on two cores) was a first estimate. Run S, a ``signoff sim`` of every bench at every corner on the schematic on 2026-12-26 with the settings above, six runs at a time on six cores, gives the CPU seconds below, each run counted from the start of its deck to the end of its log. The ``wp`` bench ran unchanged, so its seconds come from run P. The faults come from the sign-off step of the last CI run on commit 6d553f1, after run P and with the same faults: each is the wall time of the fault's command on the clean copy and on the faulted copy, as signoff ran them, two faults at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - CPU seconds
+     - Per corner (s)
+     - First estimate (s)
+   * - drc, lvs and pex of both cells
+     - 68
+     - no corners
+     - 240
+   * - ``supply`` (25 runs), ``release`` (2), ``leak`` (2)
+     - 139, 31, 7
+     - supply: tt 19, ss_cold 32, ff_hot 29, sf_hot 29, fs_cold 30
+     - 180
+   * - ``wp``
+     - 1320
+     - tt 248, ss_cold 344, ff_hot 207, sf_hot 204, fs_cold 317
+     - 360
+   * - ``tc``, 3.0 and 3.6 V
+     - 715
+     - tt 44 and 109, ss_cold 92 and 59, ff_hot 55 and 74, sf_hot 64 and 55, fs_cold 70 and 93
+     - 720 for both benches
+   * - ``tc_card``, 3.0 and 3.6 V
+     - 753
+     - tt 75 and 55, ss_cold 52 and 120, ff_hot 49 and 100, sf_hot 57 and 60, fs_cold 51 and 134
+     - (with ``tc``)
+   * - faults: ``ic_tolerance_tight`` (the model study again), ``wp_apart_sign`` and ``supply_guard_sign`` (stand-in runs, clean and faulted), ``pfet_body_reversed`` (one corner of the tables, clean and faulted), ``rb_2x`` (``tc`` at ten runs, one core), the others
+     - 259, 102, 94, 94, 144, 80
+     - no corners
+     - 660
+
+The benches of today take about 2,960 CPU seconds and the faults about 770, against the 1,140 and 660 that the first estimates give them, so the sign-off step takes about 31 minutes on two cores against its 20. The temperature benches print a figure at every corner now, and each of their runs spends about half its time in the trim search's five or six operating points from scratch (1 to 13 s each) and half in the sweep, whose cost is the few points that fall back to gmin stepping. ``wp`` is the largest item. Its retries are operating points from scratch at other gmin values, one for each point that a sweep carried off the working point from a first point that landed elsewhere.

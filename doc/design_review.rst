@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR1, FR2 and FR5 to FR8 come from the fourth round, held on the start-up and temperature work.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR1 to FR10 come from the fourth round, held on the start-up and temperature work.
 
 Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
@@ -128,6 +128,16 @@ Findings
      - high
      - The state is identified (``doc/bandgap.rst``, Working point): both NPNs saturate, every mirror leg carries 2.3 times its working current, and the excess leaves through the collector-base junctions into VB. M1 still carries the ``rx`` current and VREF still obeys the divider equation, so the architecture's output-branch tests, now in the judge, pass it. A third current test in the judge refuses it: the core's collector current (``rx`` drop) must stay below 1.05 times Q2's emitter current (Re drop), where the state reads 1.9 to 2.3.
      - ``tests/test_bandgap_workpoint.py`` (each tolerance one step inside and past on the stand-in, and on the reader), and the project case ``tests/test_bandgap_second_state.py`` (``pytest -m case``, outside CI), which runs the point under ``signoff sim`` and holds that it fails on that test alone. Whether power-up can reach the state is left to the ramp bench of the compensation issue; a DC sweep of VDD from zero at -30 °C ends on the working point.
+   * - FR3
+     - The cell's DC solution is the cost of every bench: about 380 kit resistor bodies, each a B source, take most of each Newton iteration, an operating point from scratch takes 300 to 3,000 iterations, and with five benches CI took 50 of its 60 minutes, with 3 of the 20 ``tc`` and ``tc_card`` runs printing no figure.
+     - high
+     - Settings chosen from runs of each bench at tt and fs_cold (``doc/ci_time.rst``, Solver settings). No setting was faster at every point, so the benches keep ngspice's own route first. Every try of a bench that prints a figure solves the same circuit. The temperature benches run a sweep with more than 2 points off the working point again whole, by the ``itl2`` route and then from 125 °C down, before any point on its own; every figure bench takes 1 fS from every node, which keeps gmin stepping out of the kit resistor's overflow. The temperature step stays at 5 °C, the longest that leaves the box figure under 0.1 ppm/°C low by the curvature of VREF (``doc/bandgap.rst``, Temperature step). ``wp`` keeps all its points, because no other bench judges them yet.
+     - The settings table and the CPU seconds of each bench and corner in ``doc/ci_time.rst``. In signoff sim run S every one of the 20 ``tc`` and ``tc_card`` runs prints a figure. The ``signoff run`` step is still over 20 minutes on two cores (see FR9).
+   * - FR4
+     - In 100 mismatch samples of the supply bench at tt, 9 runs logged the kit resistor's overflow during gmin stepping and were voided, and one more stayed outside the rails after three tries.
+     - high
+     - The supply bench takes 1 fS from every node, and retries only by other routes to the same circuit (FR10).
+     - ``studies/bandgap_supply_mc.toml`` over 100 samples at tt, 27 °C and 3.3 V (seeds 612260001 to 612260100, ``signoff sim`` of 2026-12-26): no sample logged the overflow, so no run was voided. 94 samples print a figure, 5 of them after another route. 6 samples stay off the working point after all three tries (26 to 338 nodes outside the rails, the collectors 0.35 to 2.2 V apart); they are misses of the cell, not of the tool. A sweep of VDD from zero, tried on those 6 outside the bench, took 5 of them to VREF 0.737 to 0.775 V at 12.8 to 13.8 uA with the collectors 2 to 3 mV apart, which the supply bench's own guard would accept, and the sixth outside the rails; on sample 612260001, which the bench solves on the working point (VREF 0.597 V, 8.46 uA), the same sweep also ended at 0.776 V and 13.8 uA. The bench therefore takes no VDD sweep as a try. The ``sigma`` row stays in ``signoff/pending`` with these 6 samples, and its bench must hold every sample to the full working-point judge.
    * - FR5
      - Checks that cannot fail: the shunt test passes with the ``reset`` removed, the start-up test "with the tail in saturation" asserts only the arithmetic of the margin, and the every-code study reads an end of the code range as the least box figure and chooses the nearest code only among codes with a figure.
      - medium
@@ -148,6 +158,16 @@ Findings
      - medium
      - The M1 leg's current comes from its degeneration drop (VDD to ``s1``) and the core current from the ``rx`` drop, never from M2 or M3. Tolerances: 5 % on each, against 0.2 % (mirror) and 0.23 % (divider) on the working point at every corner and under 2 % from mismatch at 3 sigma.
      - Stand-ins of ``tests/test_bandgap_workpoint.py`` with M1 at 1.5 times the core current and with VREF at 0.8 V over a normal core fail; a healthy stand-in passes.
+   * - FR9
+     - The CI split of 56 core-minutes cannot be reached as written: ``wp`` took 20 core-minutes against 4, the planted faults 10 minutes, and the comparator's trip rows with the bandgap in the loop over 40 samples would take 14 to 82 core-minutes.
+     - high
+     - The sub-budgets are set again from CPU seconds measured on the benches as they now run, and one slow VDD ramp of the cell is timed as the bandgap's part of a trip sample (``doc/ci_time.rst``, Budgets). ``tc_mc`` runs as a study over 40 samples outside CI.
+     - The CPU seconds of each bench, fault and corner in ``doc/ci_time.rst``. The ``signoff run`` step is still over its 20 minutes on two cores, and the comparator's trip rows cannot hold the transistor-level bandgap in the loop (``doc/ci_time.rst``, Budgets).
+   * - FR10
+     - The plan let a bench retry with gmin or rshunt, which move VREF by 2e-5 to 4e-4 relative, so one retried point could move a box figure by up to 2.4 ppm/°C.
+     - medium
+     - Only ``wp``, which prints no VREF figure, retries at other gmin values or takes 1 pS shunts. Every other bench solves one circuit at gmin 1e-12 with 1 fS from every node and retries only by another route (``itl2``, ``noopiter``, a sweep of VDD from zero, a two-point sweep, the whole sweep again).
+     - ``tests/test_bandgap_emit.py`` fails a bench other than ``wp`` with a shunt above 1 fS or a gmin other than 1e-12, and finds each such line planted in a copy. The supply, release and leakage figures of run S agree with CI run P within 2e-7 relative, the change of the 1 fS shunt; the ``tc`` figures' VREF at 27 °C moved by 1.4e-5 relative where the 1 pS shunts of the search points came out.
 
 Rows TR2, TR3 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR4, TR6 and TR7) are taken up with the temperature closure, the compensation and the mismatch work, and enter this table with those parts.
 

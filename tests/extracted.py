@@ -38,6 +38,9 @@ POINT_FLOOR = 1e-9
 # which count the analyses run before it
 BOOKKEEPING = re.compile(r" raw \S+ row \S+")
 
+# Figures that count the points solved again, which depend on the route ngspice takes, not on the cell
+ROUTE_FIGURES = ("tc_retried", "wp_retried")
+
 
 @dataclass
 class Device:
@@ -326,8 +329,8 @@ def close(first, second, relative, floor=0.0):
 
 def compare_logs(label, reference, copy, tolerance, routes=None):
     """Return the misses between two logs: every figure within tolerance, and every point line that
-    both netlists solved on the same try. A point solved on another try took another route (another
-    gmin), and goes into routes, a list, instead."""
+    both netlists solved on the same try. A point solved on another try took another route, and goes
+    into routes, a list, instead, as does a count of the points solved again."""
     misses = []
     ref_figures, ref_points = read_log(reference)
     copy_figures, copy_points = read_log(copy)
@@ -339,8 +342,13 @@ def compare_logs(label, reference, copy, tolerance, routes=None):
             misses.append(f"{label}: {name} printed {len(old)} times in the reference, {len(new)} times on the copy")
             continue
         for k, (a, b) in enumerate(zip(old, new)):
-            if not close(a, b, tolerance):
-                misses.append(f"{label}: {name}[{k}] = {a:.10g} in the reference, {b:.10g} on the copy")
+            if close(a, b, tolerance):
+                continue
+            text = f"{label}: {name}[{k}] = {a:.10g} in the reference, {b:.10g} on the copy"
+            if name in ROUTE_FIGURES and routes is not None:
+                routes.append(text)
+            else:
+                misses.append(text)
 
     # bench point lines
     for key in sorted(ref_points.keys() | copy_points.keys(), key=str):

@@ -9,7 +9,7 @@ import pytest
 
 from gravel.bandgap.design import DesignError, load_design
 from gravel.bandgap import commands
-from gravel.bandgap.emit import COMMAND_BENCHES, LABELLED, emit, render, render_bench
+from gravel.bandgap.emit import COMMAND_BENCHES, LABELLED, SHUNT, emit, render, render_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "bandgap.toml"
@@ -219,7 +219,7 @@ def test_inner_name_pattern(text, found):
     assert INNER.findall(text) == found
 
 
-def test_shunts_stay_out_of_every_figure_but_the_27_degree_points():
+def test_only_the_working_point_bench_changes_the_solved_circuit():
     views = every_bench()
     options = {name: [line for line in text.splitlines() if line.lower().startswith(".option")]
                for name, text in views.items() if name.startswith("benches/")}
@@ -229,29 +229,30 @@ def test_shunts_stay_out_of_every_figure_but_the_27_degree_points():
                              "tc_second_state")}
     for name, lines in options.items():
         assert len(lines) == 1, name
-        assert ("rshunt=" in lines[0]) == name.endswith("/wp.sp"), name
-
-    for name in (n for n in views if "/tc" in n):
-        assert shunted_sweeps(views[name]) > 0, name
-        # the same bench without its resets runs every sweep but the first shunted
-        cut = "\n".join(line for line in views[name].splitlines() if line.strip() != "reset")
-        assert cut != views[name]
-        with pytest.raises(AssertionError, match="temperature sweep with the shunts set"):
-            shunted_sweeps(cut)
+        found = circuit_settings(views[name])
+        assert bool(found) == name.endswith("/wp.sp"), (name, found[:3])
 
 
-def shunted_sweeps(bench):
-    """Follow the shunts through a temperature bench: set by any option rshunt, since ngspice ignores
-    rshunt=0 ("Rshunt option too small"), and cleared only by a reset. Return the number of
-    temperature sweep lines, failing where one runs with the shunts set."""
-    shunted = False
-    sweeps = 0
-    for line in (line.strip() for line in bench.splitlines()):
-        if line.startswith("option rshunt="):
-            shunted = True
-        elif line == "reset":
-            shunted = False
-        elif line.startswith("dc temp"):
-            assert not shunted, "temperature sweep with the shunts set"
-            sweeps += 1
-    return sweeps
+@pytest.mark.parametrize("line", ["option rshunt=1e12", "option gmin=1e-13", ".option klu rshunt=9e14",
+                                  "  option gmin=3e-12"])
+def test_a_planted_circuit_setting_is_found(line):
+    bench = every_bench()["benches/bandgap/tc.sp"]
+    assert circuit_settings(bench) == []
+    planted = bench.replace(".control\n", f".control\n{line}\n", 1)
+    assert circuit_settings(planted) == [line]
+
+
+def circuit_settings(bench):
+    """Return the lines of a bench that change the solved circuit rather than the route to it: a shunt
+    of more than 1 fS from every node, and any gmin other than ngspice's own 1e-12, which stays across
+    every junction."""
+    found = []
+    for line in bench.splitlines():
+        text = line.strip().lower()
+        if not text.startswith((".option", "option")):
+            continue
+        gmin = re.search(r"\bgmin=(\S+)", text)
+        shunt = re.search(r"\brshunt=(\S+)", text)
+        if (shunt and float(shunt.group(1)) < float(SHUNT)) or (gmin and float(gmin.group(1)) != 1e-12):
+            found.append(line)
+    return found

@@ -316,6 +316,14 @@ def test_compare_runs(tmp_path, swap):
     assert misses == [f"wp/tt: run only {'on the copy' if swap else 'in the reference'}"]
     misses = compare(same, extra)
     assert len(misses) == 1 and "wp: note code # lies off the working point" in misses[0]
+
+    # a count of points solved again is the route's, and goes with the routes
+    retried = spec_folder(tmp_path / "retried", base | {"wp/tt": WP + "wp_retried = 3\n"})
+    again = spec_folder(tmp_path / "again", base | {"wp/tt": WP + "wp_retried = 5\n"})
+    routes = []
+    assert compare(retried, again, routes=routes) == []
+    assert len(routes) == 1 and "wp_retried" in routes[0]
+    assert len(compare(retried, again)) == 1
     assert compare(same, same, prefix="ss") == [f"{bench}: no run at ss on either side" for bench in benches]
 
 
@@ -386,17 +394,22 @@ def copy_runs():
 RUNS = [("supply", "tt"), ("wp", "tt"), ("release", "tt"), ("leak", "tt"), ("tc", "tt_vdd_3.0"),
         ("tc", "tt_vdd_3.6"), ("tc_card", "tt_vdd_3.0"), ("tc_card", "tt_vdd_3.6")]
 
-# Listed misses (gravel:test:extracted_route in signoff/pending): on the copy, ngspice takes another
-# route to some points, and a point that needs a retry on one netlist and not on the other is solved
-# at another gmin, which moves the judge's figures and VREF by 1e-5 to 1e-3 (design review, FR10).
-# Such points are printed, and compared only where they reach a figure.
+# Tolerance of the figures of each bench, its own reltol: a point that ngspice reaches from another
+# starting point on the copy, whose devices come in another order, agrees to that. The working-point
+# bench solves at ngspice's default of 1e-3, the temperature benches at 1e-5 and the operating-point
+# benches at 1e-6.
+TOLERANCE = {"wp": 1e-3, "tc": 1e-5, "tc_card": 1e-5}
+
+# Listed misses (gravel:test:extracted_route in signoff/pending): on the copy, whose devices come in
+# another order, ngspice takes another route to some points. Every try solves the same circuit, so
+# such points agree within the bench's tolerance, but a route through gmin stepping can still log the
+# kit resistor's overflow, which voids the run.
 ROUTE_MISSES = {
-    ("wp", "tt"): "19 points retried on the copy against 14 on the schematic, at other gmin values; wp_ok 1 on both",
-    ("tc", "tt_vdd_3.6"): "the sweep at code 1000 leaves the working point at -35 °C on the schematic (27 nodes "
-                          "outside the rails) and not on the copy, which prints 36.05 ppm/°C; tc_rb_units 24.737 "
-                          "against 24.780",
-    ("tc_card", "tt_vdd_3.6"): "codes 1011 and 1001 at 27 °C are solved at another gmin on each netlist, so "
-                               "tc_rb_units reads 24.594 against 24.615; tc_ppm agrees",
+    ("tc_card", "tt_vdd_3.6"): "the copy's sweep kept to another state from -35 °C up; the whole sweep by the "
+                               "itl2 route took one point back and a sweep of VDD from zero the other 32, but "
+                               "gmin stepping in one of those tries logged the kit resistor's overflow (out of "
+                               "range for ^), so the run is voided although every point ends on the working "
+                               "point; the schematic's run prints 26.09 ppm/°C",
 }
 
 
@@ -413,7 +426,8 @@ def case(bench, prefix):
 def test_bench_on_the_copy_matches_the_schematic(copy_runs, bench, prefix):
     reference, copied = copy_runs[bench]
     routes = []
-    misses = compare_runs(reference, copied, [bench], prefix=prefix, routes=routes)
+    misses = compare_runs(reference, copied, [bench], prefix=prefix, routes=routes,
+                          tolerance=TOLERANCE.get(bench, 1e-6))
     for line in routes:
         print(f"another route: {line}", flush=True)
     for miss in misses:

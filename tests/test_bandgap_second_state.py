@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from gravel.bandgap import tc, workpoint
-from gravel.bandgap.emit import SECOND_STATE, TC_RETRIES
+from gravel.bandgap.emit import SECOND_STATE, TC_TRIES
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / SECOND_STATE["case"]
@@ -50,7 +50,7 @@ def test_second_state_fails_only_on_the_collector_current(log):
         assert abs(point["mirror"] - 1) < workpoint.MIRROR_TOL, temp
         assert abs(point["divider"] - 1) < workpoint.DIVIDER_TOL, temp
         assert point["alpha"] > 1.5 and point["vref"] > 0.75, temp
-        assert "the NPNs saturate" in tc.judge(point, len(TC_RETRIES) + 1), temp
+        assert "the NPNs saturate" in tc.judge(point, TC_TRIES), temp
     print(f"code {STATE[0]:04b} from {STATE[1]:g} °C: VREF {log['sweep'][STATE]['vref']:.4f} V, collector over "
           f"emitter current {min(log['sweep'][STATE[0], t]['alpha'] for t in state):.2f} to "
           f"{max(log['sweep'][STATE[0], t]['alpha'] for t in state):.2f}", flush=True)
@@ -58,4 +58,4 @@ def test_second_state_fails_only_on_the_collector_current(log):
 
 def test_code_beside_stays_on_the_working_point(log):
     for temp in tc.TEMPS:
-        assert tc.judge(log["sweep"][HEALTHY, temp], len(TC_RETRIES) + 1) is None, temp
+        assert tc.judge(log["sweep"][HEALTHY, temp], TC_TRIES) is None, temp

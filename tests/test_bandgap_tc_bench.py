@@ -10,7 +10,8 @@ import pytest
 from gravel.bandgap import commands, tc
 from gravel.bandgap.characterise import bench_deck
 from gravel.bandgap.design import load_design
-from gravel.bandgap.emit import CARD_BODY, CARD_DEVICE, TC_MOST, TC_RETRIES, render, render_bench
+from gravel.bandgap.emit import (CARD_BODY, CARD_DEVICE, SWEEP_MOST, TC_RETRIES, TC_SWEEP_RETRIES, TC_TRIES, render,
+                                 render_bench)
 from gravel.card import Card
 from gravel.spice import Job, SimulationError, run_jobs
 from standin import DESIGN, VDD, judge_constants, rails_case, standin_views
@@ -48,7 +49,7 @@ SHIFT_TOLERANCE = 1 / 3
 RAIL = judge_constants(standin_views("tc")["benches/bandgap/tc.sp"])["rail"]
 
 # Stand-in temperature above which a given number of sweep points lie off the working point
-OFF_HOT = {count: tc.TEMPS[-count] - 1 for count in (8, 9)}
+OFF_HOT = {count: tc.TEMPS[-count] - 1 for count in (2, 3, 9)}
 
 
 def ladder(position, direction=1, **extra):
@@ -84,7 +85,8 @@ STANDIN_CASES = {
     "node_past_above_vdd": ("tc", ladder(6.3, **rails_case(1, RAIL + 0.05))),
     "node_inside_below_vss": ("tc", ladder(6.3, **rails_case(-1, RAIL - 0.05))),
     "node_past_below_vss": ("tc", ladder(6.3, **rails_case(-1, RAIL + 0.05))),
-    "off_8_points": ("tc", ladder(6.3, hot=OFF_HOT[8], c1_hot=1.319)),
+    "off_2_points": ("tc", ladder(6.3, hot=OFF_HOT[2], c1_hot=1.319)),
+    "off_3_points": ("tc", ladder(6.3, hot=OFF_HOT[3], c1_hot=1.319)),
     "off_9_points": ("tc", ladder(6.3, hot=OFF_HOT[9], c1_hot=1.319)),
     "mirror_past": ("tc", ladder(6.3, mirror_hot=1.06)),
 }
@@ -200,19 +202,25 @@ def test_node_near_a_rail(standin_logs, case, ok):
     assert ("tc_ppm" in found) == ok
     if not ok:
         # the deck judges the labelled nets alone, so it tries the point once, and the raw file refuses it
-        assert re.search(r"^tc: no figure: code 0110 at 105 °C: 1 nodes outside the rails after 1 of 5 tries "
+        assert re.search(rf"^tc: no figure: code 0110 at 105 °C: 1 nodes outside the rails after 1 of {TC_TRIES} tries "
                          r"\(xdut\.xr\.rb_1\)", out, re.M)
 
 
-@pytest.mark.parametrize("count, retried", [(8, True), (9, False)])
-def test_retries_stop_past_the_most_points_off(standin_logs, count, retried):
-    log = tc.read_log(standin_logs[f"off_{count}_points"].read_text())
+@pytest.mark.parametrize("count", [2, 3, 9])
+def test_every_point_off_is_tried_by_every_route(standin_logs, count):
+    path = standin_logs[f"off_{count}_points"]
+    log = tc.read_log(path.read_text())
     off = [temp for (code, temp), point in log["sweep"].items() if point["apart"] > 0.01]
     assert len(off) == count and min(off) == OFF_HOT[count] + 1
-    assert count - TC_MOST == (1 if not retried else 0)
     tries = {point["tries"] for (code, temp), point in log["sweep"].items() if temp in off}
-    assert tries == ({len(TC_RETRIES) + 1} if retried else {1})
-    code, found, out = read_bench(standin_logs[f"off_{count}_points"])
+    assert tries == {TC_TRIES}
+
+    # the sweep, the whole-sweep tries past SWEEP_MOST points off, then each point's own tries
+    whole = len(TC_SWEEP_RETRIES) if count > SWEEP_MOST else 0
+    analyses = len(list(path.parent.glob("p*.raw")))
+    print(f"{count} points off: {analyses} analyses", flush=True)
+    assert analyses == len(log["search"]) + 1 + whole + count * len(TC_RETRIES)
+    code, found, out = read_bench(path)
     assert code == 0 and "tc_ppm" not in found
 
 

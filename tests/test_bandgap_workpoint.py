@@ -6,7 +6,7 @@ import re
 import pytest
 
 from gravel.bandgap import workpoint
-from gravel.bandgap.emit import LABELLED, SWEEP_CODES, WP_RETRIES
+from gravel.bandgap.emit import LABELLED, SWEEP_CODES, WP_RETRIES, WP_TRIES
 from gravel.bandgap.characterise import bench_deck
 from gravel.spice import Job, SimulationError, run_jobs, run_one
 from judge_cases import BRANCH_LIMITS
@@ -102,7 +102,7 @@ def test_node_outside_the_rails_fails(tmp_path, capsys):
     run(tmp_path, log({"code 0000": {"wild": 2, "tries": 3}}))
     out = capsys.readouterr().out
     assert figures(out)["wp_ok"] == "0"
-    assert f"2 nodes outside the rails after 3 of {len(WP_RETRIES) + 1} tries" in out
+    assert f"2 nodes outside the rails after 3 of {WP_TRIES} tries" in out
 
 
 def test_unlabelled_node_outside_the_rails_in_the_raw_file_fails(tmp_path, capsys):
@@ -346,7 +346,7 @@ def test_bench_prints_the_standin_figures(standin_runs):
         assert point["tries"] == 1, label
     # the points past a limit are solved again at every gmin, and still fail; the others once
     points = workpoint.read_points(standin_runs["ratio_below_half"].read_text())
-    assert {label for label, point in points.items() if point["tries"] == len(WP_RETRIES) + 1} == set(HOT_LABELS)
+    assert {label for label, point in points.items() if point["tries"] == WP_TRIES} == set(HOT_LABELS)
     assert {point["tries"] for label, point in points.items() if label not in HOT_LABELS} == {1}
 
 

@@ -27,7 +27,7 @@ RAIL_MARGIN = 0.3
 LABELLED = ("c1", "c2", "e2", "b1", "vb", "pg", "tail", "n1", "o1", "d1", "d2", "d3",
             "s1", "s2", "s3", "s4_1", "sn", "su")
 
-# gmin of each operating-point try: ngspice's own value first, then two others
+# gmin values of the working-point bench: ngspice's own value first, then two others
 GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
 
 # Later tries of a working-point sweep's point: op at five other gmin values, then two-point DC sweeps
@@ -79,64 +79,91 @@ ALPHA_MAX = 1.05
 # model's voltage term turns their resistance negative; the rails check refuses those.
 SOLVER = "klu"
 
+# Shunt from every node to ground in the benches that print a figure: 1 fS. Without it, gmin stepping
+# from scratch in the card view at sf_hot and ff_hot overflowed the kit resistor's expression ("out of
+# range for ^", an error that voids a run) in four to six of the trim search's operating points, and
+# with it in none (scratch runs of 2026-12-26). VREF at sf_hot and 3.0 V read 1.1e-7 relative higher
+# at 10 fS and 1.2e-6 at 100 fS than at 1 fS, so 1 fS moves it by about 1e-8, where the working-point
+# bench's 1 pS moves it by 1.5e-5.
+SHUNT = "1e15"
+
 # Solver options of the supply, release and leakage benches, whose figures are single operating
 # points: tolerances tight enough that the route ngspice takes to the point leaves the figures alike
 # to 1e-6. At the defaults (reltol 1e-3, vntol 1 uV) the supply bench at tt, -40 °C and 3.0 V read
 # VREF 5.8e-6 apart on the schematic and on a renamed, flattened copy of the cell, where dynamic gmin
 # stepping failed on one and not on the other; with these both copies read alike at every supply
 # run at tt, and the five runs took about the same time.
-POINT_SOLVER = SOLVER + " reltol=1e-6 vntol=1e-9 abstol=1e-15"
+POINT_SOLVER = SOLVER + f" reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt={SHUNT}"
+
+# Later tries of an operating point in a bench that prints a figure: the same circuit solved by
+# another route, as (name, command before the try, command after it). gmin stays at ngspice's own
+# 1e-12 in these benches, and the shunt at SHUNT, because both stay in the solved circuit: VREF at tt
+# and code 1000 read 0.599189, 0.599210 and 0.599256 V at gmin 1e-13, 1e-12 and 3e-12 and 0.601473 V
+# at 1e-10. Under each route the supply and leakage benches read VREF, idd and the leakage alike to
+# under 1e-8 relative at tt and fs_cold, and the temperature benches the same extremes of VREF
+# (doc/ci_time.rst, Solver settings).
+# - itl2: gmin stepping with up to 200 Newton iterations a step, against ngspice's 50
+# - noopiter: straight into gmin stepping, without the first Newton run from the initial guess
+POINT_ROUTES = (("itl2", "option itl2=200", "option itl2=50"),
+                ("noopiter", "optran 0 1 1 100n 10u 0", "optran 1 1 1 100n 10u 0"))
 
 # Solver options of the working-point bench: rshunt adds 1 pS from every node to ground. In that
 # bench at ss_cold, fs_cold and sf_hot (runs of 2026-12-25), KLU reported a singular matrix at a
 # resistor node 42 to 63 times a run without it and 0 to 2 times with it; the fs_cold run, voided
 # without it by an overflow error from the kit resistor during gmin stepping, finished with it; and
-# the points retried went from 7, 4 and 34 to 9, 8 and 7. The supply, release and leakage benches,
-# whose figures are read, take no shunts: with rshunt the supply bench's first op at tt, outside
-# signoff, left the rails, and its try at gmin 1e-10 read VREF 2.3 mV and idd 70 nA high.
+# the points retried went from 7, 4 and 34 to 9, 8 and 7. The working-point bench prints no VREF
+# figure, so its shunts and its retries at other gmin values move no figure. Every other bench runs
+# with SHUNT alone: 1 pS from every node moved VREF at tt and code 1000 by 9 uV, 1.5e-5 relative.
 WP_SOLVER = SOLVER + " rshunt=1e12"
+
+# Tries of a working-point sweep's point in all. The bench runs no sweep again whole: in signoff sim
+# runs of 2026-12-26 with two whole-sweep tries at gmin 1e-10 and 3e-12 where more than 2 points of a
+# sweep lay off the working point, its five corners took 1465 s on one core each against 1320 s
+# without them in CI run P.
+WP_TRIES = 1 + len(WP_RETRIES)
+
+# Sweeps run again whole where more than this many of their points lie off the working point
+SWEEP_MOST = 2
 
 # Solver options of the temperature benches: reltol 1e-5. At the default 1e-3, VREF at tt and code
 # 1000 stepped by 0.11 mV between -20 and -15 °C in a scratch sweep of 2026-12-25 (the second
 # difference of VREF over the sweep reached 37 uV at 1e-4 and 18 uV at 1e-5), which is about 2 ppm/°C
-# of box figure; the sweep took 24 s at 1e-4 and 26 s at 1e-5. rshunt stays out: with it the same
-# sweep left the working point at some temperatures.
-TC_SOLVER = SOLVER + " reltol=1e-5"
+# of box figure; the sweep took 24 s at 1e-4 and 26 s at 1e-5.
+TC_SOLVER = SOLVER + f" reltol=1e-5 rshunt={SHUNT}"
 
-# Later tries of a trim-search point at 27 °C: op at two other gmin values, then a sweep of VDD up
-# from zero, the path of a slow power-up. Each gmin moves the figure itself: at tt and code 1000,
-# VREF read 0.599189, 0.599210 and 0.599256 V at gmin 1e-13, 1e-12 and 3e-12, and 0.601473 V at
-# 1e-10 (scratch run of 2026-12-25), so the tries stay near ngspice's own value and each point
-# prints the try it came from.
-TC_OP_RETRIES = (("op", "1e-13"), ("op", "3e-12"), ("ramp", GMIN_TRIES[0]))
+# Later tries of a trim-search point at 27 °C: op by the other routes, then a sweep of VDD up from
+# zero, the path of a slow power-up, all at ngspice's own gmin
+TC_OP_RETRIES = (("op", "itl2"), ("op", "noopiter"), ("ramp", None))
 
 # VDD step of that sweep in V
 TC_RAMP_STEP = "0.1"
 
-# Shunts of the temperature benches' 27 °C operating points, from every node to ground. Without them
-# an op from scratch took 2 to 10 s at tt and went through node voltages that overflowed the kit
-# resistor's expression ("out of range for ^", an error that voids a run); with them it took about
-# 1 s, and VREF at tt and code 1000 read 9 uV higher (0.599219 against 0.599210 V at reltol 1e-5,
-# scratch runs of 2026-12-25). A temperature sweep with them left the working point at some
-# temperatures, so the benches drop them, which takes a reset, before each sweep. The 27 °C point
-# enters the box figure only where it is the greatest or least VREF of the sweep.
-TC_RSHUNT = "1e12"
+# Whole-sweep tries of a temperature sweep: where more than SWEEP_MOST of its points lie off the
+# working point, the sweep is run again by the itl2 route, then from 125 °C down to -40 °C, whose
+# first point is solved from scratch at the other end. At tt and 3.6 V (signoff sim of 2026-12-25) the
+# sweep up from -40 °C left the working point at -35 °C and kept to the other state for all its
+# points; by the itl2 route the same sweep held every point at tt and 3.6 V, and the card view's at
+# fs_cold and 3.6 V (doc/ci_time.rst, Solver settings).
+TC_SWEEP_RETRIES = (("same", "itl2"), ("reverse", None))
 
-# Later tries of a point of the temperature sweep: a sweep of VDD up from zero at that temperature,
-# two-point sweeps from each neighbour, all at ngspice's own gmin, then op at gmin 1e-13. The VDD
-# sweep comes first because it starts from the zero state, where no Newton step runs away: the
-# two-point sweeps start from scratch at the neighbour, as an op does. In CI run J (commit c0a1705,
-# ngspice still in its HSPICE mode) the three later tries of the last two kinds left a point off the working point at ff_hot (code
-# 1100, 0 °C, 3.0 V) and at ss_cold (code 0100, 45 °C, 3.0 V).
-# The sweep solves no point again where more than TC_MOST of its points lie off the working point:
-# then its first point, solved from scratch, landed in another state and the sweep kept to it (tt at
-# 3.6 V in signoff sim of 2026-12-25, all 34 points), and trying each point again only costs time.
-TC_MOST = 8
+# Later tries of a single point of the temperature sweep: a sweep of VDD up from zero at that
+# temperature, two-point sweeps from each neighbour, then op by the gmin-stepping route with longer
+# steps. The VDD sweep comes first because it starts from the zero state, where no Newton step runs
+# away: the two-point sweeps start from scratch at the neighbour, as an op does. Every point still
+# off after the whole-sweep tries is tried again, however many there are: on a renamed copy of the
+# cell at tt and 3.6 V the card view's sweep and both whole-sweep tries kept to another state from
+# -30 °C up, and only the points' own tries can give that run a figure.
 
-TC_RETRIES = (("ramp", GMIN_TRIES[0]), ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]), ("op", "1e-13"))
+TC_RETRIES = (("ramp", None), ("before", None), ("after", None), ("op", "itl2"))
+
+# Tries of a sweep's point in all: the sweep itself, the whole-sweep tries, then the point's own
+TC_TRIES = 1 + len(TC_SWEEP_RETRIES) + len(TC_RETRIES)
 
 # Temperature sweep of the temperature benches, (start, stop, step) in °C; 27 °C comes from the
-# trim search's own operating point
+# trim search's own operating point. A sampled sweep misses an interior extreme of VREF by at most
+# K h^2 / 8 for a step h and a curvature K: with the 1.6e-6 V/K^2 that VREF reaches at -40 °C
+# (fs_cold, 3.6 V), 5 °C leaves the box figure at most 0.05 ppm/°C low and 11 °C up to 0.24
+# (doc/bandgap.rst, Temperature step).
 TC_SWEEP = (-40, 125, 5)
 
 
@@ -252,11 +279,14 @@ def _context(design, kit="sky130A"):
         "wp_solver": WP_SOLVER,
         "tc_solver": TC_SOLVER,
         "tc_op_retries": TC_OP_RETRIES,
-        "tc_rshunt": TC_RSHUNT,
+        "point_routes": POINT_ROUTES,
+        "routes": {name: (on, off) for name, on, off in POINT_ROUTES},
+        "sweep_most": SWEEP_MOST,
+        "tc_sweep_retries": TC_SWEEP_RETRIES,
         "tc_ramp_step": TC_RAMP_STEP,
-        "tc_most": TC_MOST,
         "tc_retries": TC_RETRIES,
         "tc_sweep": " ".join(f"{value:g}" for value in TC_SWEEP),
+        "tc_sweep_reverse": f"{TC_SWEEP[1]:g} {TC_SWEEP[0]:g} {-TC_SWEEP[2]:g}",
         "tc_temps": [f"{value:g}" for value in sweep_values(TC_SWEEP)],
         "sweep_points": tc_points,
         **card_coefficients(),

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import oppoint, workpoint
 from .design import load_design
-from .emit import TC_OP_RETRIES, TC_RETRIES, TC_SWEEP, sweep_values
+from .emit import TC_OP_RETRIES, TC_SWEEP, TC_TRIES, sweep_values
 
 CODES = range(16)
 TEMPS = [float(value) for value in sweep_values(TC_SWEEP)]
@@ -189,7 +189,7 @@ def sweep_figure(log, code):
     for temp in TEMPS:
         points[temp] = log["sweep"][code, temp]
     for temp in TEMPS:
-        reason = judge(points[temp], len(TC_RETRIES) + 1)
+        reason = judge(points[temp], TC_TRIES)
         if reason:
             return None, f"code {code:04b} at {temp:g} °C: {reason}"
     levels = {temp: point["vref"] for temp, point in points.items()}

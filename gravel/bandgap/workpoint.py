@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import rails
-from .emit import ALPHA_MAX, DIVIDER_TOL, HALF, MIRROR_TOL, SETTLE, WORKING_DROP, WP_RETRIES, wp_points
+from .emit import ALPHA_MAX, DIVIDER_TOL, HALF, MIRROR_TOL, SETTLE, WORKING_DROP, WP_TRIES, wp_points
 
 # Collectors within 10 mV of each other, as the supply bench asks
 COLLECTORS = SETTLE["collectors"]
@@ -112,7 +112,7 @@ def check_rails(points, folder, error=WorkpointError, plots=None):
     return points
 
 
-def judge(point, tries=len(WP_RETRIES) + 1):
+def judge(point, tries=WP_TRIES):
     """Return the reason a point is off its working point, or None when it sits on it; tries is the
     number of tries that the bench gives a point."""
     if point["wild"]:

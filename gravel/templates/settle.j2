@@ -18,24 +18,24 @@ write p{$rawn}.raw
 {{ rails(rail) }}
 let off = wild + (abs(v(xdut.c1) - v(xdut.c2)) gt {{ collectors }})
 {%- endmacro %}
-{% macro settle(analysis, rail, tries) -%}
-* try each gmin in turn while a labelled net leaves the rails or the collectors part; drop the plots
+{% macro settle(analysis, rail, routes) -%}
+* try each route in turn while a labelled net leaves the rails or the collectors part; drop the plots
 * first, so that no figure can be read from an earlier analysis when this one fails
-option gmin={{ tries[0] }}
 destroy all
 {{ analyse(analysis) }}
 {{ off(rail) }}
 set tries = 1
-{% for gmin in tries[1:] -%}
+{% for name, on, after in routes -%}
 if off > 0
-  option gmin={{ gmin }}
+  * route {{ name }}
+  {{ on }}
   destroy all
   {{ analyse(analysis) | indent(2) }}
   {{ off(rail) | indent(2) }}
+  {{ after }}
   set tries = {{ loop.index + 1 }}
 end
 {% endfor -%}
-option gmin={{ tries[0] }}
 {%- endmacro %}
 {#- raw files in binary, numbered from 1 -#}
 {% macro raw_files() -%}

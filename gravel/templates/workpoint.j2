@@ -26,8 +26,9 @@ let good = (wild eq 0) * (apart lt {{ settle.collectors }}) * (ratio gt {{ half_
 let good = good * (abs(mirror - 1) lt {{ mirror_tol }}) * (abs(divider - 1) lt {{ divider_tol }}) * (alpha lt {{ alpha_max }})
 {%- endmacro %}
 {#- one sweep: the DC analysis, each point off the working point solved again, each point printed -#}
-{% macro sweep(source, analysis, points, setter, swept, tag="wp", retries=None, level=False, most=None) -%}
+{% macro sweep(source, analysis, points, setter, swept, tag="wp", retries=None, level=False, whole=(), reverse=None) -%}
 {% set kept = judged + ["good"] + (["level"] if level else []) -%}
+{% set count = points | length -%}
 option gmin={{ gmin_tries[0] }}
 destroy all
 {{ analyse(analysis) }}
@@ -44,22 +45,69 @@ let {{ name }}[{{ loop.index0 }}] = {{ points[k][1] }}
 {% endfor -%}
 {{ judge(swept, level) }}
 let tries = 1 + 0 * v(xdut.c1)
+{% for kind, setting in whole -%}
+* run the sweep again whole {{ "from its other end" if kind == "reverse" else ("by the " ~ setting ~ " route" if setting in routes else "at gmin " ~ setting) }} where more than {{ sweep_most }} of its
+* points lie off the working point, and take each point that this run puts on it
+let held = mean(good) * {{ count }}
+if held < {{ count - sweep_most - 0.5 }}
+{%- if setting in routes %}
+  {{ routes[setting][0] }}
+{%- elif setting %}
+  option gmin={{ setting }}
+{%- endif %}
+  {{ analyse(reverse if kind == "reverse" else analysis) | indent(2) }}
+{%- if setting in routes %}
+  {{ routes[setting][1] }}
+{%- endif %}
+  set whole = $curplot
+  set wholeraw = $rawn
+  {{ judge(swept, level) | indent(2) }}
+  option gmin={{ gmin_tries[0] }}
+  foreach k {{ range(count) | join(" ") }}
+    setplot $sweep
+    let pick = good[$k]
+    if pick = 0
+      setplot $whole
+      let row = {{ ((count - 1) ~ " - $k") if kind == "reverse" else "$k" }}
+      set wholerow = "$&row"
+      * a sweep that stopped early holds fewer rows
+      let pick = 0
+      if row < length(good)
+        let pick = good[$&row]
+      end
+      if pick = 1
+{%- for name in kept %}
+        let r{{ loop.index }} = {{ name }}[$&row]
+{%- endfor %}
+        set taken = ( {% for name in kept %}"$&r{{ loop.index }}"{{ " " if not loop.last }}{% endfor %} )
+        setplot $sweep
+{%- for name in kept %}
+        let {{ name }}[$k] = $taken[{{ loop.index }}]
+{%- endfor %}
+        let tries[$k] = {{ loop.index + 1 }}
+        let rawid[$k] = $wholeraw
+        let rawrow[$k] = $wholerow
+      end
+    end
+  end
+  setplot $sweep
+  destroy $whole
+end
+{% endfor -%}
 * solve each point off the working point again, and keep its figures in the sweep's plot: with op at
-* another gmin, by a sweep of VDD from zero (ramp), or by a two-point sweep from the point before it
-* in the sweep or from the point after it (at an end, from its one neighbour); each two-point sweep
-* starts from scratch at that neighbour's value, as an op does
-{% if most -%}
-* solve no point again where more than {{ most }} points lie off the working point: the sweep then
-* started in another state and kept to it, and the run prints its points as they are
-let held = mean(good) * {{ points | length }}
-if held > {{ points | length - most - 0.5 }}
-{% endif -%}
-{% for kind, gmin in retries or wp_retries -%}
-foreach k {{ range(points | length) | join(" ") }}
+* another gmin or by another route, by a sweep of VDD from zero (ramp), or by a two-point sweep from
+* the point before it in the sweep or from the point after it (at an end, from its one neighbour);
+* each two-point sweep starts from scratch at that neighbour's value, as an op does
+{% for kind, setting in retries or wp_retries -%}
+foreach k {{ range(count) | join(" ") }}
   let pick = good[$k]
   if pick = 0
     let pick = values[$k]
-    option gmin={{ gmin }}
+{%- if setting in routes %}
+    {{ routes[setting][0] }}
+{%- elif setting %}
+    option gmin={{ setting }}
+{%- endif %}
 {%- if kind == "op" %}
     {{ setter }} $&pick
     {{ analyse("op") | indent(4) }}
@@ -70,6 +118,9 @@ foreach k {{ range(points | length) | join(" ") }}
     let fromv = {{ kind }}[$k]
     let stepv = pick - fromv
     {{ analyse("dc " ~ source ~ " $&fromv $&pick $&stepv") | indent(4) }}
+{%- endif %}
+{%- if setting in routes %}
+    {{ routes[setting][1] }}
 {%- endif %}
     {{ judge(swept, level) | indent(4) }}
 {%- if kind != "op" %}
@@ -87,15 +138,12 @@ foreach k {{ range(points | length) | join(" ") }}
 {%- for name in kept %}
     let {{ name }}[$k] = $again[{{ loop.index }}]
 {%- endfor %}
-    let tries[$k] = {{ loop.index + 1 }}
+    let tries[$k] = {{ loop.index + 1 + whole | length }}
     let rawid[$k] = $rawn
     let rawrow[$k] = $lastrow
   end
 end
 {% endfor -%}
-{% if most -%}
-end
-{% endif -%}
 option gmin={{ gmin_tries[0] }}
 {% for label, value in points -%}
 {% set index = loop.index0 -%}
