@@ -27,18 +27,25 @@ RAIL_MARGIN = 0.3
 LABELLED = ("c1", "c2", "e2", "b1", "vb", "pg", "tail", "n1", "o1", "d1", "d2", "d3",
             "s1", "s2", "s3", "s4_1", "sn", "su")
 
-# gmin values of the working-point bench: ngspice's own value first, then two others
-GMIN_TRIES = ("1e-12", "1e-10", "1e-11")
+# ngspice's own gmin, which every bench that prints a figure keeps
+GMIN_OWN = "1e-12"
+
+# gmin of the working-point bench's sweeps, its first try. In signoff sim runs of 2026-12-26 its five
+# corners took 1286 s on one core each at 1e-10 against 1511 s at 1e-12 (fs_cold 225 against 392 s,
+# tt 300 against 287 s), with 7 to 18 points retried against 8 to 37 and wp_ok 1 at every corner.
+# The bench prints no VREF figure, and its judge's bounds lie far from the 0.4 % by which 1e-10 moves
+# VREF at tt.
+WP_GMIN = "1e-10"
 
 # Later tries of a working-point sweep's point: op at five other gmin values, then two-point DC sweeps
-# to the point from the point before it and from the point after it, at ngspice's own gmin. Each gmin
-# takes gmin stepping down another path, and the cell's hard points land on the working point at
+# to the point from the point before it and from the point after it, at the sweep's own gmin. Each
+# gmin takes gmin stepping down another path, and the cell's hard points land on the working point at
 # some values and not at others: in scratch runs of 2026-12-25, fs_cold at code 1111 and 92 °C lands
 # on it at 1e-9 only of 1e-14 to 1e-9, and tt at code 0000 and -40 °C at 3e-12, 1e-13 and 3e-11, not
 # at 1e-12, 1e-11, 1e-10 or 1e-9. 1e-9 comes last, as the largest gmin that leaves the point within
 # the judge's bounds (3e-9 raised the Re drop by a fifth at tt and -40 °C).
-WP_RETRIES = (("op", GMIN_TRIES[1]), ("op", GMIN_TRIES[2]), ("op", "3e-12"), ("op", "1e-13"), ("op", "1e-9"),
-              ("before", GMIN_TRIES[0]), ("after", GMIN_TRIES[0]))
+WP_RETRIES = (("op", GMIN_OWN), ("op", "1e-11"), ("op", "3e-12"), ("op", "1e-13"), ("op", "1e-9"),
+              ("before", WP_GMIN), ("after", WP_GMIN))
 
 # Codes, and (start, stop, step), of the working-point bench's supply and temperature sweeps
 SWEEP_CODES = (0, 8, 15)
@@ -253,7 +260,8 @@ def _context(design, kit="sky130A"):
         "collectors": f"{SETTLE['collectors']:g}",
         "rail": RAIL_MARGIN,
         "labelled": [f"xdut.{net}" for net in LABELLED] + ["vref"],
-        "gmin_tries": GMIN_TRIES,
+        "gmin_own": GMIN_OWN,
+        "wp_gmin": WP_GMIN,
         "wp_retries": WP_RETRIES,
         "sweep_codes": [format(code, "04b") for code in SWEEP_CODES],
         "all_codes": [format(code, "04b") for code in range(16)],

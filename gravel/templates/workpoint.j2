@@ -26,10 +26,10 @@ let good = (wild eq 0) * (apart lt {{ settle.collectors }}) * (ratio gt {{ half_
 let good = good * (abs(mirror - 1) lt {{ mirror_tol }}) * (abs(divider - 1) lt {{ divider_tol }}) * (alpha lt {{ alpha_max }})
 {%- endmacro %}
 {#- one sweep: the DC analysis, each point off the working point solved again, each point printed -#}
-{% macro sweep(source, analysis, points, setter, swept, tag="wp", retries=None, level=False, whole=(), reverse=None) -%}
+{% macro sweep(source, analysis, points, setter, swept, tag="wp", retries=None, level=False, whole=(), reverse=None, gmin=gmin_own) -%}
 {% set kept = judged + ["good"] + (["level"] if level else []) -%}
 {% set count = points | length -%}
-option gmin={{ gmin_tries[0] }}
+option gmin={{ gmin }}
 destroy all
 {{ analyse(analysis) }}
 set sweep = $curplot
@@ -62,7 +62,7 @@ if held < {{ count - sweep_most - 0.5 }}
   set whole = $curplot
   set wholeraw = $rawn
   {{ judge(swept, level) | indent(2) }}
-  option gmin={{ gmin_tries[0] }}
+  option gmin={{ gmin }}
   foreach k {{ range(count) | join(" ") }}
     setplot $sweep
     let pick = good[$k]
@@ -144,7 +144,7 @@ foreach k {{ range(count) | join(" ") }}
   end
 end
 {% endfor -%}
-option gmin={{ gmin_tries[0] }}
+option gmin={{ gmin }}
 {% for label, value in points -%}
 {% set index = loop.index0 -%}
 {% for name in kept if name != "good" -%}
