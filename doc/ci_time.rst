@@ -310,12 +310,12 @@ Every try of a bench that prints a figure solves the same circuit, so a retry ca
 * ``tc`` at tt and 3.0 V: the sweep's least and greatest VREF 0.597727497 and 0.601275716 V against 0.597727498 and 0.601275730 V. VREF at 27 °C at the trimmed code reads 0.600203669 against 0.600195575 V, 1.35e-5 lower, because the 1 pS shunts of the search points are gone, so the box figure moves from 35.828430 to 35.829042 ppm/°C and ``tc_rb_units`` from 24.559 to 24.576.
 * ``wp``: the deck changed in one comment, so its figures are those of run P.
 
-The working-point bench prints no VREF figure and keeps its gmin values and 1 pS shunts. A signoff sim of that bench with two whole-sweep tries at gmin 1e-10 and 3e-12 took 1465 s over its five corners against 1320 s without them in run P, so it runs no sweep again whole.
+The working-point bench prints no VREF figure and keeps its gmin values and 1 pS shunts. A signoff sim of that bench with two whole-sweep tries at gmin 1e-10 and 3e-12 took 1465 s over its five corners against 1320 s without them in run P, so it runs no sweep again whole. Its sweeps now take their first try at gmin 1e-10, its old second try, and ngspice's own 1e-12 comes second (``WP_GMIN``). Runs of the bench at its five corners on 2026-12-26, four at a time on cores 2 to 5 beside a CI run, took 1286 s that way against 1511 s with 1e-12 first: tt 300 against 287 s, ss_cold 343 against 337 s, ff_hot 202 against 252 s, sf_hot 216 against 243 s, fs_cold 225 against 392 s, with 7 to 18 points retried against 8 to 37 and ``wp_ok`` 1 at every corner both ways.
 
 Budgets
 -------
 
-The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes on two cores) was a first estimate. Run S, a ``signoff sim`` of every bench at every corner on the schematic on 2026-12-26 with the settings above, six runs at a time on six cores, gives the CPU seconds below, each run counted from the start of its deck to the end of its log. The ``wp`` bench ran unchanged, so its seconds come from run P. The faults come from the sign-off step of the last CI run on commit 6d553f1, after run P and with the same faults: each is the wall time of the fault's command on the clean copy and on the faulted copy, as signoff ran them, two faults at a time.
+The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes on two cores) was a first estimate. Run S, a ``signoff sim`` of every bench at every corner on the schematic on 2026-12-26 with the settings above, six runs at a time on six cores, gives the CPU seconds below, each run counted from the start of its deck to the end of its log. The ``wp`` seconds come from the runs of that bench with its first try at gmin 1e-10 (Solver settings). The faults come from the sign-off step of the last CI run on commit 6d553f1, after run P and with the same faults: each is the wall time of the fault's command on the clean copy and on the faulted copy, as signoff ran them, two faults at a time.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +333,8 @@ The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes
      - supply: tt 19, ss_cold 32, ff_hot 29, sf_hot 29, fs_cold 30
      - 180
    * - ``wp``
-     - 1320
-     - tt 248, ss_cold 344, ff_hot 207, sf_hot 204, fs_cold 317
+     - 1286
+     - tt 300, ss_cold 343, ff_hot 202, sf_hot 216, fs_cold 225
      - 360
    * - ``tc``, 3.0 and 3.6 V
      - 715
@@ -349,4 +349,80 @@ The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes
      - no corners
      - 660
 
-The benches of today take about 2,960 CPU seconds and the faults about 770, against the 1,140 and 660 that the first estimates give them, so the sign-off step takes about 31 minutes on two cores against its 20. The temperature benches print a figure at every corner now, and each of their runs spends about half its time in the trim search's five or six operating points from scratch (1 to 13 s each) and half in the sweep, whose cost is the few points that fall back to gmin stepping. ``wp`` is the largest item. Its retries are operating points from scratch at other gmin values, one for each point that a sweep carried off the working point from a first point that landed elsewhere.
+The benches of today take about 2,930 CPU seconds and the faults about 770, against the 1,140 and 660 that the first estimates give them, so the sign-off step takes about 31 minutes on two cores against its 20. The temperature benches print a figure at every corner now, and each of their runs spends about half its time in the trim search's five or six operating points from scratch (1 to 13 s each) and half in the sweep, whose cost is the few points that fall back to gmin stepping. ``wp`` is the largest item. Its retries are operating points from scratch at other gmin values, one for each point that a sweep carried off the working point from a first point that landed elsewhere.
+
+Benches still to come are projected from these costs. An operating point from scratch takes 1 to 13 s on one core, a DC sweep point that follows from its neighbour about 0.3 s, a 34-point temperature sweep 20 to 40 s, and a mismatch sample of the supply bench 7.4 s on average (743 s over the 100 samples of ``studies/bandgap_supply_mc.toml``). A transient of the cell costs about 6 ms a time point at 1 us steps: ``studies/bandgap_vdd_ramp.toml``, one ramp of VDD at tt from 3.3 V down to 2.6 V and back in 1 ms each way, took 2,170 time points and 35 s of analysis, 49 s for the whole ``signoff sim`` (2026-12-26, on one core beside a CI run). It runs by Gear integration, because under the trapezoidal rule the loop, which has no compensation yet, breaks into a 1.2 MHz oscillation and the ramp does not end within 30 min; its VREF is therefore quasi-static, and the ramp's cost must be measured again on the compensated cell. On the way down VREF lay 0.17 to 0.20 mV below its DC value at 3.1 to 2.7 V, and as far above on the way up, half as much with 2 ms slopes, so 1 ms slopes resolve a trip to about 1 mV of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or row
+     - Runs
+     - Projected CPU seconds
+   * - ``line`` and ``vref_2v8``: a VDD sweep from 3.6 V down to 2.8 V at the trimmed code
+     - 5 corners
+     - 150 to 300
+   * - ``psrr``: an operating point and one AC point at 100 Hz
+     - 5 corners
+     - 25 to 70
+   * - ``loop``: an operating point and two AC sweeps of the Middlebrook probe, on the extracted netlist
+     - 5 corners
+     - 50 to 100
+   * - ``startup``: 1 us and 1 ms VDD ramps from zero, each with 200 us after it, at 1 us steps
+     - 5 corners, 2 ramps
+     - 50 to 250 at 6 ms a time point, once the loop is stable
+   * - ``dc`` (row ``sigma``): the operating point over 40 mismatch samples
+     - 40 samples at tt
+     - about 300
+   * - ``noise``
+     - 5 corners
+     - 25 to 70
+   * - ``tc_mc``: the trim and a temperature sweep per sample
+     - 40 samples at tt, outside CI
+     - about 2,600 (60 s a sample); 4 samples in CI's 240 s
+   * - the comparator's trip rows with the bandgap in the loop: one slow VDD ramp per sample
+     - 40 samples
+     - about 1,960 at tt (49 s a sample), about 9,800 at five corners
+
+The comparator's trip rows therefore cannot hold the transistor-level bandgap for 40 samples inside the comparator's 8 minutes (960 core-seconds on two cores): the bandgap's part alone takes about 33 core-minutes at tt. Their benches need VREF as a source that follows the bandgap's own VREF against VDD from its DC benches, or far fewer samples with the cell in the loop, and that choice goes with the comparator.
+
+Sub-budgets set again from these figures, in core-minutes of the 56 of the bandgap's sign-off step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - First estimate
+     - Measured or projected
+   * - drc, lvs and pex
+     - 4
+     - 1.1
+   * - ``supply``, ``release``, ``leak``
+     - 3
+     - 3.0
+   * - ``wp``
+     - 6
+     - 21
+   * - ``tc`` and ``tc_card``
+     - 12
+     - 24.5
+   * - ``tc_mc``
+     - 4
+     - 4 (4 samples)
+   * - ``loop``, ``startup``, ``line``, ``psrr``
+     - 10
+     - 5 to 12
+   * - ``dc`` over 40 samples
+     - 5
+     - 5
+   * - ``noise``
+     - 1
+     - 1
+   * - faults
+     - 11
+     - 13, more with ``rb_2x`` rebuilding the layout
+   * - all
+     - 56
+     - 78 to 85
+
+The measured and projected items leave the step 22 to 29 core-minutes over its 56, 11 to 15 minutes on two cores, almost all of it in ``wp`` and the temperature benches, whose cost is the cell's DC solution. No solver setting closes that gap (see Solver settings). The closure's choice of longer R2 and R3 segments, each of which made a Newton iteration 2.5 times cheaper in the architecture's probe, is the largest lever left, and ``wp`` can drop its VDD sweeps once the line bench covers them.

@@ -122,7 +122,7 @@ Findings
      - Every bench named about 1,170 internal nodes of the schematic for its rails check, 774 of them inside kit resistors. The extracted netlist keeps the schematic's names only for the nets that LVS matches, and renumbers and flattens the devices, so ngspice would stop on the first missing vector and no row could be met after extraction.
      - high
      - A bench names only the cell's pins and the labelled nets of ``doc/layout.rst`` (``LABELLED`` in ``gravel/bandgap/emit.py``), on which the retries inside the deck decide. Each analysis writes its plot to a raw file in the run folder, and each point names its file and row; the post-processors (``gravel.bandgap.rails``) read every node of that row, MOS body nodes and resistor bodies included, and refuse a point with any node more than 0.3 V outside a rail. A raw file that is missing, short or unreadable fails the run. The figures are read from the raw file to every digit.
-     - ``tests/test_bandgap_emit.py`` (no rendered bench, command benches included, names another net), ``tests/test_bandgap_rails.py`` (a node 0.35 V past either rail refused and 0.25 V passed, a file cut short by one point, a missing file, a row past the end), the stand-in cases of ``tests/test_bandgap_workpoint.py``, ``tests/test_bandgap_tc_bench.py`` and ``tests/test_bandgap_cell.py`` (an unlabelled Rb node 0.35 V past either rail passes the deck and fails the raw file), and ``make extracted`` (``tests/test_bandgap_extracted.py``), which runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and both arrays flattened. In ``make extracted`` of CI run P (``doc/ci_time.rst``, commit 6db0007), the supply, release, leak, ``tc`` at 3.0 V and ``tc_card`` at 3.0 V runs on the copy print the same figures as the schematic within 1e-6. Three runs differ because ngspice takes another route to some points on the copy, and a point retried at another gmin moves (FR10): ``wp`` (19 points retried against 14, ``wp_ok`` 1 on both), ``tc`` at 3.6 V (the copy's sweep stays on the working point and prints 36.05 ppm/°C where the schematic's prints none) and the interpolated Rb of ``tc_card`` at 3.6 V. They are the listed miss ``gravel:test:extracted_route``, for the solver settings of the budget issue.
+     - ``tests/test_bandgap_emit.py`` (no rendered bench, command benches included, names another net), ``tests/test_bandgap_rails.py`` (a node 0.35 V past either rail refused and 0.25 V passed, a file cut short by one point, a missing file, a row past the end), the stand-in cases of ``tests/test_bandgap_workpoint.py``, ``tests/test_bandgap_tc_bench.py`` and ``tests/test_bandgap_cell.py`` (an unlabelled Rb node 0.35 V past either rail passes the deck and fails the raw file), and ``make extracted`` (``tests/test_bandgap_extracted.py``), which runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and both arrays flattened. In ``make extracted`` of CI run P (``doc/ci_time.rst``, commit 6db0007), the supply, release, leak, ``tc`` at 3.0 V and ``tc_card`` at 3.0 V runs on the copy print the same figures as the schematic within 1e-6. Three runs differ because ngspice takes another route to some points on the copy, and a point retried at another gmin moves (FR10): ``wp`` (19 points retried against 14, ``wp_ok`` 1 on both), ``tc`` at 3.6 V (the copy's sweep stays on the working point and prints 36.05 ppm/°C where the schematic's prints none) and the interpolated Rb of ``tc_card`` at 3.6 V. They were the listed miss ``gravel:test:extracted_route``. With the solver settings of FR10 (``make extracted`` on the tree of that change, 2026-12-26), ``tc`` at 3.6 V agrees within its reltol of 1e-5, ``wp`` still differs (it retries at other gmin values, and agrees only to about 1e-4, inside its reltol of 1e-3), and the card view at 3.6 V is voided on the copy by the kit resistor's overflow; those two stay listed.
    * - FR2
      - The working-point judge accepts a second state: sf process, low resistance, 3.0 V, code 1101, from -30 to 125 °C, VREF 0.76 to 0.87 V with the collectors 0.2 to 0.65 mV apart, the Re drop 0.94 to 1.18 times VT ln(24) and no node outside the rails.
      - high
@@ -131,7 +131,7 @@ Findings
    * - FR3
      - The cell's DC solution is the cost of every bench: about 380 kit resistor bodies, each a B source, take most of each Newton iteration, an operating point from scratch takes 300 to 3,000 iterations, and with five benches CI took 50 of its 60 minutes, with 3 of the 20 ``tc`` and ``tc_card`` runs printing no figure.
      - high
-     - Settings chosen from runs of each bench at tt and fs_cold (``doc/ci_time.rst``, Solver settings). No setting was faster at every point, so the benches keep ngspice's own route first. Every try of a bench that prints a figure solves the same circuit. The temperature benches run a sweep with more than 2 points off the working point again whole, by the ``itl2`` route and then from 125 °C down, before any point on its own; every figure bench takes 1 fS from every node, which keeps gmin stepping out of the kit resistor's overflow. The temperature step stays at 5 °C, the longest that leaves the box figure under 0.1 ppm/°C low by the curvature of VREF (``doc/bandgap.rst``, Temperature step). ``wp`` keeps all its points, because no other bench judges them yet.
+     - Settings chosen from runs of each bench at tt and fs_cold (``doc/ci_time.rst``, Solver settings). No setting was faster at every point, so the benches keep ngspice's own route first. Every try of a bench that prints a figure solves the same circuit. The temperature benches run a sweep with more than 2 points off the working point again whole, by the ``itl2`` route and then from 125 °C down, before any point on its own; every figure bench takes 1 fS from every node, which keeps gmin stepping out of the kit resistor's overflow. The temperature step stays at 5 °C, the longest that leaves the box figure under 0.1 ppm/°C low by the curvature of VREF (``doc/bandgap.rst``, Temperature step). ``wp`` keeps all its points, because no other bench judges them yet, and its sweeps take their first try at gmin 1e-10, which cut its time by about a sixth.
      - The settings table and the CPU seconds of each bench and corner in ``doc/ci_time.rst``. In signoff sim run S every one of the 20 ``tc`` and ``tc_card`` runs prints a figure. The ``signoff run`` step is still over 20 minutes on two cores (see FR9).
    * - FR4
      - In 100 mismatch samples of the supply bench at tt, 9 runs logged the kit resistor's overflow during gmin stepping and were voided, and one more stayed outside the rails after three tries.
@@ -147,7 +147,7 @@ Findings
      - ``tc_card`` altered 387 resistor bodies by their paths (``b.xdut.xr.xre_1.x0.brbody``). On the extracted netlist the devices are renumbered and the ``res_array`` level is flattened away, so the first ``alter`` would fail and signoff would void the run at every corner.
      - high
      - ``tc_card`` is a ``command`` bench. ``gravel.bandgap.commands`` reads the netlist that signoff hands it (``$SIGNOFF_NETLIST``), walks its subcircuits down from ``bandgap``, takes the B source of every ``res_xhigh_po`` body under its own device path, renders the bench with that list and runs it. A netlist with no body, or with fewer than the design's 387, is refused.
-     - ``tests/test_bandgap_commands.py`` (the 387 bodies of the hierarchy, bodies under new names in a flat netlist and of the generic resistor, no body and one body fewer refused), and ``make extracted``: on the renamed, flattened copy ``tc_card`` at tt prints the same box figure as on the schematic at 3.0 and 3.6 V (29.732 and 26.085 ppm/°C in CI run P).
+     - ``tests/test_bandgap_commands.py`` (the 387 bodies of the hierarchy, bodies under new names in a flat netlist and of the generic resistor, no body and one body fewer refused), and ``make extracted``: on the renamed, flattened copy ``tc_card`` at tt prints the same box figure as on the schematic at 3.0 and 3.6 V (29.732 and 26.085 ppm/°C in CI run P). After the solver change of FR10, the copy's run at 3.6 V took another route, came back to the working point at every point and was voided by the kit resistor's overflow, a listed miss (``gravel:test:extracted_route``).
    * - FR7
      - The ``release`` bench fed three binding rows through device probes (``@m.xdut.xm2``, ``xmsu``, ``xm6_1``, the VDSAT of ``xm4_1``) and the net ``s4_1``, which was not labelled, so after the layout it would void on the first probe.
      - high
@@ -161,8 +161,8 @@ Findings
    * - FR9
      - The CI split of 56 core-minutes cannot be reached as written: ``wp`` took 20 core-minutes against 4, the planted faults 10 minutes, and the comparator's trip rows with the bandgap in the loop over 40 samples would take 14 to 82 core-minutes.
      - high
-     - The sub-budgets are set again from CPU seconds measured on the benches as they now run, and one slow VDD ramp of the cell is timed as the bandgap's part of a trip sample (``doc/ci_time.rst``, Budgets). ``tc_mc`` runs as a study over 40 samples outside CI.
-     - The CPU seconds of each bench, fault and corner in ``doc/ci_time.rst``. The ``signoff run`` step is still over its 20 minutes on two cores, and the comparator's trip rows cannot hold the transistor-level bandgap in the loop (``doc/ci_time.rst``, Budgets).
+     - The sub-budgets are set again from CPU seconds measured on the benches as they now run, and one slow VDD ramp of the cell at tt (``studies/bandgap_vdd_ramp.toml``) is timed as the bandgap's part of a trip sample: 49 s, by Gear integration while the loop has no compensation, so about 33 core-minutes for 40 samples at tt (``doc/ci_time.rst``, Budgets). ``tc_mc`` runs as a study over 40 samples outside CI, about 2,600 CPU seconds, and over 4 samples in CI.
+     - The CPU seconds of each bench, fault and corner, and the projections, in ``doc/ci_time.rst``. The ``signoff run`` step is still over its 20 minutes on two cores, and the comparator's trip rows cannot hold the transistor-level bandgap in the loop for 40 samples within their 8 minutes.
    * - FR10
      - The plan let a bench retry with gmin or rshunt, which move VREF by 2e-5 to 4e-4 relative, so one retried point could move a box figure by up to 2.4 ppm/°C.
      - medium

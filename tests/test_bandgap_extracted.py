@@ -394,17 +394,21 @@ def copy_runs():
 RUNS = [("supply", "tt"), ("wp", "tt"), ("release", "tt"), ("leak", "tt"), ("tc", "tt_vdd_3.0"),
         ("tc", "tt_vdd_3.6"), ("tc_card", "tt_vdd_3.0"), ("tc_card", "tt_vdd_3.6")]
 
-# Tolerance of the figures of each bench, its own reltol: a point that ngspice reaches from another
-# starting point on the copy, whose devices come in another order, agrees to that. The working-point
-# bench solves at ngspice's default of 1e-3, the temperature benches at 1e-5 and the operating-point
-# benches at 1e-6.
-TOLERANCE = {"wp": 1e-3, "tc": 1e-5, "tc_card": 1e-5}
+# Tolerance of the figures of the temperature benches: they solve at reltol 1e-5, and a point that
+# ngspice reaches from another starting point on the copy, whose devices come in another order, agrees
+# to that. Every other bench is held to 1e-6.
+TOLERANCE = {"tc": 1e-5, "tc_card": 1e-5}
 
 # Listed misses (gravel:test:extracted_route in signoff/pending): on the copy, whose devices come in
-# another order, ngspice takes another route to some points. Every try solves the same circuit, so
-# such points agree within the bench's tolerance, but a route through gmin stepping can still log the
-# kit resistor's overflow, which voids the run.
+# another order, ngspice takes another route to some points. Every try of a bench that prints a figure
+# solves the same circuit, so such points agree within the bench's tolerance, but a route through gmin
+# stepping can still log the kit resistor's overflow, which voids the run. The working-point bench
+# still retries at other gmin values and solves at ngspice's reltol of 1e-3.
 ROUTE_MISSES = {
+    ("wp", "tt"): "the copy reaches 13 points by later tries against 18 on the schematic, and points solved on "
+                  "the same try agree only to about 1e-4, inside the bench's reltol of 1e-3 (the collectors "
+                  "0.341942 against 0.341982 mV apart at code 1001), past the 1e-6 that the comparison holds; "
+                  "wp_ok 1 on both",
     ("tc_card", "tt_vdd_3.6"): "the copy's sweep kept to another state from -35 °C up; the whole sweep by the "
                                "itl2 route took one point back and a sweep of VDD from zero the other 32, but "
                                "gmin stepping in one of those tries logged the kit resistor's overflow (out of "

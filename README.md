@@ -48,9 +48,9 @@ The cell has six benches, each run by `signoff run`. Four are decks in `benches/
 | `tc.sp` | the trim search at 27 °C and VREF from -40 to 125 °C at the trimmed code | `gravel.bandgap.tc`, prints the box figure `tc_ppm` and the trimmed code | `tc`, `tc_stretch` |
 | `tc_card` (command) | the same with the card's tc1 and tc2 given to every `res_xhigh_po` body found in the netlist | `gravel.bandgap.tc` | `tc_card` |
 
-A bench names only the cell's pins and the labelled nets of `doc/layout.rst`, the names that survive extraction. The post-processors check every node of each solution against the rails from the run's raw files. After `signoff run`, `make extracted` runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and the arrays flattened, as extraction leaves it (`tests/extracted.py`), and holds its figures and point lines to those of the sign-off run within 1e-6 relative.
+A bench names only the cell's pins and the labelled nets of `doc/layout.rst`, the names that survive extraction. The post-processors check every node of each solution against the rails from the run's raw files. After `signoff run`, `make extracted` runs every bench at tt on a copy of the cell with every other net renamed, every device renumbered and the arrays flattened, as extraction leaves it (`tests/extracted.py`), and holds its figures and point lines to those of the sign-off run within 1e-6 relative, 1e-5 for the temperature benches, which solve at that reltol.
 
-`tc_codes.sp` and the command bench `tc_card_codes` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
+`tc_codes.sp` and the command bench `tc_card_codes` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. `studies/bandgap_supply_mc.toml` runs the supply bench over mismatch samples at tt, and `studies/bandgap_vdd_ramp.toml` one slow VDD ramp of the cell at tt, the bandgap's part of a brown-out trip sample; `doc/ci_time.rst` gives their runs. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
 
 The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
 
