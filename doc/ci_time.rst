@@ -308,7 +308,7 @@ Every try of a bench that prints a figure solves the same circuit, so a retry ca
 * ``supply``: the worst ``idd`` 13.2943665 against 13.2943688 uA (fs_cold, 125 °C, 3.6 V), ``vref_pu`` 0.600150168 against 0.60015018 V at tt, which is the 1 fS shunts' own current, under 2e-7 relative.
 * ``release`` and ``leak``: 0.509112307 against 0.509112233 at ss_cold, 2.81770829e-06 against 2.81770794e-06 at sf_hot.
 * ``tc`` at tt and 3.0 V: the sweep's least and greatest VREF 0.597727497 and 0.601275716 V against 0.597727498 and 0.601275730 V. VREF at 27 °C at the trimmed code reads 0.600203669 against 0.600195575 V, 1.35e-5 lower, because the 1 pS shunts of the search points are gone, so the box figure moves from 35.828430 to 35.829042 ppm/°C and ``tc_rb_units`` from 24.559 to 24.576.
-* ``wp``: the deck changed in one comment, so its figures are those of run P.
+* ``wp``: ``wp_ok`` is 1 at every corner with its sweeps at gmin 1e-12 and at 1e-10 (below).
 
 The working-point bench prints no VREF figure and keeps its gmin values and 1 pS shunts. A signoff sim of that bench with two whole-sweep tries at gmin 1e-10 and 3e-12 took 1465 s over its five corners against 1320 s without them in run P, so it runs no sweep again whole. Its sweeps now take their first try at gmin 1e-10, its old second try, and ngspice's own 1e-12 comes second (``WP_GMIN``). Runs of the bench at its five corners on 2026-12-26, four at a time on cores 2 to 5 beside a CI run, took 1286 s that way against 1511 s with 1e-12 first: tt 300 against 287 s, ss_cold 343 against 337 s, ff_hot 202 against 252 s, sf_hot 216 against 243 s, fs_cold 225 against 392 s, with 7 to 18 points retried against 8 to 37 and ``wp_ok`` 1 at every corner both ways.
 
@@ -425,4 +425,4 @@ Sub-budgets set again from these figures, in core-minutes of the 56 of the bandg
      - 56
      - 78 to 85
 
-The measured and projected items leave the step 22 to 29 core-minutes over its 56, 11 to 15 minutes on two cores, almost all of it in ``wp`` and the temperature benches, whose cost is the cell's DC solution. No solver setting closes that gap (see Solver settings). The closure's choice of longer R2 and R3 segments, each of which made a Newton iteration 2.5 times cheaper in the architecture's probe, is the largest lever left, and ``wp`` can drop its VDD sweeps once the line bench covers them.
+The measured and projected items leave the step 22 to 29 core-minutes over its 56, 11 to 15 minutes on two cores, almost all of it in ``wp`` and the temperature benches, whose cost is the cell's DC solution. No solver setting closes that gap (see Solver settings). The closure's choice of the R2 and R3 segments is the largest lever left (one segment each made a Newton iteration 2.5 times cheaper in the architecture's probe), and ``wp`` can drop its VDD sweeps once the line bench covers them.
