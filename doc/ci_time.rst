@@ -426,3 +426,39 @@ Sub-budgets set again from these figures, in core-minutes of the 56 of the bandg
      - 78 to 85
 
 The measured and projected items leave the step 22 to 29 core-minutes over its 56, 11 to 15 minutes on two cores, almost all of it in ``wp`` and the temperature benches, whose cost is the cell's DC solution. No solver setting closes that gap (see Solver settings). The closure's choice of the R2 and R3 segments is the largest lever left (one segment each made a Newton iteration 2.5 times cheaper in the architecture's probe), and ``wp`` can drop its VDD sweeps once the line bench covers them.
+
+Run Q, of 2026-12-26, is on commit cfb06d5 ("Give the working-point bench's figures both ways and name the segment choice as the lever left in the CI time record"), on a machine like that of run B, alone on it. Its steps: install 34 s, lut 113 s, study 162 s, emit 1 s, test 375 s (pytest 6 min 10 s), ``signoff run`` 38 min 33 s (drc 62 s, spec 1671 s, faults 641 s) and ``make extracted`` 7 min 46 s, 57 min 44 s in all. The lut, study and test steps, which did not change, took 13 % to 27 % longer than in the last run on commit 6d553f1, so this machine ran slower than that run's. The benches, summed over their runs from the start of each deck to the end of its log, and per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run P (s)
+     - Run Q (s)
+     - Run Q, per corner (s)
+   * - ``wp``
+     - 1320
+     - 1279
+     - tt 331, ss_cold 321, ff_hot 186, sf_hot 214, fs_cold 227
+   * - ``tc``, 3.0 and 3.6 V
+     - 636
+     - 763
+     - tt 58 and 131, ss_cold 97 and 78, ff_hot 50 and 71, sf_hot 76 and 50, fs_cold 63 and 89
+   * - ``tc_card``, 3.0 and 3.6 V
+     - 626
+     - 899
+     - tt 63 and 61, ss_cold 61 and 143, ff_hot 72 and 131, sf_hot 66 and 73, fs_cold 66 and 163
+   * - ``supply`` (25 runs)
+     - 174
+     - 174
+     - tt 19, ss_cold 46, ff_hot 44, sf_hot 35, fs_cold 33
+   * - ``release`` (2 runs)
+     - 34
+     - 35
+     - ss_cold 24, ff_hot 11
+   * - ``leak`` (2 runs)
+     - 5
+     - 9
+     - ff_hot 4, sf_hot 5
+
+The faults took 641 s: ``ic_tolerance_tight`` 330 s, ``rb_2x`` 272 s (ten ``tc`` runs on one core, each stopping after its two end codes, 18 to 114 s a run), ``pfet_body_reversed`` 73 and 67 s, ``wp_apart_sign`` 66 and 66 s, ``supply_guard_sign`` 46 and 63 s, ``switch_deck_count_fixed`` 25 and 28 s, the model faults 9 and 9 to 13 s, ``npn_removed`` 6 s and ``guard_ring_removed`` 5 and 4 s, each on the clean copy and on the faulted one. Every ``tc`` and ``tc_card`` run printed a figure, with the same values as run S. The runs that printed none in run P now take the whole-sweep tries and their points' own tries, 131 to 163 s each, and the trim search's operating points, without their 1 pS shunts, took 1 to 13 s each in run S and up to about 50 s with their later tries in ``rb_2x``, against about 1 s with the shunts in the scratch runs of 2026-12-25. So the temperature benches cost 400 s more than in run P, ``rb_2x`` 130 s more, and the whole run ends 2 min 16 s inside the 60 minutes. The next bench cannot be added before the sign-off step is brought down, and the trim search's operating points are the first place to look.
