@@ -351,7 +351,7 @@ The architecture's split of the bandgap's sign-off step (28 min, 56 core-minutes
 
 The benches of today take about 2,930 CPU seconds and the faults about 770, against the 1,140 and 660 that the first estimates give them, so the sign-off step takes about 31 minutes on two cores against its 20. The temperature benches print a figure at every corner now, and each of their runs spends about half its time in the trim search's five or six operating points from scratch (1 to 13 s each) and half in the sweep, whose cost is the few points that fall back to gmin stepping. ``wp`` is the largest item. Its retries are operating points from scratch at other gmin values, one for each point that a sweep carried off the working point from a first point that landed elsewhere.
 
-Benches still to come are projected from these costs. An operating point from scratch takes 1 to 13 s on one core, a DC sweep point that follows from its neighbour about 0.3 s, a 34-point temperature sweep 20 to 40 s, and a mismatch sample of the supply bench 7.4 s on average (743 s over the 100 samples of ``studies/bandgap_supply_mc.toml``). A transient of the cell costs about 6 ms a time point at 1 us steps: ``studies/bandgap_vdd_ramp.toml``, one ramp of VDD at tt from 3.3 V down to 2.6 V and back in 1 ms each way, took 2,170 time points and 35 s of analysis, 49 s for the whole ``signoff sim`` (2026-12-26, on one core beside a CI run). It runs by Gear integration, because under the trapezoidal rule the loop, which has no compensation yet, breaks into a 1.2 MHz oscillation and the ramp does not end within 30 min; its VREF is therefore quasi-static, and the ramp's cost must be measured again on the compensated cell. On the way down VREF lay 0.17 to 0.20 mV below its DC value at 3.1 to 2.7 V, and as far above on the way up, half as much with 2 ms slopes, so 1 ms slopes resolve a trip to about 1 mV of VDD.
+Benches still to come are projected from these costs. An operating point from scratch takes 1 to 13 s on one core, a DC sweep point that follows from its neighbour about 0.3 s, a 34-point temperature sweep 20 to 40 s, and a mismatch sample of the supply bench 7.4 s on average (743 s over the 100 samples of ``studies/bandgap_supply_mc.toml``). A transient of the cell costs about 6 ms a time point at 1 us steps: ``studies/bandgap_vdd_ramp.toml``, one ramp of VDD at tt from 3.3 V down to 2.6 V and back in 1 ms each way, took 2,170 time points and 35 s of analysis, 49 s for the whole ``signoff sim`` (2026-12-26, on one core beside a CI run). The loop has no compensation yet and oscillates under either integration method at short steps. The study runs by Gear integration, whose 1 us steps damp that oscillation, so the ramp gives VREF on the working point, not the VREF of the running cell, and the ramp's cost must be measured again on the compensated cell. On the way down VREF lay 0.17 to 0.20 mV below its DC value at 3.1 to 2.7 V, and as far above on the way up, half as much with 2 ms slopes, so 1 ms slopes resolve a trip to about 1 mV of VDD.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through three rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR1 to FR10 come from the fourth round, held on the start-up and temperature work.
+The bandgap reference and the brown-out comparator were planned before any circuit was sized, and the plan went through four rounds of design review. The table below is the project's record of what they found. Each row gives the case in which the plan fails, how severe that failure would be, the change made to the plan (or the rule that a later part must follow), and the signoff row or test that shows the fix holds. Rows DR1 to DR13 come from the first round, which looked for failures in ordinary operation, at limits and mode changes, and in the budgets. Rows SR1 to SR4 come from the second round, held before any circuit existed, so each of its cases holds for the plan as far as reading shows. Rows TR2, TR3 and TR5 come from the third round, held on the first netlist of the bandgap cell. Rows FR1 to FR10 come from the fourth round, held on the start-up and temperature work. Row FR11 comes from transient runs of the cell as built.
 
 Part of the bandgap is built so far: the layout cells ``npn_array`` and ``res_array`` with their hand-written schematics and the layout check of ``gravel layout bandgap``, the device tables of ``gravel lut build``, the model study, and the generated schematic of the whole cell (``cells/bandgap.spice``) with its start-up circuit and its ``supply``, ``wp`` and ``release`` benches. When the last column names a row or test of a part that is not built yet, the finding is still open, and you will find that part and its rows in ``signoff/pending`` with their reasons until it is built.
 
@@ -168,6 +168,11 @@ Findings
      - medium
      - Only ``wp``, which prints no VREF figure, retries at other gmin values or takes 1 pS shunts. Every other bench solves one circuit at gmin 1e-12 with 1 fS from every node and retries only by another route (``itl2``, ``noopiter``, a sweep of VDD from zero, a two-point sweep, the whole sweep again).
      - ``tests/test_bandgap_emit.py`` fails a bench other than ``wp`` with a shunt above 1 fS or a gmin other than 1e-12, and finds each such line planted in a copy. The supply, release and leakage figures of run S agree with CI run P within 2e-7 relative, the change of the 1 fS shunt; the ``tc`` figures' VREF at 27 °C moved by 1.4e-5 relative where the 1 pS shunts of the search points came out.
+   * - FR11
+     - The cell as built, after power-up or a small disturbance, at every corner.
+     - high
+     - None yet: without compensation the cell oscillates, and then fails ``idd`` at ff_hot and fs_cold. It waits for DR2's compensation.
+     - ``startup_ok``, ``pm_deg`` and ``idd``, pending.
 
 Rows TR2, TR3 and TR5 come from the third review, held on the first cell netlist (``../shared/design-review.md``). Its other rows (TR1, TR4, TR6 and TR7) are taken up with the temperature closure, the compensation and the mismatch work, and enter this table with those parts.
 

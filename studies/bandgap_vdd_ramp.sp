@@ -11,10 +11,10 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * solver options
-* Integrate by Gear. The cell has no compensation yet, and its loop breaks into a 1.2 MHz oscillation
-* under the trapezoidal rule, which then takes more than 30 min for the ramp. Gear at a 1 us step damps
-* that ringing, so this VREF is quasi-static, smoother than the cell's own, and the run serves for the
-* ramp's cost; once the compensation is in, drop method=gear.
+* Integrate by Gear. The cell has no compensation yet, and its loop oscillates under either method at
+* short steps. Gear's 1 us steps damp that oscillation, so this VREF is that of the working point, not
+* that of the running cell, and the run serves for the ramp's cost; once the compensation is in, drop
+* method=gear.
 .option klu reltol=1e-4 method=gear
 
 * device under test

@@ -52,7 +52,7 @@ A bench names only the cell's pins and the labelled nets of `doc/layout.rst`, th
 
 `tc_codes.sp` and the command bench `tc_card_codes` run every code over temperature in one ngspice start a corner, for the code of least box figure beside the trimmed code. `studies/bandgap_codes.toml` runs them outside CI (`signoff sim studies/bandgap_codes.toml tc_codes --schematic`), and `.venv/bin/python -m gravel.bandgap.tc --codes LOG` reads a log. `studies/bandgap_supply_mc.toml` runs the supply bench over mismatch samples at tt, and `studies/bandgap_vdd_ramp.toml` one slow VDD ramp of the cell at tt, the bandgap's part of a brown-out trip sample; `doc/ci_time.rst` gives their runs. After a sign-off run, `.venv/bin/python studies/bandgap_tc_record.py build/signoff/bandgap/spec RUN` writes the trim record `tests/fixtures/bandgap_trim.toml` and the plot `doc/bandgap_tc.png` from the `tc` and `tc_card` runs.
 
-The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason.
+The compensation and the layout of the bandgap cell, the start-up ramp bench, the line, PSRR, mismatch, noise and loop benches, the sizing flow and the comparator are not built yet. Each of them stands in `signoff/pending` with its reason. Without the compensation the cell oscillates at every corner and does not power up into its working point.
 
 ## Set-up and use
 
